@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+# =============================================================================
+#  make_macro_bench.py           writes the whole-macro testbench deck
+# =============================================================================
+"""Writes benches/macro.sp: reset, calibration, checkerboard and inverse on eight words, standby."""
+
+import argparse
+from pathlib import Path
+
+PERIOD_NS = 10.0
+EDGE_NS = 0.1
+RESET_RELEASE_NS = 12.0
+LAST_CAL_EDGE = 52          # code 15 is decided at this clock edge
+STANDBY_SETTLE_NS = 20.0
+STANDBY_WINDOW_NS = 20.0
+ROWS, COLUMNS, BITS = 16, 4, 4
+
+# Eight words: every row group and column select twice. Read in this
+# order the data alternates 0x5 / 0xA and the column select always moves.
+WORDS = [(0, 0), (4, 1), (8, 2), (12, 3), (3, 1), (7, 0), (11, 3), (15, 2)]
+
+
+def checkerboard(row, column):
+    return 0x5 if (row + column) % 2 == 0 else 0xA
+
+
+def edge_ns(index):
+    return PERIOD_NS * index + PERIOD_NS / 2
+
+
+def sequence():
+    """(kind, row, column, data) for each access, in order."""
+    phase_one = [("write", r, c, checkerboard(r, c)) for r, c in WORDS]
+    phase_one += [("read", r, c, checkerboard(r, c)) for r, c in WORDS]
+    # the inverse phase swaps neighbours, so the first read still moves Q
+    # and still follows a write of opposite data on another column
+    inverse_writes = WORDS[:6] + [WORDS[7], WORDS[6]]
+    inverse_reads = [WORDS[i ^ 1] for i in range(8)]
+    phase_two = [("write", r, c, 0xF ^ checkerboard(r, c)) for r, c in inverse_writes]
+    phase_two += [("read", r, c, 0xF ^ checkerboard(r, c)) for r, c in inverse_reads]
+    return phase_one + phase_two
+
+
+def pwl(points):
+    """A PWL from (time_ns, level) steps, each edge EDGE_NS long."""
+    volts = {0: "0", 1: "{vdd}"}
+    text, level = ["0 0"], 0
+    for time, new in points:
+        if new != level:
+            text.append(f"{time:.3f}n {volts[level]}")
+            text.append(f"{time + EDGE_NS:.3f}n {volts[new]}")
+            level = new
+    return " ".join(text)
+
+
+def stepped(values, first_edge):
+    """Input levels that change at each falling clock edge before their access edge."""
+    points = []
+    for index, value in enumerate(values):
+        points.append((edge_ns(first_edge + index) - PERIOD_NS / 2, value))
+    return points
+
+
+def storage_nodes():
+    for bit in range(BITS):
+        for column in range(COLUMNS):
+            for row in range(ROWS):
+                stored = (row + column + bit) % 2
+                yield f"xm.xarr.xg{bit}.xc{column}.xb{row}", stored
+    for row in range(ROWS):
+        yield f"xm.xarr.xk.xk{row}", 1
+    for row in range(ROWS):
+        yield f"xm.xtc.xrl{row}", 1
+
+
+def balanced(function, terms):
+    while len(terms) > 1:
+        terms = [f"{function}({a},{b})" if b else a for a, b in zip(terms[::2], terms[1::2] + [None] * (len(terms) % 2))]
+    return terms[0]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="benches/macro.sp")
+    args = parser.parse_args()
+
+    accesses = sequence()
+    first = LAST_CAL_EDGE + 1
+    last_edge = first + len(accesses) - 1
+    clock_stop_ns = edge_ns(last_edge + 1) + PERIOD_NS / 2
+    window_start = clock_stop_ns + STANDBY_SETTLE_NS
+    stop_ns = window_start + STANDBY_WINDOW_NS
+
+    lines = [
+        "* lucidread whole-macro testbench (written by scripts/make_macro_bench.py)",
+        "",
+        "* " + "=" * 77,
+        "*  macro.sp                      whole macro, calibration and read-back",
+        "* " + "=" * 77,
+        "",
+        ".include ../netlist/lucidread.sp",
+        "",
+        ".param vdd=1.2",
+        "",
+        "* " + "-" * 77,
+        "*  Supplies",
+        "* " + "-" * 77,
+        "* The input buffers and the Q loads sit on their own supply, so that",
+        "* read energy and standby current count the macro alone.",
+        "vdd    vddm 0 {vdd}",
+        "vbench vddb 0 {vdd}",
+        "",
+        "* " + "-" * 77,
+        "*  Stimulus through kit buffers",
+        "* " + "-" * 77,
+    ]
+
+    clock = []
+    for index in range(last_edge + 2):
+        clock += [(edge_ns(index), 1), (edge_ns(index) + PERIOD_NS / 2, 0)]
+    stimulus = {"clk": clock, "rst_n": [(RESET_RELEASE_NS, 1)]}
+    ce = [1] * len(accesses) + [0]
+    we = [int(kind == "write") for kind, *_ in accesses] + [0]
+    stimulus["ce"] = stepped(ce, first)
+    stimulus["we"] = stepped(we, first)
+    for bit in range(6):
+        values = [(((row << 2) | column) >> bit) & 1 for _, row, column, _ in accesses] + [0]
+        stimulus[f"a{bit}"] = stepped(values, first)
+    for bit in range(BITS):
+        values = [(data >> bit) & 1 if kind == "write" else 0 for kind, _, _, data in accesses] + [0]
+        stimulus[f"d{bit}"] = stepped(values, first)
+    for name, points in stimulus.items():
+        lines.append(f"vs_{name} s_{name} 0 pwl({pwl(points)})")
+        lines.append(f"xb_{name} {name} s_{name} vddb 0 sg13g2_buf_1")
+    lines += [
+        "",
+        "* Q loads",
+    ]
+    for bit in range(BITS):
+        lines.append(f"xl_q{bit} ql{bit} q{bit} vddb 0 sg13g2_buf_1")
+        lines.append(f"xc_q{bit} q{bit} 0 cparasitic c=10f")
+        lines.append(f"xc_ql{bit} ql{bit} 0 cparasitic c=2f")
+    lines += [
+        "",
+        "* " + "-" * 77,
+        "*  Macro",
+        "* " + "-" * 77,
+        "xm clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3",
+        "+ ready cal_fail rm0 rm1 rm2 rm3 vddm 0 lucidread",
+        "",
+        "* " + "-" * 77,
+        "*  Power-up state",
+        "* " + "-" * 77,
+        "* Every storage node starts in a fixed pattern, held for the operating",
+        "* point and then released. The canary starts at 1, so its calibration",
+        "* write is exercised.",
+    ]
+    nodes = list(storage_nodes())
+    for cell, stored in nodes:
+        lines.append(f".ic v({cell}.q)={'{vdd}' if stored else '0'} v({cell}.qb)={'0' if stored else '{vdd}'}")
+
+    lines += [
+        "",
+        "* " + "-" * 77,
+        "*  Analysis",
+        "* " + "-" * 77,
+        "* KLU is faster than the default solver at this size. The step is capped",
+        "* at 0.5 ns, so idle cycles cost little while every edge is still resolved.",
+        ".option klu",
+        f".tran 0.5n {stop_ns:.1f}n",
+        ".save v(clk) v(q0) v(q1) v(q2) v(q3) v(ready) v(cal_fail) v(rm0) v(rm1) v(rm2) v(rm3)",
+        ".save i(vdd) v(xm.sae)",
+    ]
+    saved = set()
+    for kind, row, column, data in accesses:
+        for bit in range(BITS):
+            for side in ("bl", "blb"):
+                saved.add(f"v(xm.xarr.xg{bit}.{side}{column})")
+    lines.append(".save " + " ".join(sorted(saved)))
+    for start in range(0, len(nodes), 8):
+        lines.append(".save " + " ".join(f"v({cell}.q) v({cell}.qb)" for cell, _ in nodes[start:start + 8]))
+
+    lines += ["", "* " + "-" * 77, "*  Measures", "* " + "-" * 77]
+    errors, access, splits, charges = [], [], [], []
+    read_number = 0
+    for offset, (kind, row, column, data) in enumerate(accesses):
+        edge = edge_ns(first + offset)
+        if kind != "read":
+            continue
+        k = read_number
+        read_number += 1
+        lines.append(f"* read {k}: row {row}, column {column}, expect 0x{data:X}")
+        for bit in range(BITS):
+            expect = (data >> bit) & 1
+            lines.append(f".meas tran qv{k}_{bit} find v(q{bit}) at={edge + PERIOD_NS - 1:.3f}n")
+            test = "<" if expect else ">"
+            lines.append(f".meas tran er{k}_{bit} param='qv{k}_{bit} {test} vdd/2 ? 1 : 0'")
+            errors.append(f"er{k}_{bit}")
+            lines.append(f".meas tran ac{k}_{bit} trig v(clk) val='vdd/2' rise=1 td={edge - 1:.3f}n "
+                         f"targ v(q{bit}) val='vdd/2' {'rise' if expect else 'fall'}=1 td={edge - 1:.3f}n")
+            access.append(f"ac{k}_{bit}")
+            for side in ("bl", "blb"):
+                lines.append(f".meas tran {side}{k}_{bit} find v(xm.xarr.xg{bit}.{side}{column}) "
+                             f"when v(xm.sae)='vdd/2' rise=1 td={edge:.3f}n")
+            high, low = ("bl", "blb") if expect else ("blb", "bl")
+            lines.append(f".meas tran sp{k}_{bit} param='{high}{k}_{bit} - {low}{k}_{bit}'")
+            splits.append(f"sp{k}_{bit}")
+        lines.append(f".meas tran qc{k} integ i(vdd) from={edge - 0.5:.3f}n to={edge + PERIOD_NS - 0.5:.3f}n")
+        charges.append(f"qc{k}")
+
+    end = stop_ns - 0.05
+    lines += [
+        "",
+        "* calibration result",
+        f".meas tran calf find v(cal_fail) at={end:.2f}n",
+        ".meas tran cal_fail param='calf > vdd/2 ? 1 : 0'",
+    ]
+    for bit in range(4):
+        lines.append(f".meas tran rmv{bit} find v(rm{bit}) at={end:.2f}n")
+    lines.append(".meas tran cal_code param='" + " + ".join(f"(rmv{b} > vdd/2 ? {1 << b} : 0)" for b in range(4)) + "'")
+    lines += [
+        "",
+        "* read figures",
+        ".meas tran bit_errors param='" + " + ".join(errors) + "'",
+        f".meas tran split_mv param='1000 * {balanced('min', splits)}'",
+        f".meas tran access_ns param='1e9 * {balanced('max', access)}'",
+        f".meas tran read_energy_pj param='-1e12 * vdd * ({' + '.join(charges)}) / {len(charges)}'",
+        "",
+        "* standby, clock stopped",
+        f".meas tran istby avg i(vdd) from={window_start:.2f}n to={stop_ns:.2f}n",
+        ".meas tran standby_ua param='-1e6 * istby'",
+        "",
+        "* cells left between the rails",
+    ]
+    undecided = []
+    for index, (cell, _) in enumerate(nodes):
+        for side in ("q", "qb"):
+            name = f"u{side}{index}"
+            lines.append(f".meas tran {name} find v({cell}.{side}) at={end:.2f}n")
+        lines.append(f".meas tran un{index} param='(uq{index} > 0.2 * vdd && uq{index} < 0.8 * vdd) || "
+                     f"(uqb{index} > 0.2 * vdd && uqb{index} < 0.8 * vdd) ? 1 : 0'")
+        undecided.append(f"un{index}")
+    for start in range(0, len(undecided), 32):
+        part = undecided[start:start + 32]
+        lines.append(f".meas tran ug{start // 32} param='" + " + ".join(part) + "'")
+    groups = [f"ug{i}" for i in range((len(undecided) + 31) // 32)]
+    lines.append(".meas tran undecided_cells param='" + " + ".join(groups) + "'")
+    lines += ["", ".end", ""]
+    Path(args.out).write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
