@@ -1,0 +1,61 @@
+# =============================================================================
+#  Makefile                      lucidread build, simulation and tests
+# =============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+override PDK := ihp-sg13g2
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+STDCELL_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PYTHON     ?= python3
+BENCH      ?= macro
+CORNER     ?= tt
+CONFIG     ?= signoff/lucidread.toml
+
+SCHEMATICS := $(wildcard cells/*.sch)
+CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+
+export PDK_ROOT PDK
+
+.PHONY: all cells fsm sim test tb signoff clean
+
+all: cells fsm
+
+cells: $(CELL_NETLISTS)
+
+# xschem needs its own folder under HOME, and a memory undo when several run at once
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/cells $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  -o $(CURDIR)/build/cells -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+# calibration FSM, synthesised to kit cells and written as SPICE
+fsm: build/rtl/lr_cal_fsm.spice
+
+build/rtl/lr_cal_fsm.v: rtl/lr_cal_fsm.sv scripts/synth_fsm.ys
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -s scripts/synth_fsm.ys
+
+build/rtl/lr_cal_fsm.spice: build/rtl/lr_cal_fsm.v scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py --verilog $< --cells $(STDCELL_SPICE) --top lr_cal_fsm --out $@
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: tb
+	$(PYTHON) -m pytest -q tests
+
+# FSM edge-by-edge testbench on the RTL; a failed check fails the target
+tb:
+	@mkdir -p build/tb
+	iverilog -g2012 -o build/tb/lr_cal_fsm_tb.vvp tb/lr_cal_fsm_tb.sv rtl/lr_cal_fsm.sv
+	vvp -n build/tb/lr_cal_fsm_tb.vvp | tee build/tb/lr_cal_fsm_tb.log
+	@grep -q '^[0-9][0-9]* passed, 0 failed$$' build/tb/lr_cal_fsm_tb.log
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
