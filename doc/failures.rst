@@ -1,0 +1,87 @@
+..
+   ===========================================================================
+    failures.rst                  design failures met, with cause and fix
+   ===========================================================================
+
+1. Design failures
+==================
+
+Each failure below was met in simulation while the macro was built. The
+cause and the fix are given for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The canary read 0.83 to 0.98 of an array cell's current with its pass
+       gate L doubled to 0.26 um.
+     - Velocity saturation makes a short device lose less than half its
+       current when L doubles, and the longer device gains most when cold.
+       At 0.97 a 100 mV skew leaves an array split near 103 mV.
+     - Pass gate L of 0.50 um at the array W, which gives 0.58 to 0.81 over
+       the corners. The canary write margin stays above 470 mV at sf_cold.
+   * - Bitcell leakage missed its 1.7 nA share at ff_hot (2.33 nA), and a
+       longer NMOS L made it worse.
+     - The sg13_lv NMOS leaks more per micron as L grows (3.7 nA/um at
+       0.13 um, 25 nA/um at 0.5 um at ff_hot), so the planned fallback of
+       longer pass-gate and pull-down L raises leakage.
+     - Not fixed. Only the pull-up L was lengthened. The row stays pending
+       with its best figure.
+   * - The canary amplifier's skew tracked badly over corners when it was
+       set by the latch NMOS width (28 to 55 mV) or L (26 to 163 mV).
+     - Those devices change their share of the latch current with corner.
+     - The DL-side isolation PMOS is 1.85 um against 0.6 um, which gives
+       105 to 124 mV at the five corners.
+   * - SAE to Q falling took 0.47 ns at tt.
+     - The output latch node rose only through a 0.2/0.26 um keeper PMOS.
+     - A 0.4/0.13 um keeper with 1.0 um set and reset stacks, 0.31 ns at tt
+       and 0.52 ns at ss_cold.
+   * - The FSM subcircuit came out with its ports in the wrong order.
+     - read_slang numbers ports in order of first use.
+     - A Verilog wrapper in ``scripts/synth_fsm.ys`` restores the declared
+       order, which the converter follows.
+   * - The build netlisted with the wrong kit's xschem start-up file.
+     - The shell exports ``PDK`` for another kit, and a conditional
+       assignment in the Makefile let it through.
+     - The Makefile sets ``PDK`` unconditionally.
+   * - The SNM sweep lost its sweep limit in the second ``dc`` run.
+     - A vector belongs to the plot that made it, and each analysis opens a
+       new plot.
+     - The value is copied once into a ``set`` variable.
+   * - The macro bench spent nine minutes on its operating point, and 100 ns
+       of transient took seven minutes.
+     - The default sparse solver was slow at this size, and a 20 ps print
+       step also capped the internal time step at 20 ps, so idle cycles cost
+       as much as accesses.
+     - ``.option klu`` and a 0.5 ns step in the deck. The operating point
+       now takes under 10 s, and the same 30 ns went from 1589 to 363 time
+       points.
+   * - With gmin stepping switched off to save time, the operating point
+       failed at ss_cold and sf_cold.
+     - At -40 C source stepping alone does not converge on the whole macro,
+       while gmin stepping does in a few seconds. Gmin stepping had been
+       switched off after it failed at 27 C on an earlier control netlist.
+     - The deck keeps ngspice's default order of gmin stepping, then source
+       stepping.
+   * - Wordlines stayed on about 1 ns after SAE, and the canary bitline fell
+       to 0.2 V in a read.
+     - WLEN fell only after the cycle-end delay cell and then its own rising
+       delay cell.
+     - WLEN is the AND of ACT and its delayed copy, so it falls with ACT,
+       and a read ends at SAE. Writes keep one delay cell more.
+   * - The flow re-encoded the FSM phase as one-hot (17 flops), so the
+       routed FSM differed from the simulated gate netlist (13 flops).
+     - The stock synthesis runs FSM extraction and recoding.
+     - ``SYNTH_ARGS = -nofsm`` in the flow configuration.
+   * - The fast-corner parasitics came out scaled by 0.80 instead of 0.89.
+     - ``adjust_rc`` carries over to a later extraction in the same
+       OpenROAD run.
+     - Each RC scale is extracted in its own OpenROAD run.
+   * - The RTL reset test reported every output unknown.
+     - Reset was low from time 0 with no edge, and a flop model with an
+       edge-triggered asynchronous reset never saw it fall.
+     - The testbench starts reset unknown and drives it low, as a supply
+       ramp does. The gate netlist on the kit's models passes the same test.
