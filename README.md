@@ -87,7 +87,7 @@ The results against the specification and the project's own rows are listed belo
 
 The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The main open items are the read energy (about 2.0 pJ against 1.2 pJ; the wordline falls about 0.4 ns after SAE by estimate, so all 17 bitlines keep discharging well past the split, but no energy breakdown has been simulated yet), the standby current at ff_hot (3.7 uA against 1 uA; the 288 cells account for about 0.67 uA at 2.33 nA each from a block run, so about 3 uA comes from the periphery and logic, which has not been broken down yet), the drawn and extracted timing core, the model, and the planted faults.
 
-The last whole CI run (`bash .ci/run` on a fresh clone, 8 cores) took 2213 s (about 37 minutes), of which the tests and `signoff run` took 2208 s, and ended `SIGNOFF OPEN`: every failing item stands in `signoff/pending`. The six macro runs go side by side and take about 35 minutes each.
+The last whole CI run (`bash .ci/run` on a fresh clone, 8 cores, 2026-12-25) took about 2540 s (about 42 minutes), of which the tests and `signoff run` took 2534 s, and ended `SIGNOFF OPEN`: every failing item stands in `signoff/pending`. The six macro runs go side by side and take about 35 to 40 minutes each.
 
 ## 4. Building and testing
 
