@@ -9,8 +9,12 @@ read_liberty -corner slow $::env(FSM_SLOW_LIB)
 read_liberty -corner fast $::env(FSM_FAST_LIB)
 
 # Parasitics and constraints
-# The SPEF is read once for the reference-pin choice and again after the
-# constraints, because a load set after a SPEF is timed wrongly until then.
+# The SPEF is read before the constraints, so that at_mean_arrival picks its
+# reference pins on the extracted clock tree, and again after them, because
+# the timing page of 'signoff help' says that a load set after a SPEF is
+# timed wrongly until the SPEF is read again. On this layout, reading it only
+# before gave the same slacks as reading it twice, and reading it only after
+# gave 0.5 ps more setup slack and 0.3 ps more hold slack.
 read_spef -corner slow $::env(FSM_SLOW_SPEF)
 read_spef -corner fast $::env(FSM_FAST_SPEF)
 set ::clock_tree_built 1
