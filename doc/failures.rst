@@ -9,6 +9,15 @@
 Each failure below was met in simulation while the macro was built. The
 cause and the fix are given for each.
 
+Every circuit figure below is from the schematic: ngspice on the leaf-cell netlists
+and the hand-written SPICE, with no extracted layout and no model. The
+figures of single cells and amplifiers come from block decks that were run
+by hand at the corners named and are not kept in the project, so no
+committed bench reproduces them. The canary write margin is the figure of
+the ``canary_write`` bench, and the operating-point and time-point figures
+are from hand runs of the ``macro`` bench at the corners named. The FSM
+figures come from its synthesis and stock-flow runs.
+
 .. list-table::
    :header-rows: 1
    :widths: 25 40 35
