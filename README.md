@@ -47,7 +47,7 @@ The macro's pins are listed below. Every input is sampled on the rising edge of 
 
 ## 3. Results
 
-Every transistor figure below comes from the schematic: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE, with estimated wire loads and no extracted layout. The FSM timing figures come from its routed layout in the stock flow. No figure comes from a model, since the model is not built yet. The run that made them is the whole CI run of 2026-12-25 (`bash .ci/run` on a fresh clone, which calls `signoff run signoff/lucidread.toml`). It ran on the circuits, benches and configuration of this commit, and only documents changed after it. Its figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
+Every transistor figure below comes from the schematic: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE, with estimated wire loads and no extracted layout. The FSM timing figures come from its routed layout in the stock flow. No figure comes from a model, since the model is not built yet. The run that made them is the whole CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit a4dc92b, which calls `signoff run signoff/lucidread.toml`). Only documents changed after that commit. Its figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
 
 The macro figures at each corner are listed below. The calibrated code is the held RM value, one above the first code that read the canary correctly twice.
 
@@ -87,7 +87,7 @@ The results against the specification and the project's own rows are listed belo
 
 The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The main open items are the read energy (about 2.0 pJ against 1.2 pJ; the wordline falls about 0.4 ns after SAE by estimate, so all 17 bitlines keep discharging well past the split, but no energy breakdown has been simulated yet), the standby current at ff_hot (3.7 uA against 1 uA; the 288 cells account for about 0.67 uA at 2.33 nA each from a block run, so about 3 uA comes from the periphery and logic, which has not been broken down yet), the drawn and extracted timing core, the model, and the planted faults.
 
-The last whole CI run (`bash .ci/run` on a fresh clone, 8 cores, 2026-12-25) took about 2540 s (about 42 minutes), of which the tests and `signoff run` took 2534 s, and ended `SIGNOFF OPEN`: every failing item stands in `signoff/pending`. The six macro runs go side by side and take about 35 to 40 minutes each.
+The last whole CI run (`bash .ci/run` on a fresh clone beside the shared documents, 8 cores, 2026-12-25) took about 2450 s (about 41 minutes), of which the tests and `signoff run` took 2443 s, and ended `SIGNOFF OPEN`, with the lock compared and passed: every failing item stands in `signoff/pending`. The six macro runs go side by side and take about 35 to 40 minutes each.
 
 ## 4. Building and testing
 
