@@ -18,24 +18,25 @@ module lr_cal_fsm (
     IDLE   = 3'd0,
     SETTLE = 3'd1,
     WRITE  = 3'd2,
-    WAIT   = 3'd3,
-    READ1  = 3'd4,
-    READ2  = 3'd5,
-    CHECK  = 3'd6,
-    DONE   = 3'd7
+    START  = 3'd3,
+    SEARCH = 3'd4,
+    FINISH = 3'd5,
+    DONE   = 3'd6
   } phase_t;
 
   phase_t phase;
   logic   first_ok;
-  logic   pass;
+  logic   good;
   logic   last_code;
 
   // canary_q low means the stored 0 was read back
-  assign pass      = first_ok & ~canary_q;
+  assign good      = ~canary_q;
   assign last_code = &rm;
 
   // Every output is a flop, so nothing downstream sees a decode glitch.
-  // RM moves only on the edges after WAIT and CHECK, when no access was captured.
+  // RM moves on the edge that captures the next read. The bank's enables
+  // settle long before the replica wordline rises, so that read already
+  // runs at the new code. RM stays at 15 through the canary write.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase    <= IDLE;
@@ -59,43 +60,47 @@ module lr_cal_fsm (
         end
 
         WRITE: begin
-          phase  <= WAIT;
-          cal_ce <= 1'b0;
+          phase  <= START;
           cal_we <= 1'b0;
         end
 
-        WAIT: begin
-          phase  <= READ1;
-          cal_ce <= 1'b1;
-          rm     <= 4'd0;
+        START: begin
+          phase <= SEARCH;
+          rm    <= 4'd0;
         end
 
-        READ1: begin
-          phase <= READ2;
-        end
-
-        READ2: begin
-          phase    <= CHECK;
-          cal_ce   <= 1'b0;
-          first_ok <= ~canary_q;
-        end
-
-        CHECK: begin
-          // a pass adds the guard code, and a fail steps on, both capped at 15
-          if (!last_code)
-            rm <= rm + 4'd1;
-          if (pass || last_code) begin
-            phase    <= DONE;
-            cal      <= 1'b0;
-            ready    <= 1'b1;
-            cal_fail <= ~pass;
+        // One read per code. A good read is repeated once at the same code,
+        // so a code passes on two good reads in a row.
+        SEARCH: begin
+          if (good && first_ok) begin
+            phase  <= FINISH;
+            cal_ce <= 1'b0;
+            if (!last_code)
+              rm <= rm + 4'd1;
+          end else if (good) begin
+            first_ok <= 1'b1;
+          end else if (last_code) begin
+            phase    <= FINISH;
+            cal_ce   <= 1'b0;
+            cal_fail <= 1'b1;
           end else begin
-            phase  <= READ1;
-            cal_ce <= 1'b1;
+            first_ok <= 1'b0;
+            rm       <= rm + 4'd1;
           end
         end
 
+        // The held code is final one edge before READY closes the trim latches.
+        FINISH: begin
+          phase <= DONE;
+          cal   <= 1'b0;
+          ready <= 1'b1;
+        end
+
         DONE: begin
+        end
+
+        default: begin
+          phase <= IDLE;
         end
       endcase
     end

@@ -36,8 +36,8 @@ module lr_cal_fsm_tb;
   //  Canary column and macro control
   // ---------------------------------------------------------------------------
 
-  // A code passes a read from pass_from upward. At glitch_second the second
-  // read fails, at glitch_first the first read fails; 16 means never.
+  // A code passes a read from pass_from upward. At glitch_second the repeat
+  // read of a code fails, at glitch_first its first read fails; 16 means never.
   int pass_from     = 5;
   int glitch_second = -1;
   int glitch_first  = -1;
@@ -46,9 +46,12 @@ module lr_cal_fsm_tb;
   logic       access_ce = 1'b0;
   logic       access_we = 1'b0;
   logic [3:0] access_rm = 4'd0;
+  logic [3:0] last_rm = 4'd0;
+  logic       last_good = 1'b0;
   int         read_index = 0;
   int         writes = 0;
-  int         rm_moves = 0;
+  int         write_code = -1;
+  int         rm_late = 0;
 
   function automatic logic read_good(int code, int index);
     if (code == glitch_second && index == 2) return 1'b0;
@@ -56,34 +59,40 @@ module lr_cal_fsm_tb;
     return code >= pass_from;
   endfunction
 
-  // control captures CE, WE and the replica code at the edge
+  // Control captures CE and WE at the edge. RM feeds the bank directly, so
+  // an access runs at the code that has settled shortly after its edge.
   always @(posedge clk) begin
     access_ce <= rst_n & cal_ce;
     access_we <= rst_n & cal_we;
-    access_rm <= rm;
+    #0.5;
+    access_rm = rm;
   end
 
-  // canary latch takes its result late in the access cycle
+  // canary latch takes its result late in the access cycle; a read repeats
+  // the previous code only after a good read of it
   always @(posedge clk) begin
     #(PERIOD * 0.7);
     if (access_ce && access_we) begin
       writes++;
+      write_code = access_rm;
       if (access_rm == 4'd15) stored = 1'b0;
+      last_good = 1'b0;
     end else if (access_ce) begin
-      read_index = (read_index == 1) ? 2 : 1;
-      canary_q = (stored == 1'b0 && read_good(access_rm, read_index)) ? 1'b0 : 1'b1;
+      read_index = (access_rm == last_rm && last_good && read_index == 1) ? 2 : 1;
+      last_good = (stored == 1'b0) && read_good(access_rm, read_index);
+      last_rm = access_rm;
+      canary_q = ~last_good;
     end
   end
 
-  // RM may move only at an edge that captured no access
-  logic       ce_before;
-  logic [3:0] rm_before;
+  // RM may move only just after an edge, never later in a cycle
+  logic [3:0] rm_settled;
 
   always @(posedge clk) begin
-    ce_before = cal_ce;
-    rm_before = rm;
-    #1;
-    if (rst_n && ce_before && rm !== rm_before) rm_moves++;
+    #0.5;
+    rm_settled = rm;
+    #(PERIOD - 1.0);
+    if (rst_n && rm !== rm_settled) rm_late++;
   end
 
   // ---------------------------------------------------------------------------
@@ -108,31 +117,41 @@ module lr_cal_fsm_tb;
     exp_fail[cycle]  = fail;
   endtask
 
+  // Edge 1 settles, edge 2 requests the canary write at RM 15, edge 3 keeps
+  // CE for the first read, edge 4 sets RM 0 as that read is captured, and
+  // from edge 5 on each edge judges the read captured at the edge before.
   task automatic build_reference();
     int  cycle;
     int  code;
+    int  index;
     bit  done;
     expect_at(0, 1, 0, 0, 15, 0, 0);
     expect_at(1, 1, 0, 0, 15, 0, 0);
     expect_at(2, 1, 1, 1, 15, 0, 0);
-    expect_at(3, 1, 0, 0, 15, 0, 0);
-    cycle = 4;
+    expect_at(3, 1, 1, 0, 15, 0, 0);
+    expect_at(4, 1, 1, 0, 0, 0, 0);
+    cycle = 5;
     code = 0;
+    index = 1;
     done = 0;
     while (!done) begin
-      expect_at(cycle,     1, 1, 0, code, 0, 0);
-      expect_at(cycle + 1, 1, 1, 0, code, 0, 0);
-      expect_at(cycle + 2, 1, 0, 0, code, 0, 0);
-      cycle += 3;
-      if (read_good(code, 1) && read_good(code, 2)) begin
-        expect_at(cycle, 0, 0, 0, (code == 15) ? 15 : code + 1, 1, 0);
+      if (read_good(code, index) && index == 2) begin
+        expect_at(cycle,     1, 0, 0, (code == 15) ? 15 : code + 1, 0, 0);
+        expect_at(cycle + 1, 0, 0, 0, (code == 15) ? 15 : code + 1, 1, 0);
         done = 1;
+      end else if (read_good(code, index)) begin
+        index = 2;
+        expect_at(cycle, 1, 1, 0, code, 0, 0);
       end else if (code == 15) begin
-        expect_at(cycle, 0, 0, 0, 15, 1, 1);
+        expect_at(cycle,     1, 0, 0, 15, 0, 1);
+        expect_at(cycle + 1, 0, 0, 0, 15, 1, 1);
         done = 1;
       end else begin
         code++;
+        index = 1;
+        expect_at(cycle, 1, 1, 0, code, 0, 0);
       end
+      cycle++;
     end
     done_edge = cycle;
     for (int k = cycle + 1; k < MAX_EDGES; k++)
@@ -176,8 +195,10 @@ module lr_cal_fsm_tb;
     stored     = 1'b1;
     canary_q   = 1'b1;
     read_index = 0;
+    last_good  = 1'b0;
     writes     = 0;
-    rm_moves   = 0;
+    write_code = -1;
+    rm_late    = 0;
     #1;
     check({name, ": outputs at reset"}, outputs_reset());
     repeat (2) @(negedge clk);
@@ -199,8 +220,10 @@ module lr_cal_fsm_tb;
     end
     check({name, ": cycle-by-cycle sequence"}, mismatches == 0);
     check({name, ": one canary write"}, writes == 1);
+    check({name, ": canary written at RM 15"}, write_code == 15);
     check({name, ": canary holds 0"}, stored == 1'b0);
-    check({name, ": RM still during accesses"}, rm_moves == 0);
+    check({name, ": RM moves only at edges"}, rm_late == 0);
+    check({name, ": ready within 23 edges"}, done_edge <= 23);
     $display("  %s: ready at cycle %0d, RM=%0d, cal_fail=%b", name, done_edge, rm, cal_fail);
   endtask
 
