@@ -17,7 +17,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 export PDK_ROOT PDK
 
-.PHONY: all cells fsm sim test tb signoff clean
+.PHONY: all cells fsm generated sim test tb signoff crossings power clean
 
 all: cells fsm
 
@@ -39,7 +39,12 @@ build/rtl/lr_cal_fsm.v: rtl/lr_cal_fsm.sv scripts/synth_fsm.ys
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -s scripts/synth_fsm.ys
 
 build/rtl/lr_cal_fsm.spice: build/rtl/lr_cal_fsm.v scripts/gates_to_spice.py
-	$(PYTHON) scripts/gates_to_spice.py --verilog $< --cells $(STDCELL_SPICE) --top lr_cal_fsm --out $@
+	$(PYTHON) scripts/gates_to_spice.py --verilog $< --cells $(STDCELL_SPICE) --liberty $(STDCELL_LIB) --top lr_cal_fsm --out $@
+
+# committed files that scripts write; CI fails when a rerun changes one
+generated:
+	$(PYTHON) scripts/make_macro_bench.py --out benches/macro.sp
+	$(PYTHON) scripts/periphery_schematics.py
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -56,6 +61,16 @@ tb:
 
 signoff: all
 	signoff run $(CONFIG)
+
+# block benches at the crossing corners, outside CI; doc/crossings.rst keeps the result
+crossings: all
+	bash -o pipefail -c "bash scripts/crossings.sh | tee build/crossings.txt"
+
+# read energy at tt and standby at ff_hot by block, one supply each; doc/power.rst keeps the result
+power: all
+	$(PYTHON) scripts/make_power_bench.py
+	bash -o pipefail -c "signoff sim build/power/power.toml power --corner tt,ff_hot -j 2 \
+	  --out build/power/sim | tee build/power/power.txt"
 
 clean:
 	rm -rf build

@@ -5,7 +5,9 @@
 """Convert a flat Yosys gate netlist (write_verilog -noattr) to one SPICE subcircuit.
 
 Instance pins are ordered by the kit's .subckt lines rather than by Verilog
-position, because the kit puts the output first and appends VDD VSS.
+position, because the kit puts the output first and appends VDD VSS. Pin
+directions come from the kit's Liberty, since its SPICE carries none, so an
+input left unconnected stops the conversion.
 """
 
 import argparse
@@ -23,6 +25,8 @@ DECLARATION = re.compile(rf"^(input|output|inout|wire)\s*(?:\[\s*(\d+)\s*:\s*(\d
 ASSIGN = re.compile(r"^assign\s+(.+?)\s*=\s*(.+)$", re.S)
 INSTANCE = re.compile(rf"^({IDENT})\s+({IDENT})\s*\((.*)\)$", re.S)
 PIN = re.compile(rf"^\.({IDENT})\s*\((.*)\)$", re.S)
+LIBERTY_GROUP = re.compile(r'\b(cell|pin)\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{|([{}])')
+LIBERTY_DIRECTION = re.compile(r'direction\s*:\s*"?(input|output|inout|internal)"?\s*;')
 
 
 class ConversionError(Exception):
@@ -54,6 +58,43 @@ def read_cell_pins(path):
     if not cells:
         raise ConversionError(f"{path}: no .subckt found")
     return cells
+
+
+def read_pin_directions(path):
+    """Return {cell: {pin: direction}} from a Liberty library."""
+    text = Path(path).read_text()
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    directions = {}
+    stack = []
+    cell = pin = None
+    pin_start = 0
+    for match in LIBERTY_GROUP.finditer(text):
+        kind, name, brace = match.groups()
+        if kind == "cell":
+            cell = name
+            directions.setdefault(cell, {})
+            stack.append("cell")
+        elif kind == "pin":
+            pin, pin_start = name, match.end()
+            stack.append("pin")
+        elif brace == "{":
+            stack.append("group")
+        elif not stack:
+            raise ConversionError(f"{path}: unbalanced braces")
+        else:
+            closed = stack.pop()
+            if closed == "pin":
+                found = LIBERTY_DIRECTION.search(text, pin_start, match.start())
+                if cell is None or found is None:
+                    raise ConversionError(f"{path}: pin {pin} has no cell or no direction")
+                directions[cell][pin] = found.group(1)
+            elif closed == "cell":
+                cell = None
+    if stack:
+        raise ConversionError(f"{path}: unbalanced braces")
+    if not directions:
+        raise ConversionError(f"{path}: no cell found")
+    return directions
 
 
 # -----------------------------------------------------------------------------
@@ -292,8 +333,9 @@ def resolve_aliases(module, namer, path):
     return find
 
 
-def convert(verilog, cells_path, top):
+def convert(verilog, cells_path, liberty_path, top):
     cells = read_cell_pins(cells_path)
+    directions = read_pin_directions(liberty_path)
     module = parse_verilog(verilog, top)
     namer = NetNamer(module, verilog)
     find = resolve_aliases(module, namer, verilog)
@@ -308,6 +350,8 @@ def convert(verilog, cells_path, top):
     for line, cell, name, pins in module.instances:
         if cell not in cells:
             raise ConversionError(f"{verilog}:{line}: cell {cell} is not in {cells_path}")
+        if cell not in directions:
+            raise ConversionError(f"{verilog}:{line}: cell {cell} is not in {liberty_path}")
         order = cells[cell]
         extra = set(pins) - set(order)
         if extra:
@@ -319,7 +363,9 @@ def convert(verilog, cells_path, top):
             elif pin not in pins:
                 raise ConversionError(f"{verilog}:{line}: {name} leaves pin {pin} of {cell} out")
             elif pins[pin] == "":
-                # an empty connection is an unused output
+                if directions[cell].get(pin) != "output":
+                    raise ConversionError(f"{verilog}:{line}: {name} leaves {cell} pin {pin} "
+                                          f"({directions[cell].get(pin, 'no direction')}) unconnected")
                 unconnected += 1
                 nodes.append(f"nc_{unconnected}")
             else:
@@ -334,12 +380,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--verilog", required=True, help="flat gate netlist from write_verilog")
     parser.add_argument("--cells", required=True, help="kit standard-cell SPICE library")
+    parser.add_argument("--liberty", required=True, help="kit Liberty library, for pin directions")
     parser.add_argument("--top", required=True, help="module to convert")
     parser.add_argument("--out", required=True, help="SPICE file to write")
     args = parser.parse_args(argv)
 
     try:
-        text, count = convert(args.verilog, args.cells, args.top)
+        text, count = convert(args.verilog, args.cells, args.liberty, args.top)
     except (ConversionError, OSError) as error:
         print(f"gates_to_spice: error: {error}", file=sys.stderr)
         return 1

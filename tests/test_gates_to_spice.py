@@ -13,15 +13,16 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "gates_to_spice.py"
 CELLS = CASES / "gates_cells.spice"
+LIBERTY = CASES / "gates_cells.lib"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import gates_to_spice  # noqa: E402
 
 
-def run(verilog, out, cells=CELLS, top="tiny"):
+def run(verilog, out, cells=CELLS, top="tiny", liberty=LIBERTY):
     return subprocess.run(
         [sys.executable, str(SCRIPT), "--verilog", str(verilog), "--cells", str(cells),
-         "--top", top, "--out", str(out)],
+         "--liberty", str(liberty), "--top", top, "--out", str(out)],
         capture_output=True, text=True)
 
 
@@ -56,6 +57,27 @@ def test_kit_flop_puts_output_first():
     assert pins["sg13g2_nand2b_1"] == ["Y", "A_N", "B", "VDD", "VSS"]
 
 
+def test_kit_liberty_directions():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = (Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+           / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    assert kit.is_file(), f"kit Liberty missing at {kit}"
+    directions = gates_to_spice.read_pin_directions(kit)
+    assert directions["sg13g2_dfrbpq_1"] == {"Q": "output", "CLK": "input", "D": "input", "RESET_B": "input"}
+    assert directions["sg13g2_lgcp_1"]["GCLK"] == "output"
+    assert directions["sg13g2_lgcp_1"]["GATE"] == "input"
+
+
+def test_unused_output_is_allowed(tmp_path):
+    text = (CASES / "gates_small.v").read_text()
+    verilog = tmp_path / "variant.v"
+    verilog.write_text(text.replace(".Q(q[1])", ".Q()"))
+    out = tmp_path / "tiny.spice"
+    result = run(verilog, out)
+    assert result.returncode == 0, result.stderr
+    assert "X_4_ nc_1 CLK VSS RST_N VDD VSS sg13g2_dfrbpq_1" in out.read_text().splitlines()
+
+
 # -----------------------------------------------------------------------------
 #  Inputs that must fail
 # -----------------------------------------------------------------------------
@@ -78,6 +100,8 @@ def test_garbled_line_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("    .D(1'b0),\n", "", "leaves pin D"),
+    (".D(1'b0)", ".D()", "leaves sg13g2_dfrbpq_1 pin D (input) unconnected"),
+    (".A_N(d[0])", ".A_N()", "leaves sg13g2_nand2b_1 pin A_N (input) unconnected"),
     (".D(1'b0)", ".D(1'bx)", "cannot map connection"),
     ("assign alias = _0_;", "assign q[0] = clk;", "needs a buffer cell"),
     ("endmodule", "", "no endmodule"),
@@ -98,3 +122,23 @@ def test_wrong_top_fails(tmp_path):
     result = run(CASES / "gates_small.v", tmp_path / "x.spice", top="absent_top")
     assert result.returncode != 0
     assert "no module absent_top" in result.stderr
+
+
+def test_cell_missing_from_liberty_fails(tmp_path):
+    liberty = tmp_path / "short.lib"
+    text = LIBERTY.read_text()
+    start = text.index("  cell (sg13g2_a21oi_1)")
+    liberty.write_text(text[:start] + "}\n")
+    out = tmp_path / "tiny.spice"
+    result = run(CASES / "gates_small.v", out, liberty=liberty)
+    assert result.returncode != 0
+    assert "sg13g2_a21oi_1 is not in" in result.stderr
+    assert not out.exists()
+
+
+def test_unbalanced_liberty_fails(tmp_path):
+    liberty = tmp_path / "cut.lib"
+    liberty.write_text(LIBERTY.read_text().rstrip()[:-1])
+    result = run(CASES / "gates_small.v", tmp_path / "tiny.spice", liberty=liberty)
+    assert result.returncode != 0
+    assert "unbalanced braces" in result.stderr
