@@ -31,6 +31,16 @@ def test_known_flip():
     assert write_margin.flip_voltage(data) == pytest.approx(0.3005, abs=1e-4)
 
 
+def test_known_flip_at_high_supply():
+    # At VDD = 1.32 V, Q - QB falls linearly from 1.2 V to -0.1 V between
+    # BL = 0.45 V and 0.44 V, so the flip is at 0.45 - 0.01 * 1.2 / 1.3 V.
+    data = write_margin.read_sweep(CASES / "write_supply_1p32" / "write_sweep.dat")
+    assert write_margin.flip_voltage(data) == pytest.approx(0.45 - 0.01 * 1.2 / 1.3, abs=1e-5)
+    result = run_tool(CASES / "write_supply_1p32")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "flip_mv = 440.77"
+
+
 def test_printed_figure():
     result = run_tool(CASES / "write_known")
     assert result.returncode == 0, result.stderr
@@ -45,6 +55,9 @@ def test_printed_figure():
     ("write_no_flip",   "no flip"),
     ("write_truncated", "no flip"),
     ("write_garbled",   "has 2 fields"),
+    # a 95 mV cell whose sweep has Q and QB exchanged at BL = 0.6 V alone
+    ("write_glitch",    "cell flips at BL = 0.600 V and back at BL = 0.500 V"),
+    ("write_empty",     "header is not"),
 ])
 def test_bad_input_fails(case, message):
     result = run_tool(CASES / case)

@@ -33,12 +33,17 @@ def flip_voltage(data):
     if q[0] <= qb[0]:
         raise SweepError("cell does not hold 1 at the start of the sweep")
 
-    # The first crossing is the flip; Q stays low after it
+    # The first crossing is the flip, and Q must stay low to the end of the
+    # sweep, or a glitch would be taken for the flip
     difference = q - qb
     below = np.flatnonzero(difference <= 0)
     if len(below) == 0:
         raise SweepError(f"no flip down to BL = {bitline[-1]:.3f} V")
     index = below[0]
+    back = np.flatnonzero(difference[index:] > 0)
+    if len(back):
+        raise SweepError(f"cell flips at BL = {bitline[index]:.3f} V and back at "
+                         f"BL = {bitline[index + back[0]]:.3f} V")
     before, after = difference[index - 1], difference[index]
     share = before / (before - after)
     return bitline[index - 1] + share * (bitline[index] - bitline[index - 1])
