@@ -1,12 +1,13 @@
 * lucidread canary write margin testbench
-* ===========================================================================
+* =============================================================================
 *  canary_write.sp               DC bitline flip voltage of lr_canary_cell
-* ===========================================================================
+* =============================================================================
+
 .include ../build/cells/lr_canary_cell.spice
 
-* ===========================================================================
+* -----------------------------------------------------------------------------
 *  Cell holding 1, wordline and BLB high
-* ===========================================================================
+* -----------------------------------------------------------------------------
 vsup  vdd  0  {vdd}
 vwl   wl   0  {vdd}
 vblb  blb  0  {vdd}

@@ -1,10 +1,14 @@
-* sense_offset.sp: input offset of lr_sense_amp
+* lucidread sense amplifier offset testbench
+* =============================================================================
+*  sense_offset.sp               input offset of lr_sense_amp
+* =============================================================================
+
 .include ../build/cells/lr_sense_amp.spice
 .include ../build/cells/lr_dout_latch.spice
 
-* ===========================================================================
+* -----------------------------------------------------------------------------
 *  Data lines
-* ===========================================================================
+* -----------------------------------------------------------------------------
 * Both lines sit just under VDD, as after precharge and a short split. The
 * 10 kohm feed is slow against the sense time, so the lines float as in a read.
 .param dvin = 0
@@ -17,9 +21,9 @@ rdlb  dlb_in  dlb  10k
 cdl   dl      0  20f
 cdlb  dlb     0  20f
 
-* ===========================================================================
+* -----------------------------------------------------------------------------
 *  Sense enable and loads
-* ===========================================================================
+* -----------------------------------------------------------------------------
 vsae  sae_in  0  pulse(0 {vdd} 1n 100p 100p 3n 8n)
 rsae  sae_in  sae  200
 vrd   rd_in   0  {vdd}

@@ -1,21 +1,22 @@
 * lucidread read SNM testbench
-* ===========================================================================
+* =============================================================================
 *  snm.sp                        read butterfly of lr_bitcell
-* ===========================================================================
+* =============================================================================
+
 .include ../build/cells/lr_bitcell.spice
 
-* ===========================================================================
+* -----------------------------------------------------------------------------
 *  Cell under read bias
-* ===========================================================================
+* -----------------------------------------------------------------------------
 vsup  vdd  0  {vdd}
 vwl   wl   0  {vdd}
 vbl   bl   0  {vdd}
 vblb  blb  0  {vdd}
 xdut  bl blb wl vdd 0  lr_bitcell
 
-* ===========================================================================
+* -----------------------------------------------------------------------------
 *  Storage node forcing
-* ===========================================================================
+* -----------------------------------------------------------------------------
 * One swept source reaches either storage node through its own resistor.
 * The resistor of the side not forced is raised to 1 Tohm between sweeps,
 * so one instance, with one mismatch draw, gives both halves of the butterfly.

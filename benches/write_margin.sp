@@ -1,12 +1,13 @@
 * lucidread DC write margin testbench
-* ===========================================================================
+* =============================================================================
 *  write_margin.sp               DC bitline flip voltage of lr_bitcell
-* ===========================================================================
+* =============================================================================
+
 .include ../build/cells/lr_bitcell.spice
 
-* ===========================================================================
+* -----------------------------------------------------------------------------
 *  Cell holding 1, wordline and BLB high
-* ===========================================================================
+* -----------------------------------------------------------------------------
 vsup  vdd  0  {vdd}
 vwl   wl   0  {vdd}
 vblb  blb  0  {vdd}

@@ -57,54 +57,6 @@ ROOT = str(Path(__file__).resolve().parent.parent / "cells") + "/"
 P = dict(SA_ISO_W=0.6, SA_N_W=1.2, SA_N_L=0.26, SA_P_W=0.6, SA_P_L=0.26, SA_TAIL_W=2.0,
          CAN_N1_W=1.2, CAN_N1_L=0.26, CAN_N2_W=1.2, CAN_N2_L=0.26, CAN_P1_W=0.6, CAN_P2_W=0.6, LAT_STACK_W=1.0, LAT_KP_W=0.4, CAN_ISO1_W=1.85, CAN_ISO2_W=0.6)
 
-# precharge
-write(ROOT + "lr_precharge.sch", "lr_precharge.sch  bitline precharge and equaliser",
-      [("io", "BL"), ("io", "BLB"), ("i", "PCH_N"), ("io", "VDD")],
-      grid([
-          ("p", "MPBL", "BL", "PCH_N", "VDD", "VDD", 0.5, 0.13,
-           "restores 20 fF from 0 V in under 1 ns at ss_cold"),
-          ("p", "MPBLB", "BLB", "PCH_N", "VDD", "VDD", 0.5, 0.13,
-           "same as MPBL"),
-          ("p", "MPEQ", "BL", "PCH_N", "BLB", "VDD", 0.3, 0.13,
-           "equaliser, shares charge between the lines; small to keep PCH_N load down"),
-      ]))
-
-# column mux
-mux = []
-for i in range(4):
-    for side, line in (("", "BL"), ("B", "BLB")):
-        data = "DL" if side == "" else "DLB"
-        mux.append(("n", f"MN{line}{i}", f"{line}{i}", f"SEL{i}", data, "VSS", 0.6, 0.13,
-                    "passes the write low; with the driver stack pulls 20 fF low in 0.3 ns at ss_cold"))
-        mux.append(("p", f"MP{line}{i}", f"{line}{i}", f"SEL{i}_N", data, "VDD", 0.6, 0.13,
-                    "passes the small split near VDD where the NMOS is cut off"))
-write(ROOT + "lr_colmux.sch", "lr_colmux.sch  4:1 column transmission gates",
-      [("io", f"{l}{i}") for i in range(4) for l in ("BL", "BLB")]
-      + [("i", f"SEL{i}") for i in range(4)] + [("i", f"SEL{i}_N") for i in range(4)]
-      + [("io", "DL"), ("io", "DLB"), ("io", "VDD"), ("io", "VSS")],
-      grid(mux))
-
-# write driver
-write(ROOT + "lr_write_driver.sch", "lr_write_driver.sch  data-line write driver and precharge",
-      [("io", "DL"), ("io", "DLB"), ("i", "D"), ("i", "WDEN"), ("i", "PCH_N"), ("io", "VDD"), ("io", "VSS")],
-      grid([
-          ("p", "MPDN", "D_N", "D", "VDD", "VDD", 0.3, 0.13, "data inverter"),
-          ("n", "MNDN", "D_N", "D", "VSS", "VSS", 0.2, 0.13, "data inverter"),
-          ("p", "MPXL", "DL", "DLB", "VDD", "VDD", 0.3, 0.13,
-           "keeper of the high data line; weak against the 1.2 um stack"),
-          ("p", "MPXLB", "DLB", "DL", "VDD", "VDD", 0.3, 0.13, "same as MPXL"),
-          ("n", "MNEL", "DL", "WDEN", "STACK", "VSS", 1.2, 0.13,
-           "enable, series with data; sized with the mux leg for 20 fF", ("s",)),
-          ("n", "MNDL", "STACK", "D_N", "VSS", "VSS", 1.2, 0.13, "D = 0 pulls DL", ("d",)),
-          ("n", "MNELB", "DLB", "WDEN", "STACKB", "VSS", 1.2, 0.13, "same as MNEL", ("s",)),
-          ("n", "MNDLB", "STACKB", "D", "VSS", "VSS", 1.2, 0.13, "D = 1 pulls DLB", ("d",)),
-          ("p", "MPPL", "DL", "PCH_N", "VDD", "VDD", 0.4, 0.13,
-           "restores the data line after a write so no low level reaches the next read"),
-          ("p", "MPPLB", "DLB", "PCH_N", "VDD", "VDD", 0.4, 0.13, "same as MPPL"),
-          ("p", "MPEQ", "DL", "PCH_N", "DLB", "VDD", 0.3, 0.13, "data-line equaliser"),
-      ]))
-
-
 def amplifier(name, title, n1w, n1l, n2w, n2l, p1w, p2w, note1, note2, iso1=None, iso2=None,
               iso_note="isolation, open in reset so SN follows DL; off at SAE"):
     iso1 = iso1 or P["SA_ISO_W"]
@@ -137,28 +89,80 @@ def amplifier(name, title, n1w, n1l, n2w, n2l, p1w, p2w, note1, note2, iso1=None
           ]))
 
 
-amplifier("lr_sense_amp", "lr_sense_amp.sch  latch sense amplifier",
-          P["SA_N_W"], P["SA_N_L"], P["SA_N_W"], P["SA_N_L"], P["SA_P_W"], P["SA_P_W"],
-          "latch pair; area for 3 sigma offset under 40 mV", "same as MNL")
-amplifier("lr_sense_amp_canary", "lr_sense_amp_canary.sch  skewed latch sense amplifier",
-          P["CAN_N1_W"], P["CAN_N1_L"], P["CAN_N2_W"], P["CAN_N2_L"], P["CAN_P1_W"], P["CAN_P2_W"],
-          "latch pair; same as lr_sense_amp",
-          "same as MNL", P["CAN_ISO1_W"], P["CAN_ISO2_W"],
-          "isolation on the DL side, 3x wide: skews 100 to 130 mV against a read of 0 at every corner")
+def main():
+    # precharge
+    write(ROOT + "lr_precharge.sch", "lr_precharge.sch  bitline precharge and equaliser",
+          [("io", "BL"), ("io", "BLB"), ("i", "PCH_N"), ("io", "VDD")],
+          grid([
+              ("p", "MPBL", "BL", "PCH_N", "VDD", "VDD", 0.5, 0.13,
+               "restores 20 fF from 0 V in under 1 ns at ss_cold"),
+              ("p", "MPBLB", "BLB", "PCH_N", "VDD", "VDD", 0.5, 0.13,
+               "same as MPBL"),
+              ("p", "MPEQ", "BL", "PCH_N", "BLB", "VDD", 0.3, 0.13,
+               "equaliser, shares charge between the lines; small to keep PCH_N load down"),
+          ]))
 
-# output latch
-write(ROOT + "lr_dout_latch.sch", "lr_dout_latch.sch  read data output latch",
-      [("i", "SO"), ("i", "SOB"), ("i", "RD"), ("o", "Q"), ("io", "VDD"), ("io", "VSS")],
-      grid([
-          ("n", "MNS1", "XB", "SO", "S1", "VSS", P["LAT_STACK_W"], 0.13, "set stack; overpowers MPKB at sf_cold", ("s",)),
-          ("n", "MNS2", "S1", "RD", "VSS", "VSS", P["LAT_STACK_W"], 0.13, "takes the amplifier on reads only", ("d",)),
-          ("n", "MNR1", "X", "SOB", "R1", "VSS", P["LAT_STACK_W"], 0.13, "reset stack", ("s",)),
-          ("n", "MNR2", "R1", "RD", "VSS", "VSS", P["LAT_STACK_W"], 0.13, "reset stack", ("d",)),
-          ("p", "MPK", "X", "XB", "VDD", "VDD", P["LAT_KP_W"], 0.13,
-           "keeper pull-up; also lifts X after a set, so it sets the speed of Q falling"),
-          ("n", "MNK", "X", "XB", "VSS", "VSS", 0.2, 0.13, "keeper"),
-          ("p", "MPKB", "XB", "X", "VDD", "VDD", P["LAT_KP_W"], 0.13, "same as MPK"),
-          ("n", "MNKB", "XB", "X", "VSS", "VSS", 0.2, 0.13, "keeper"),
-          ("p", "MPQ", "Q", "XB", "VDD", "VDD", 1.2, 0.13, "drives 10 fF and a kit buffer"),
-          ("n", "MNQ", "Q", "XB", "VSS", "VSS", 0.6, 0.13, "drives 10 fF and a kit buffer"),
-      ]))
+    # column mux
+    mux = []
+    for i in range(4):
+        for side, line in (("", "BL"), ("B", "BLB")):
+            data = "DL" if side == "" else "DLB"
+            mux.append(("n", f"MN{line}{i}", f"{line}{i}", f"SEL{i}", data, "VSS", 0.6, 0.13,
+                        "passes the write low; with the driver stack pulls 20 fF low in 0.3 ns at ss_cold"))
+            mux.append(("p", f"MP{line}{i}", f"{line}{i}", f"SEL{i}_N", data, "VDD", 0.6, 0.13,
+                        "passes the small split near VDD where the NMOS is cut off"))
+    write(ROOT + "lr_colmux.sch", "lr_colmux.sch  4:1 column transmission gates",
+          [("io", f"{l}{i}") for i in range(4) for l in ("BL", "BLB")]
+          + [("i", f"SEL{i}") for i in range(4)] + [("i", f"SEL{i}_N") for i in range(4)]
+          + [("io", "DL"), ("io", "DLB"), ("io", "VDD"), ("io", "VSS")],
+          grid(mux))
+
+    # write driver
+    write(ROOT + "lr_write_driver.sch", "lr_write_driver.sch  data-line write driver and precharge",
+          [("io", "DL"), ("io", "DLB"), ("i", "D"), ("i", "WDEN"), ("i", "PCH_N"), ("io", "VDD"), ("io", "VSS")],
+          grid([
+              ("p", "MPDN", "D_N", "D", "VDD", "VDD", 0.3, 0.13, "data inverter"),
+              ("n", "MNDN", "D_N", "D", "VSS", "VSS", 0.2, 0.13, "data inverter"),
+              ("p", "MPXL", "DL", "DLB", "VDD", "VDD", 0.3, 0.13,
+               "keeper of the high data line; weak against the 1.2 um stack"),
+              ("p", "MPXLB", "DLB", "DL", "VDD", "VDD", 0.3, 0.13, "same as MPXL"),
+              ("n", "MNEL", "DL", "WDEN", "STACK", "VSS", 1.2, 0.13,
+               "enable, series with data; sized with the mux leg for 20 fF", ("s",)),
+              ("n", "MNDL", "STACK", "D_N", "VSS", "VSS", 1.2, 0.13, "D = 0 pulls DL", ("d",)),
+              ("n", "MNELB", "DLB", "WDEN", "STACKB", "VSS", 1.2, 0.13, "same as MNEL", ("s",)),
+              ("n", "MNDLB", "STACKB", "D", "VSS", "VSS", 1.2, 0.13, "D = 1 pulls DLB", ("d",)),
+              ("p", "MPPL", "DL", "PCH_N", "VDD", "VDD", 0.4, 0.13,
+               "restores the data line after a write so no low level reaches the next read"),
+              ("p", "MPPLB", "DLB", "PCH_N", "VDD", "VDD", 0.4, 0.13, "same as MPPL"),
+              ("p", "MPEQ", "DL", "PCH_N", "DLB", "VDD", 0.3, 0.13, "data-line equaliser"),
+          ]))
+
+    amplifier("lr_sense_amp", "lr_sense_amp.sch  latch sense amplifier",
+              P["SA_N_W"], P["SA_N_L"], P["SA_N_W"], P["SA_N_L"], P["SA_P_W"], P["SA_P_W"],
+              "latch pair; area for 3 sigma offset under 40 mV", "same as MNL")
+    amplifier("lr_sense_amp_canary", "lr_sense_amp_canary.sch  skewed latch sense amplifier",
+              P["CAN_N1_W"], P["CAN_N1_L"], P["CAN_N2_W"], P["CAN_N2_L"], P["CAN_P1_W"], P["CAN_P2_W"],
+              "latch pair; same as lr_sense_amp",
+              "same as MNL", P["CAN_ISO1_W"], P["CAN_ISO2_W"],
+              "isolation on the DL side, 3x wide: skews 100 to 130 mV against a read of 0 at every corner")
+
+    # output latch
+    write(ROOT + "lr_dout_latch.sch", "lr_dout_latch.sch  read data output latch",
+          [("i", "SO"), ("i", "SOB"), ("i", "RD"), ("o", "Q"), ("io", "VDD"), ("io", "VSS")],
+          grid([
+              ("n", "MNS1", "XB", "SO", "S1", "VSS", P["LAT_STACK_W"], 0.13, "set stack; overpowers MPKB at sf_cold", ("s",)),
+              ("n", "MNS2", "S1", "RD", "VSS", "VSS", P["LAT_STACK_W"], 0.13, "takes the amplifier on reads only", ("d",)),
+              ("n", "MNR1", "X", "SOB", "R1", "VSS", P["LAT_STACK_W"], 0.13, "reset stack", ("s",)),
+              ("n", "MNR2", "R1", "RD", "VSS", "VSS", P["LAT_STACK_W"], 0.13, "reset stack", ("d",)),
+              ("p", "MPK", "X", "XB", "VDD", "VDD", P["LAT_KP_W"], 0.13,
+               "keeper pull-up; also lifts X after a set, so it sets the speed of Q falling"),
+              ("n", "MNK", "X", "XB", "VSS", "VSS", 0.2, 0.13, "keeper"),
+              ("p", "MPKB", "XB", "X", "VDD", "VDD", P["LAT_KP_W"], 0.13, "same as MPK"),
+              ("n", "MNKB", "XB", "X", "VSS", "VSS", 0.2, 0.13, "keeper"),
+              ("p", "MPQ", "Q", "XB", "VDD", "VDD", 1.2, 0.13, "drives 10 fF and a kit buffer"),
+              ("n", "MNQ", "Q", "XB", "VSS", "VSS", 0.6, 0.13, "drives 10 fF and a kit buffer"),
+          ]))
+
+
+if __name__ == "__main__":
+    main()
