@@ -10,7 +10,7 @@ from pathlib import Path
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 RESET_RELEASE_NS = 12.0
-LAST_CAL_EDGE = 52          # code 15 is decided at this clock edge
+LAST_CAL_EDGE = 22          # READY after a pass first found at code 15
 STANDBY_SETTLE_NS = 20.0
 STANDBY_WINDOW_NS = 20.0
 ROWS, COLUMNS, BITS = 16, 4, 4
@@ -41,16 +41,23 @@ def sequence():
     return phase_one + phase_two
 
 
-def pwl(points):
-    """A PWL from (time_ns, level) steps, each edge EDGE_NS long."""
+def pwl(name, points):
+    """A PWL source from (time_ns, level) steps, each edge EDGE_NS long, one step a line."""
     volts = {0: "0", 1: "{vdd}"}
-    text, level = ["0 0"], 0
+    lines, level = [f"vs_{name} s_{name} 0 pwl(0 0"], 0
     for time, new in points:
         if new != level:
-            text.append(f"{time:.3f}n {volts[level]}")
-            text.append(f"{time + EDGE_NS:.3f}n {volts[new]}")
+            lines.append(f"+ {time:.3f}n {volts[level]} {time + EDGE_NS:.3f}n {volts[new]}")
             level = new
-    return " ".join(text)
+    lines[-1] += ")"
+    return lines
+
+
+def clock(pulses):
+    """The clock as a pulse train that stops after the given number of pulses."""
+    high = PERIOD_NS / 2 - EDGE_NS
+    return [f"vs_clk s_clk 0 pulse(0 {{vdd}} {PERIOD_NS / 2:.3f}n {EDGE_NS:.3f}n {EDGE_NS:.3f}n "
+            f"{high:.3f}n {PERIOD_NS:.3f}n {pulses})"]
 
 
 def stepped(values, first_edge):
@@ -115,10 +122,7 @@ def main():
         "* " + "-" * 77,
     ]
 
-    clock = []
-    for index in range(last_edge + 2):
-        clock += [(edge_ns(index), 1), (edge_ns(index) + PERIOD_NS / 2, 0)]
-    stimulus = {"clk": clock, "rst_n": [(RESET_RELEASE_NS, 1)]}
+    stimulus = {"rst_n": [(RESET_RELEASE_NS, 1)]}
     ce = [1] * len(accesses) + [0]
     we = [int(kind == "write") for kind, *_ in accesses] + [0]
     stimulus["ce"] = stepped(ce, first)
@@ -129,8 +133,10 @@ def main():
     for bit in range(BITS):
         values = [(data >> bit) & 1 if kind == "write" else 0 for kind, _, _, data in accesses] + [0]
         stimulus[f"d{bit}"] = stepped(values, first)
+    lines += clock(last_edge + 2)
+    lines.append("xb_clk clk s_clk vddb 0 sg13g2_buf_1")
     for name, points in stimulus.items():
-        lines.append(f"vs_{name} s_{name} 0 pwl({pwl(points)})")
+        lines += pwl(name, points)
         lines.append(f"xb_{name} {name} s_{name} vddb 0 sg13g2_buf_1")
     lines += [
         "",
@@ -176,12 +182,14 @@ def main():
         for bit in range(BITS):
             for side in ("bl", "blb"):
                 saved.add(f"v(xm.xarr.xg{bit}.{side}{column})")
+            saved.add(f"v(xm.xarr.xg{bit}.dl)")
+            saved.add(f"v(xm.xarr.xg{bit}.dlb)")
     lines.append(".save " + " ".join(sorted(saved)))
     for start in range(0, len(nodes), 8):
         lines.append(".save " + " ".join(f"v({cell}.q) v({cell}.qb)" for cell, _ in nodes[start:start + 8]))
 
     lines += ["", "* " + "-" * 77, "*  Measures", "* " + "-" * 77]
-    errors, access, splits, charges = [], [], [], []
+    errors, access, splits, data_splits, lows, charges = [], [], [], [], [], []
     read_number = 0
     for offset, (kind, row, column, data) in enumerate(accesses):
         edge = edge_ns(first + offset)
@@ -205,6 +213,15 @@ def main():
             high, low = ("bl", "blb") if expect else ("blb", "bl")
             lines.append(f".meas tran sp{k}_{bit} param='{high}{k}_{bit} - {low}{k}_{bit}'")
             splits.append(f"sp{k}_{bit}")
+            for side in ("dl", "dlb"):
+                lines.append(f".meas tran {side}{k}_{bit} find v(xm.xarr.xg{bit}.{side}) "
+                             f"when v(xm.sae)='vdd/2' rise=1 td={edge:.3f}n")
+            data_high, data_low = ("dl", "dlb") if expect else ("dlb", "dl")
+            lines.append(f".meas tran ds{k}_{bit} param='{data_high}{k}_{bit} - {data_low}{k}_{bit}'")
+            data_splits.append(f"ds{k}_{bit}")
+            lines.append(f".meas tran bm{k}_{bit} min v(xm.xarr.xg{bit}.{low}{column}) "
+                         f"from={edge:.3f}n to={edge + PERIOD_NS:.3f}n")
+            lows.append(f"bm{k}_{bit}")
         lines.append(f".meas tran qc{k} integ i(vdd) from={edge - 0.5:.3f}n to={edge + PERIOD_NS - 0.5:.3f}n")
         charges.append(f"qc{k}")
 
@@ -223,6 +240,8 @@ def main():
         "* read figures",
         ".meas tran bit_errors param='" + " + ".join(errors) + "'",
         f".meas tran split_mv param='1000 * {balanced('min', splits)}'",
+        f".meas tran dl_split_mv param='1000 * {balanced('min', data_splits)}'",
+        f".meas tran bl_low_mv param='1000 * {balanced('min', lows)}'",
         f".meas tran access_ns param='1e9 * {balanced('max', access)}'",
         f".meas tran read_energy_pj param='-1e12 * vdd * ({' + '.join(charges)}) / {len(charges)}'",
         "",
@@ -232,13 +251,16 @@ def main():
         "",
         "* cells left between the rails",
     ]
+    # A cell is decided when both nodes stay near opposite rails through the
+    # whole window, either way round.
     undecided = []
+    window = f"from={window_start:.2f}n to={stop_ns:.2f}n"
     for index, (cell, _) in enumerate(nodes):
         for side in ("q", "qb"):
-            name = f"u{side}{index}"
-            lines.append(f".meas tran {name} find v({cell}.{side}) at={end:.2f}n")
-        lines.append(f".meas tran un{index} param='(uq{index} > 0.2 * vdd && uq{index} < 0.8 * vdd) || "
-                     f"(uqb{index} > 0.2 * vdd && uqb{index} < 0.8 * vdd) ? 1 : 0'")
+            lines.append(f".meas tran lo{side}{index} min v({cell}.{side}) {window}")
+            lines.append(f".meas tran hi{side}{index} max v({cell}.{side}) {window}")
+        lines.append(f".meas tran un{index} param='(loq{index} > 0.8 * vdd && hiqb{index} < 0.2 * vdd) || "
+                     f"(hiq{index} < 0.2 * vdd && loqb{index} > 0.8 * vdd) ? 0 : 1'")
         undecided.append(f"un{index}")
     for start in range(0, len(undecided), 32):
         part = undecided[start:start + 32]
