@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {lr_rm_unit.sch: replica pull-down unit} -400 -320 0 0 0.4 0.4 {}
-T {Stack of the bitcell PG over its PD, so the unit current tracks the cell read current} -400 -280 0 0 0.25 0.25 {}
+T {Stack of the bitcell PG over its PD, so the unit current tracks the cell read current and turns on with the wordline as a cell does} -400 -280 0 0 0.25 0.25 {}
+T {Unit current with RBL at VDD: 55 uA at tt, 30 uA at ss_cold, 78 uA at ff_hot; about 41 uA averaged over the fall to the trip point at tt} -400 -250 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -200 0 0 {name=p1 lab=RBL}
 C {ipin.sym} -500 -170 0 0 {name=p2 lab=RWL}
 C {ipin.sym} -500 -140 0 0 {name=p3 lab=EN}

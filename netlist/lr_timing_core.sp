@@ -7,7 +7,10 @@
 * -----------------------------------------------------------------------------
 *  RBL precharge
 * -----------------------------------------------------------------------------
-xpre   RBL RBLB PCH_N VDD  lr_precharge
+* Three precharge cells restore the MIM load before the next access
+xpre0  RBL RBLB PCH_N VDD  lr_precharge
+xpre1  RBL RBLB PCH_N VDD  lr_precharge
+xpre2  RBL RBLB PCH_N VDD  lr_precharge
 
 * -----------------------------------------------------------------------------
 *  Replica load column
@@ -35,7 +38,9 @@ xrl15  RBL RBLB VDD VSS  lr_replica_cell
 *  Pull-down bank
 * -----------------------------------------------------------------------------
 * RM[i] = 1 switches its units off, so the bank holds 16 - RM units and
-* code 0 is the fastest.
+* code 0 is the fastest. A unit is a cell read path (about 41 uA averaged
+* over the fall to the trip point at tt), so the fall takes about
+* 1.1 ns / (16 - RM) at tt on top of a fixed 0.16 ns.
 xen0   EN0 RM0 VDD VSS  sg13g2_inv_1
 xen1   EN1 RM1 VDD VSS  sg13g2_inv_1
 xen2   EN2 RM2 VDD VSS  sg13g2_inv_1
@@ -61,9 +66,11 @@ xu3_7  RBL RWL EN3 VSS  lr_rm_unit
 * -----------------------------------------------------------------------------
 *  RBL load
 * -----------------------------------------------------------------------------
-* The added MIM load sets how far the array splits while RBL falls to the
-* trip point. Its size places the typical calibrated code mid-range.
-xcadd  RBL VSS  cap_cmim w=2u l=2u
+* RBL is about 93 fF in all: 75 fF of MIM and 18 fF of cells, units, wire,
+* precharge and trip gate. A 0.5 V fall to the trip point at 41 uA a unit
+* takes 1.1 ns at code 15 and 70 ps at code 0, so each code step is at least
+* 2 % of the RWL to SAE delay.
+xcadd  RBL VSS  cap_cmim w=7u l=7u
 * RBL wire, 16 rows of 2.4 um on Metal2 at 0.2 fF/um
 xcwire RBL VSS  cparasitic c=7.7f
 

@@ -1,0 +1,288 @@
+* lucidread timing core testbench
+* =============================================================================
+*  timing_core.sp                replica timer delay over the 16 RM codes
+* =============================================================================
+.include ../netlist/lr_row_decoder.sp
+.include ../netlist/lr_timing_core.sp
+
+.param vdd=1.2
+
+* -----------------------------------------------------------------------------
+*  Supplies
+* -----------------------------------------------------------------------------
+* Decoder, core and amplifiers on their own supplies, so each energy is its own
+vdec   vdd_dec  0 {vdd}
+vcore  vdd_core 0 {vdd}
+vsa    vdd_sa   0 {vdd}
+vbench vddb     0 {vdd}
+vbl    vdd_bl   0 {vdd}
+
+* -----------------------------------------------------------------------------
+*  Stimulus through kit buffers
+* -----------------------------------------------------------------------------
+* One access per code, 6 ns apart, after one warm-up access at code 0.
+* RM moves while PCH_N precharges RBL.
+vs_wlen  s_wlen  0 pwl(0 0 2.300n 0 2.400n {vdd} 6.400n {vdd} 6.500n 0 8.300n 0 8.400n {vdd} 12.400n {vdd} 12.500n 0 14.300n 0 14.400n {vdd} 18.400n {vdd} 18.500n 0 20.300n 0 20.400n {vdd} 24.400n {vdd} 24.500n 0 26.300n 0 26.400n {vdd} 30.400n {vdd} 30.500n 0 32.300n 0 32.400n {vdd} 36.400n {vdd} 36.500n 0 38.300n 0 38.400n {vdd} 42.400n {vdd} 42.500n 0 44.300n 0 44.400n {vdd} 48.400n {vdd} 48.500n 0 50.300n 0 50.400n {vdd} 54.400n {vdd} 54.500n 0 56.300n 0 56.400n {vdd} 60.400n {vdd} 60.500n 0 62.300n 0 62.400n {vdd} 66.400n {vdd} 66.500n 0 68.300n 0 68.400n {vdd} 72.400n {vdd} 72.500n 0 74.300n 0 74.400n {vdd} 78.400n {vdd} 78.500n 0 80.300n 0 80.400n {vdd} 84.400n {vdd} 84.500n 0 86.300n 0 86.400n {vdd} 90.400n {vdd} 90.500n 0 92.300n 0 92.400n {vdd} 96.400n {vdd} 96.500n 0 98.300n 0 98.400n {vdd} 102.400n {vdd} 102.500n 0)
+xb_wlen  wlen  s_wlen  vddb 0  sg13g2_buf_1
+vs_pch   s_pch   0 pwl(0 0 2.000n 0 2.100n {vdd} 6.800n {vdd} 6.900n 0 8.000n 0 8.100n {vdd} 12.800n {vdd} 12.900n 0 14.000n 0 14.100n {vdd} 18.800n {vdd} 18.900n 0 20.000n 0 20.100n {vdd} 24.800n {vdd} 24.900n 0 26.000n 0 26.100n {vdd} 30.800n {vdd} 30.900n 0 32.000n 0 32.100n {vdd} 36.800n {vdd} 36.900n 0 38.000n 0 38.100n {vdd} 42.800n {vdd} 42.900n 0 44.000n 0 44.100n {vdd} 48.800n {vdd} 48.900n 0 50.000n 0 50.100n {vdd} 54.800n {vdd} 54.900n 0 56.000n 0 56.100n {vdd} 60.800n {vdd} 60.900n 0 62.000n 0 62.100n {vdd} 66.800n {vdd} 66.900n 0 68.000n 0 68.100n {vdd} 72.800n {vdd} 72.900n 0 74.000n 0 74.100n {vdd} 78.800n {vdd} 78.900n 0 80.000n 0 80.100n {vdd} 84.800n {vdd} 84.900n 0 86.000n 0 86.100n {vdd} 90.800n {vdd} 90.900n 0 92.000n 0 92.100n {vdd} 96.800n {vdd} 96.900n 0 98.000n 0 98.100n {vdd} 102.800n {vdd} 102.900n 0)
+xb_pch   pch_n s_pch   vddb 0  sg13g2_buf_2
+vs_rm0   s_rm0   0 pwl(0 0 13.300n 0 13.400n {vdd} 19.300n {vdd} 19.400n 0 25.300n 0 25.400n {vdd} 31.300n {vdd} 31.400n 0 37.300n 0 37.400n {vdd} 43.300n {vdd} 43.400n 0 49.300n 0 49.400n {vdd} 55.300n {vdd} 55.400n 0 61.300n 0 61.400n {vdd} 67.300n {vdd} 67.400n 0 73.300n 0 73.400n {vdd} 79.300n {vdd} 79.400n 0 85.300n 0 85.400n {vdd} 91.300n {vdd} 91.400n 0 97.300n 0 97.400n {vdd})
+xb_rm0   rm0  s_rm0   vddb 0  sg13g2_buf_1
+vs_rm1   s_rm1   0 pwl(0 0 19.300n 0 19.400n {vdd} 31.300n {vdd} 31.400n 0 43.300n 0 43.400n {vdd} 55.300n {vdd} 55.400n 0 67.300n 0 67.400n {vdd} 79.300n {vdd} 79.400n 0 91.300n 0 91.400n {vdd})
+xb_rm1   rm1  s_rm1   vddb 0  sg13g2_buf_1
+vs_rm2   s_rm2   0 pwl(0 0 31.300n 0 31.400n {vdd} 55.300n {vdd} 55.400n 0 79.300n 0 79.400n {vdd})
+xb_rm2   rm2  s_rm2   vddb 0  sg13g2_buf_1
+vs_rm3   s_rm3   0 pwl(0 0 55.300n 0 55.400n {vdd})
+xb_rm3   rm3  s_rm3   vddb 0  sg13g2_buf_1
+
+* Row 0 of a read
+vs_low   s_low   0 0
+vs_high  s_high  0 {vdd}
+xb_a2    a2    s_low   vddb 0  sg13g2_buf_1
+xb_a3    a3    s_low   vddb 0  sg13g2_buf_1
+xb_a4    a4    s_low   vddb 0  sg13g2_buf_1
+xb_a5    a5    s_low   vddb 0  sg13g2_buf_1
+xb_rd    rd    s_high  vddb 0  sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
+*  Row decoder and timing core
+* -----------------------------------------------------------------------------
+xdec  a2 a3 a4 a5 wlen sae rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
++     wl12 wl13 wl14 wl15 rwl vdd_dec 0  lr_row_decoder
+xtc   rwl rm0 rm1 rm2 rm3 pch_n sae vdd_core 0  lr_timing_core
+
+* -----------------------------------------------------------------------------
+*  Loads
+* -----------------------------------------------------------------------------
+* Row 0 carries its 16 cells and the canary cell, bitlines held at VDD
+xw0    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw1    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw2    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw3    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw4    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw5    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw6    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw7    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw8    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw9    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw10   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw11   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw12   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw13   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw14   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw15   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xwk    vdd_bl vdd_bl wl0 vdd_bl 0  lr_canary_cell
+
+* Five amplifiers on SAE, their data lines held near precharge through
+* precharge-sized devices, 100 mV apart so each latch resolves
+vdl    dl_src  0 {vdd}
+vdlb   dlb_src 0 {vdd-0.1}
+xpl0   dl0  0 dl_src  vdd_sa  sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xplb0  dlb0 0 dlb_src vdd_sa  sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcdl0  dl0  0  cparasitic c=3.5f
+xcdlb0 dlb0 0  cparasitic c=3.5f
+xpl1   dl1  0 dl_src  vdd_sa  sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xplb1  dlb1 0 dlb_src vdd_sa  sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcdl1  dl1  0  cparasitic c=3.5f
+xcdlb1 dlb1 0  cparasitic c=3.5f
+xpl2   dl2  0 dl_src  vdd_sa  sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xplb2  dlb2 0 dlb_src vdd_sa  sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcdl2  dl2  0  cparasitic c=3.5f
+xcdlb2 dlb2 0  cparasitic c=3.5f
+xpl3   dl3  0 dl_src  vdd_sa  sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xplb3  dlb3 0 dlb_src vdd_sa  sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcdl3  dl3  0  cparasitic c=3.5f
+xcdlb3 dlb3 0  cparasitic c=3.5f
+xpl4   dl4  0 dl_src  vdd_sa  sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xplb4  dlb4 0 dlb_src vdd_sa  sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcdl4  dl4  0  cparasitic c=3.5f
+xcdlb4 dlb4 0  cparasitic c=3.5f
+xsa0   dl0 dlb0 sae so0 sob0 vdd_sa 0  lr_sense_amp
+xsa1   dl1 dlb1 sae so1 sob1 vdd_sa 0  lr_sense_amp
+xsa2   dl2 dlb2 sae so2 sob2 vdd_sa 0  lr_sense_amp
+xsa3   dl3 dlb3 sae so3 sob3 vdd_sa 0  lr_sense_amp
+xsa4   dl4 dlb4 sae so4 sob4 vdd_sa 0  lr_sense_amp_canary
+* SAE across 17 columns and its feed: 10 fF
+xcsae  sae 0  cparasitic c=10f
+
+* Copy of the SAE driver for its DC switching point
+vvm    rbl_dc 0 {vdd}
+xvm    rbl_dc sae_dc vdd_sa 0  lr_sae_driver
+
+* Storage nodes preset so no cell starts at its metastable point
+.ic v(xtc.xrl0.q)=0 v(xtc.xrl0.qb)={vdd} v(xtc.xrl1.q)=0 v(xtc.xrl1.qb)={vdd} v(xtc.xrl2.q)=0 v(xtc.xrl2.qb)={vdd} v(xtc.xrl3.q)=0 v(xtc.xrl3.qb)={vdd}
+.ic v(xtc.xrl4.q)=0 v(xtc.xrl4.qb)={vdd} v(xtc.xrl5.q)=0 v(xtc.xrl5.qb)={vdd} v(xtc.xrl6.q)=0 v(xtc.xrl6.qb)={vdd} v(xtc.xrl7.q)=0 v(xtc.xrl7.qb)={vdd}
+.ic v(xtc.xrl8.q)=0 v(xtc.xrl8.qb)={vdd} v(xtc.xrl9.q)=0 v(xtc.xrl9.qb)={vdd} v(xtc.xrl10.q)=0 v(xtc.xrl10.qb)={vdd} v(xtc.xrl11.q)=0 v(xtc.xrl11.qb)={vdd}
+.ic v(xtc.xrl12.q)=0 v(xtc.xrl12.qb)={vdd} v(xtc.xrl13.q)=0 v(xtc.xrl13.qb)={vdd} v(xtc.xrl14.q)=0 v(xtc.xrl14.qb)={vdd} v(xtc.xrl15.q)=0 v(xtc.xrl15.qb)={vdd}
+.ic v(xw0.q)=0 v(xw0.qb)={vdd} v(xw1.q)=0 v(xw1.qb)={vdd} v(xw2.q)=0 v(xw2.qb)={vdd} v(xw3.q)=0 v(xw3.qb)={vdd}
+.ic v(xw4.q)=0 v(xw4.qb)={vdd} v(xw5.q)=0 v(xw5.qb)={vdd} v(xw6.q)=0 v(xw6.qb)={vdd} v(xw7.q)=0 v(xw7.qb)={vdd}
+.ic v(xw8.q)=0 v(xw8.qb)={vdd} v(xw9.q)=0 v(xw9.qb)={vdd} v(xw10.q)=0 v(xw10.qb)={vdd} v(xw11.q)=0 v(xw11.qb)={vdd}
+.ic v(xw12.q)=0 v(xw12.qb)={vdd} v(xw13.q)=0 v(xw13.qb)={vdd} v(xw14.q)=0 v(xw14.qb)={vdd} v(xw15.q)=0 v(xw15.qb)={vdd}
+.ic v(xwk.q)=0 v(xwk.qb)={vdd}
+
+.control
+set noaskquit
+option numdgt=7
+
+* switching point of the trip gate
+set bad = 0
+op
+let vs = v(vdd_sa)
+let hv = vs / 2
+let lv = 0.1 * vs
+let uv = 0.9 * vs
+set vsup = "$&vs"
+set half = "$&hv"
+set lo = "$&lv"
+set hi = "$&uv"
+dc vvm 0 $vsup 1m
+let vm = -1
+meas dc vm when v(xvm.trip_n)=$half
+if vm < 0.1
+  set bad = 1
+end
+set vmv = "$&vm"
+
+tran 5p 104n
+let rbl_share_pct = -1
+let trip_to_sae_ps = -1
+let rm_settle_ps = -1
+let wl_reset_ps = -1
+let wlen_to_rwl_ps = -1
+let rwl_to_wl_ps = -1
+let e_core_fj = -1
+let e_decoder_fj = -1
+let d = vector(16)
+let k = 0
+while k < 16
+  let tk = 8e-9 + k * 6e-9
+  let tend = tk + 4.4e-9
+  let dly = -1
+  meas tran dly trig v(rwl) val=$half rise=1 td=$&tk targ v(sae) val=$half rise=1 td=$&tk
+  if dly <= 0
+    set bad = 1
+  end
+  if dly > 4.1e-9
+    set bad = 1
+  end
+  let d[k] = dly
+  let k = k + 1
+end
+
+* code 7: the RBL fall and the path after the trip
+let t7 = 8e-9 + 7 * 6e-9
+let tr7 = -1
+let ts7 = -1
+let tb7 = -1
+meas tran tr7 when v(rwl)=$half rise=1 td=$&t7
+meas tran ts7 when v(sae)=$half rise=1 td=$&t7
+meas tran tb7 when v(xtc.rbl)=$vmv fall=1 td=$&t7
+if tb7 <= tr7
+  set bad = 1
+end
+if ts7 <= tb7
+  set bad = 1
+end
+let rbl_share_pct = 100 * (tb7 - tr7) / d[7]
+let trip_to_sae_ps = 1e12 * (ts7 - tb7)
+
+* wordline: rise with RWL, reset by SAE
+let twl7 = -1
+let twf7 = -1
+let twe7 = -1
+meas tran twe7 when v(wlen)=$half rise=1 td=$&t7
+meas tran twl7 when v(wl0)=$half rise=1 td=$&t7
+meas tran twf7 when v(wl0)=$half fall=1 td=$&t7
+if twe7 < t7
+  set bad = 1
+end
+if twl7 <= twe7
+  set bad = 1
+end
+if twf7 <= ts7
+  set bad = 1
+end
+let wlen_to_rwl_ps = 1e12 * (tr7 - twe7)
+let rwl_to_wl_ps = 1e12 * (twl7 - tr7)
+let wl_reset_ps = 1e12 * (twf7 - ts7)
+
+* RM 7 to 8 moves every bit: source edge at 50 % to the last enable settled
+let tm8 = 8e-9 + 8 * 6e-9 - 0.65e-9
+let te0 = -1
+let te1 = -1
+let te2 = -1
+let te3 = -1
+meas tran te0 when v(xtc.en0)=$hi rise=1 td=$&tm8
+meas tran te1 when v(xtc.en1)=$hi rise=1 td=$&tm8
+meas tran te2 when v(xtc.en2)=$hi rise=1 td=$&tm8
+meas tran te3 when v(xtc.en3)=$lo fall=1 td=$&tm8
+if te0 < tm8
+  set bad = 1
+end
+if te1 < tm8
+  set bad = 1
+end
+if te2 < tm8
+  set bad = 1
+end
+if te3 < tm8
+  set bad = 1
+end
+let tset = te0
+if te1 > tset
+  let tset = te1
+end
+if te2 > tset
+  let tset = te2
+end
+if te3 > tset
+  let tset = te3
+end
+let rm_settle_ps = 1e12 * (tset - tm8)
+
+* energy of the code 7 access, precharge included, before RM moves
+let tq = t7 + 5.25e-9
+meas tran qcore integ i(vcore) from=$&t7 to=$&tq
+meas tran qdec integ i(vdec) from=$&t7 to=$&tq
+let e_core_fj = -1e15 * qcore * $vsup
+let e_decoder_fj = -1e15 * qdec * $vsup
+
+* steps and range
+let min_step_pct = 1e9
+let c = 0
+while c < 15
+  let step = 100 * (d[c + 1] - d[c]) / d[c]
+  if step < min_step_pct
+    let min_step_pct = step
+  end
+  let c = c + 1
+end
+let range_ratio = d[15] / d[0]
+
+if $bad = 1
+  echo "ERROR: a measure found no event"
+  quit 1
+end
+let delay_code0_ps = 1e12 * d[0]
+let delay_code1_ps = 1e12 * d[1]
+let delay_code2_ps = 1e12 * d[2]
+let delay_code3_ps = 1e12 * d[3]
+let delay_code4_ps = 1e12 * d[4]
+let delay_code5_ps = 1e12 * d[5]
+let delay_code6_ps = 1e12 * d[6]
+let delay_code7_ps = 1e12 * d[7]
+let delay_code8_ps = 1e12 * d[8]
+let delay_code9_ps = 1e12 * d[9]
+let delay_code10_ps = 1e12 * d[10]
+let delay_code11_ps = 1e12 * d[11]
+let delay_code12_ps = 1e12 * d[12]
+let delay_code13_ps = 1e12 * d[13]
+let delay_code14_ps = 1e12 * d[14]
+let delay_code15_ps = 1e12 * d[15]
+print delay_code0_ps delay_code1_ps delay_code2_ps delay_code3_ps delay_code4_ps delay_code5_ps delay_code6_ps delay_code7_ps
+print delay_code8_ps delay_code9_ps delay_code10_ps delay_code11_ps delay_code12_ps delay_code13_ps delay_code14_ps delay_code15_ps
+print trip_to_sae_ps rbl_share_pct min_step_pct range_ratio rm_settle_ps
+print wlen_to_rwl_ps rwl_to_wl_ps wl_reset_ps e_core_fj e_decoder_fj
+.endc
+
+.end
