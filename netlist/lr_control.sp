@@ -1,5 +1,5 @@
 * =============================================================================
-*  lr_control.sp                 input flops and self-timed access cycle
+*  lr_control.sp                 input capture and self-timed access cycle
 * =============================================================================
 
 .subckt lr_control CLK RST_N CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
@@ -11,92 +11,93 @@
 *  Access request
 * -----------------------------------------------------------------------------
 * While CAL is high the FSM owns CE and WE and the address is forced to 0.
-xcaln   CAL_N  CAL              VDD VSS  sg13g2_inv_1
-xmce    CE_EFF CE CAL_CE CAL    VDD VSS  sg13g2_mux2_1
-xmwe    WE_EFF WE CAL_WE CAL    VDD VSS  sg13g2_mux2_1
-xwreq   WR_REQ CE_EFF WE_EFF    VDD VSS  sg13g2_and2_1
-xcalw   CALW   CAL_WE CAL       VDD VSS  sg13g2_and2_1
-xae0    AE0    A0 CAL_N         VDD VSS  sg13g2_and2_1
-xae1    AE1    A1 CAL_N         VDD VSS  sg13g2_and2_1
-xae2    AE2    A2 CAL_N         VDD VSS  sg13g2_and2_1
-xae3    AE3    A3 CAL_N         VDD VSS  sg13g2_and2_1
-xae4    AE4    A4 CAL_N         VDD VSS  sg13g2_and2_1
-xae5    AE5    A5 CAL_N         VDD VSS  sg13g2_and2_1
+xcal_inverter          CAL          CAL_N                                  VDD     VSS  lr_inv
+xenable_mux            CE           CAL_CE       CAL          CE_EFF       VDD     VSS  lr_mux2
+xwrite_mux             WE           CAL_WE       CAL          WE_EFF       VDD     VSS  lr_mux2
+xwrite_request         CE_EFF       WE_EFF       WR_REQ                    VDD     VSS  lr_and2
+xcalwrite_request      CAL_WE       CAL          CALW                      VDD     VSS  lr_and2
+xaddress_gate0         A0           CAL_N        AE0                       VDD     VSS  lr_and2
+xaddress_gate1         A1           CAL_N        AE1                       VDD     VSS  lr_and2
+xaddress_gate2         A2           CAL_N        AE2                       VDD     VSS  lr_and2
+xaddress_gate3         A3           CAL_N        AE3                       VDD     VSS  lr_and2
+xaddress_gate4         A4           CAL_N        AE4                       VDD     VSS  lr_and2
+xaddress_gate5         A5           CAL_N        AE5                       VDD     VSS  lr_and2
 
 * -----------------------------------------------------------------------------
 *  Clock gates
 * -----------------------------------------------------------------------------
-xgce    GCLK_CE CLK CE_EFF      VDD VSS  sg13g2_lgcp_1
-xgwe    GCLK_WE CLK WR_REQ      VDD VSS  sg13g2_lgcp_1
+xcapture_gate          CLK          CE_EFF       GCLK_CE                   VDD     VSS  lr_icg
+xdata_gate             CLK          WR_REQ       GCLK_WE                   VDD     VSS  lr_icg
 
 * -----------------------------------------------------------------------------
 *  Input flops
 * -----------------------------------------------------------------------------
 * ACT opens the cycle and is cleared by DONE, so it is a pulse inside the
-* clock period rather than a registered level.
-xfact   ACT    GCLK_CE CE_EFF ACT_RST_N  VDD VSS  sg13g2_dfrbpq_1
-xfwe    WE_Q   GCLK_CE WE_EFF RST_N      VDD VSS  sg13g2_dfrbpq_1
-xfcw    CALW_Q GCLK_CE CALW   RST_N      VDD VSS  sg13g2_dfrbpq_1
-xfa0    AQ0    GCLK_CE AE0    RST_N      VDD VSS  sg13g2_dfrbpq_1
-xfa1    AQ1    GCLK_CE AE1    RST_N      VDD VSS  sg13g2_dfrbpq_1
-xfa2    RA2    GCLK_CE AE2    RST_N      VDD VSS  sg13g2_dfrbpq_1
-xfa3    RA3    GCLK_CE AE3    RST_N      VDD VSS  sg13g2_dfrbpq_1
-xfa4    RA4    GCLK_CE AE4    RST_N      VDD VSS  sg13g2_dfrbpq_1
-xfa5    RA5    GCLK_CE AE5    RST_N      VDD VSS  sg13g2_dfrbpq_1
-xfd0    DQ0    GCLK_WE D0     RST_N      VDD VSS  sg13g2_dfrbpq_1
-xfd1    DQ1    GCLK_WE D1     RST_N      VDD VSS  sg13g2_dfrbpq_1
-xfd2    DQ2    GCLK_WE D2     RST_N      VDD VSS  sg13g2_dfrbpq_1
-xfd3    DQ3    GCLK_WE D3     RST_N      VDD VSS  sg13g2_dfrbpq_1
+* clock period rather than a registered level. It shares the gated clock
+* with WE_Q, because WDEN is their AND: on the free clock ACT rose about
+* 140 ps before WE_Q fell, and that WDEN glitch pulled a bitline of the
+* next column down in a read that followed a write.
+xactive_flop           GCLK_CE      CE_EFF       ACT_RST_N    ACT          VDD     VSS  lr_dff_r
+xwrite_flop            GCLK_CE      WE_EFF       RST_N        WE_Q         VDD     VSS  lr_dff_r
+xcalwrite_flop         GCLK_CE      CALW         RST_N        CALW_Q       VDD     VSS  lr_dff_r
+xaddress_flop0         GCLK_CE      AE0          RST_N        AQ0          VDD     VSS  lr_dff_r
+xaddress_flop1         GCLK_CE      AE1          RST_N        AQ1          VDD     VSS  lr_dff_r
+xaddress_flop2         GCLK_CE      AE2          RST_N        RA2          VDD     VSS  lr_dff_r
+xaddress_flop3         GCLK_CE      AE3          RST_N        RA3          VDD     VSS  lr_dff_r
+xaddress_flop4         GCLK_CE      AE4          RST_N        RA4          VDD     VSS  lr_dff_r
+xaddress_flop5         GCLK_CE      AE5          RST_N        RA5          VDD     VSS  lr_dff_r
+xdata_flop0            GCLK_WE      D0           RST_N        DQ0          VDD     VSS  lr_dff_r
+xdata_flop1            GCLK_WE      D1           RST_N        DQ1          VDD     VSS  lr_dff_r
+xdata_flop2            GCLK_WE      D2           RST_N        DQ2          VDD     VSS  lr_dff_r
+xdata_flop3            GCLK_WE      D3           RST_N        DQ3          VDD     VSS  lr_dff_r
 
 * -----------------------------------------------------------------------------
 *  Column select
 * -----------------------------------------------------------------------------
-xaq0n   AQ0_N  AQ0              VDD VSS  sg13g2_inv_1
-xaq1n   AQ1_N  AQ1              VDD VSS  sg13g2_inv_1
-xs0     S0     AQ0 AQ1          VDD VSS  sg13g2_nor2_1
-xs1     S1     AQ0_N AQ1        VDD VSS  sg13g2_nor2_1
-xs2     S2     AQ0 AQ1_N        VDD VSS  sg13g2_nor2_1
-xs3     S3     AQ0_N AQ1_N      VDD VSS  sg13g2_nor2_1
-xsel0   SEL0   S0               VDD VSS  sg13g2_buf_2
-xsel1   SEL1   S1               VDD VSS  sg13g2_buf_2
-xsel2   SEL2   S2               VDD VSS  sg13g2_buf_2
-xsel3   SEL3   S3               VDD VSS  sg13g2_buf_2
-xseln0  SEL0_N S0               VDD VSS  sg13g2_inv_2
-xseln1  SEL1_N S1               VDD VSS  sg13g2_inv_2
-xseln2  SEL2_N S2               VDD VSS  sg13g2_inv_2
-xseln3  SEL3_N S3               VDD VSS  sg13g2_inv_2
+xaddress_inverter0     AQ0          AQ0_N                                  VDD     VSS  lr_inv
+xaddress_inverter1     AQ1          AQ1_N                                  VDD     VSS  lr_inv
+xselect_decode0        AQ0          AQ1          S0                        VDD     VSS  lr_nor2
+xselect_decode1        AQ0_N        AQ1          S1                        VDD     VSS  lr_nor2
+xselect_decode2        AQ0          AQ1_N        S2                        VDD     VSS  lr_nor2
+xselect_decode3        AQ0_N        AQ1_N        S3                        VDD     VSS  lr_nor2
+xselect_driver0        S0           SEL0         SEL0_N                    VDD     VSS  lr_buf_sel
+xselect_driver1        S1           SEL1         SEL1_N                    VDD     VSS  lr_buf_sel
+xselect_driver2        S2           SEL2         SEL2_N                    VDD     VSS  lr_buf_sel
+xselect_driver3        S3           SEL3         SEL3_N                    VDD     VSS  lr_buf_sel
 
 * -----------------------------------------------------------------------------
 *  Wordline enable and precharge
 * -----------------------------------------------------------------------------
-* WLEN rises one delay cell after ACT, so the predecoded row settles first,
-* but falls with ACT, so the bitlines stop swinging soon after SAE.
-* Precharge stays off until WLEN has fallen again.
-xwld    ACT_D  ACT              VDD VSS  sg13g2_dlygate4sd1_1
-xwlg    WLEN_I ACT ACT_D        VDD VSS  sg13g2_and2_1
-xwlen   WLEN   WLEN_I           VDD VSS  sg13g2_buf_4
-xpchor  PCH_I  ACT WLEN         VDD VSS  sg13g2_or2_1
-xpch    PCH_N  PCH_I            VDD VSS  sg13g2_buf_8
+* WLEN rises one delay cell after ACT and falls with it. The address flops
+* share ACT's clock, so the delay and the decoder's WLEN buffer cover the
+* complement stage. Precharge stays off until WLEN has fallen again.
+xwordline_delay        ACT          ACT_D                                  VDD     VSS  lr_delay
+xwordline_enable       ACT          ACT_D        WLEN                      VDD     VSS  lr_buf_wlen
+xprecharge_driver      ACT          WLEN         PCH_N                     VDD     VSS  lr_buf_pch
 
 * -----------------------------------------------------------------------------
 *  Self-timed end of cycle
 * -----------------------------------------------------------------------------
-* A read ends as soon as SAE fires. A write keeps its wordline for a delay
-* cell longer, because the replica tracks a read and a short code leaves
-* too little time to flip a cell at the slow corners.
-xsaed   SAE_D  SAE              VDD VSS  sg13g2_dlygate4sd3_1
-xdone   DONE   SAE_D SAE RD     VDD VSS  sg13g2_mux2_1
-xactrst ACT_RST_N DONE RST_N    VDD VSS  sg13g2_nor2b_1
+* A read ends as soon as SAE fires. A write keeps its wordline four delay
+* cells longer, because the replica tracks a read and a short code leaves
+* too little time to flip a cell at the slow corners. The delay chain sees
+* SAE on writes only, so a read does not pay for it.
+xsae_write_gate        SAE          WE_Q         SAE_W                     VDD     VSS  lr_and2
+xsae_delay0            SAE_W        SAE_D0                                 VDD     VSS  lr_delay
+xsae_delay1            SAE_D0       SAE_D1                                 VDD     VSS  lr_delay
+xsae_delay2            SAE_D1       SAE_D2                                 VDD     VSS  lr_delay
+xsae_delay3            SAE_D2       SAE_D                                  VDD     VSS  lr_delay
+xdone_mux              SAE_D        SAE          RD           DONE         VDD     VSS  lr_mux2
+xactive_reset          DONE         RST_N        ACT_RST_N                 VDD     VSS  lr_nor2b
 
 * -----------------------------------------------------------------------------
 *  Write enables and read flag
 * -----------------------------------------------------------------------------
 * The canary write of calibration leaves the array's word 0 untouched.
-xwden   WDEN_I ACT WE_Q         VDD VSS  sg13g2_and2_1
-xcalwn  CALW_N CALW_Q           VDD VSS  sg13g2_inv_1
-xwdend  WDEN_A WDEN_I CALW_N    VDD VSS  sg13g2_and2_1
-xwdenb  WDEN   WDEN_A           VDD VSS  sg13g2_buf_2
-xwdenc  WDEN_C WDEN_I CALW_Q    VDD VSS  sg13g2_and2_1
-xrd     RD     WE_Q             VDD VSS  sg13g2_inv_1
+xwrite_enable          ACT          WE_Q         WDEN_I                    VDD     VSS  lr_and2
+xcalwrite_inverter     CALW_Q       CALW_N                                 VDD     VSS  lr_inv
+xarray_write_enable    WDEN_I       CALW_N       WDEN                      VDD     VSS  lr_buf_wlen
+xcanary_write_enable   WDEN_I       CALW_Q       WDEN_C                    VDD     VSS  lr_and2
+xread_flag             WE_Q         RD                                     VDD     VSS  lr_inv
 
 .ends lr_control
