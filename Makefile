@@ -17,9 +17,9 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 export PDK_ROOT PDK
 
-.PHONY: all cells fsm generated sim test tb signoff crossings power clean
+.PHONY: all cells fsm layout picture generated sim test tb signoff crossings power clean
 
-all: cells fsm
+all: cells fsm layout
 
 cells: $(CELL_NETLISTS)
 
@@ -30,6 +30,13 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o $(CURDIR)/build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+# timing core drawn by its Magic script: GDS and LVS netlist in build/layout
+layout: cells
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc layout/lr_timing_core.tcl
+
+picture: layout
+	cp build/layout/lr_timing_core.png doc/lr_timing_core.png
 
 # calibration FSM, synthesised to kit cells and written as SPICE
 fsm: build/rtl/lr_cal_fsm.spice
@@ -45,6 +52,7 @@ build/rtl/lr_cal_fsm.spice: build/rtl/lr_cal_fsm.v scripts/gates_to_spice.py
 generated:
 	$(PYTHON) scripts/make_macro_bench.py --out benches/macro.sp
 	$(PYTHON) scripts/periphery_schematics.py
+	$(PYTHON) scripts/control_cells.py
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

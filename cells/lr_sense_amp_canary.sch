@@ -13,8 +13,8 @@ C {opin.sym} -300 -210 0 0 {name=p4 lab=SO}
 C {opin.sym} -300 -180 0 0 {name=p5 lab=SOB}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=VSS}
-T {isolation on the DL side, 3x wide: skews 100 to 130 mV against a read of 0 at every corner} -40 -75 0 0 0.2 0.2 {}
-C {lr_pfet.sym} 0 0 0 0 {name=MPIL w=1.85u l=0.13u as=0.629p ad=0.629p ps=4.38u pd=4.38u model=sg13_lv_pmos spiceprefix=X}
+T {isolation on the DL side, 3.7x wide: skews the latch against a read of 0, so the canary first passes between codes 2 and 12 at every corner} -40 -75 0 0 0.2 0.2 {}
+C {lr_pfet.sym} 0 0 0 0 {name=MPIL w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=SN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=DL}

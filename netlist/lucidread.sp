@@ -6,6 +6,7 @@
 .include lr_row_decoder.sp
 .include lr_timing_core.sp
 .include lr_array.sp
+.include lr_cal_domain.sp
 .include ../build/rtl/lr_cal_fsm.spice
 
 .subckt lucidread CLK RST_N CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
@@ -14,32 +15,30 @@
 * -----------------------------------------------------------------------------
 *  Calibration
 * -----------------------------------------------------------------------------
-* The FSM's clock stops once READY is set, so its flops cost no energy
-* in normal accesses.
-xrdyn   READY_N READY               VDD VSS  sg13g2_inv_1
-xgfsm   GCLK_FSM CLK READY_N        VDD VSS  sg13g2_lgcp_1
-xfsm    GCLK_FSM RST_N CANARY_Q CAL CAL_CE CAL_WE RM0 RM1 RM2 RM3 READY CAL_FAIL
-+       VDD VSS  lr_cal_fsm
+* The FSM sits on its own rail, which is switched off once READY is held.
+xcalibration  CLK RST_N CANARY_Q CAL CAL_CE CAL_WE RM0 RM1 RM2 RM3 READY CAL_FAIL
++             VDD VSS  lr_cal_domain
 
 * -----------------------------------------------------------------------------
 *  Control
 * -----------------------------------------------------------------------------
-xctl    CLK RST_N CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CAL CAL_CE CAL_WE SAE
-+       RA2 RA3 RA4 RA5 SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
-+       DQ0 DQ1 DQ2 DQ3 WLEN PCH_N WDEN WDEN_C RD VDD VSS  lr_control
+xcontrol      CLK RST_N CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CAL CAL_CE CAL_WE SAE
++             RA2 RA3 RA4 RA5 SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
++             DQ0 DQ1 DQ2 DQ3 WLEN PCH_N WDEN WDEN_C RD VDD VSS  lr_control
 
 * -----------------------------------------------------------------------------
 *  Row decoder and timer
 * -----------------------------------------------------------------------------
-xdec    RA2 RA3 RA4 RA5 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
-+       WL12 WL13 WL14 WL15 RWL VDD VSS  lr_row_decoder
-xtc     RWL RM0 RM1 RM2 RM3 PCH_N SAE VDD VSS  lr_timing_core
+* On a read SAE resets the selected wordline at its driver.
+xdecoder      RA2 RA3 RA4 RA5 WLEN SAE RD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
++             WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS  lr_row_decoder
+xtiming       RWL RM0 RM1 RM2 RM3 PCH_N SAE VDD VSS  lr_timing_core
 
 * -----------------------------------------------------------------------------
 *  Array
 * -----------------------------------------------------------------------------
-xarr    WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+       PCH_N SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
-+       DQ0 DQ1 DQ2 DQ3 WDEN WDEN_C SAE RD Q0 Q1 Q2 Q3 CANARY_Q VDD VSS  lr_array
+xarray        WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++             PCH_N SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
++             DQ0 DQ1 DQ2 DQ3 WDEN WDEN_C SAE RD Q0 Q1 Q2 Q3 CANARY_Q VDD VSS  lr_array
 
 .ends lucidread

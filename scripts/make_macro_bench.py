@@ -69,15 +69,17 @@ def stepped(values, first_edge):
 
 
 def storage_nodes():
+    """(prefix, stored) for every cell; a node is prefix + 'q' or prefix + 'qb'."""
     for bit in range(BITS):
         for column in range(COLUMNS):
             for row in range(ROWS):
                 stored = (row + column + bit) % 2
-                yield f"xm.xarr.xg{bit}.xc{column}.xb{row}", stored
+                yield f"xm.xarray.xg{bit}.xc{column}.xb{row}.", stored
     for row in range(ROWS):
-        yield f"xm.xarr.xk.xk{row}", 1
+        yield f"xm.xarray.xk.xk{row}.", 1
+    # the drawn core is simulated flat, with its cells' nodes labelled xrlN_q
     for row in range(ROWS):
-        yield f"xm.xtc.xrl{row}", 1
+        yield f"xm.xtiming.xrl{row}_", 1
 
 
 def balanced(function, terms):
@@ -163,7 +165,7 @@ def main():
     ]
     nodes = list(storage_nodes())
     for cell, stored in nodes:
-        lines.append(f".ic v({cell}.q)={'{vdd}' if stored else '0'} v({cell}.qb)={'0' if stored else '{vdd}'}")
+        lines.append(f".ic v({cell}q)={'{vdd}' if stored else '0'} v({cell}qb)={'0' if stored else '{vdd}'}")
 
     lines += [
         "",
@@ -181,12 +183,12 @@ def main():
     for kind, row, column, data in accesses:
         for bit in range(BITS):
             for side in ("bl", "blb"):
-                saved.add(f"v(xm.xarr.xg{bit}.{side}{column})")
-            saved.add(f"v(xm.xarr.xg{bit}.dl)")
-            saved.add(f"v(xm.xarr.xg{bit}.dlb)")
+                saved.add(f"v(xm.xarray.xg{bit}.{side}{column})")
+            saved.add(f"v(xm.xarray.xg{bit}.dl)")
+            saved.add(f"v(xm.xarray.xg{bit}.dlb)")
     lines.append(".save " + " ".join(sorted(saved)))
     for start in range(0, len(nodes), 8):
-        lines.append(".save " + " ".join(f"v({cell}.q) v({cell}.qb)" for cell, _ in nodes[start:start + 8]))
+        lines.append(".save " + " ".join(f"v({cell}q) v({cell}qb)" for cell, _ in nodes[start:start + 8]))
 
     lines += ["", "* " + "-" * 77, "*  Measures", "* " + "-" * 77]
     errors, access, splits, data_splits, lows, charges = [], [], [], [], [], []
@@ -208,18 +210,18 @@ def main():
                          f"targ v(q{bit}) val='vdd/2' {'rise' if expect else 'fall'}=1 td={edge - 1:.3f}n")
             access.append(f"ac{k}_{bit}")
             for side in ("bl", "blb"):
-                lines.append(f".meas tran {side}{k}_{bit} find v(xm.xarr.xg{bit}.{side}{column}) "
+                lines.append(f".meas tran {side}{k}_{bit} find v(xm.xarray.xg{bit}.{side}{column}) "
                              f"when v(xm.sae)='vdd/2' rise=1 td={edge:.3f}n")
             high, low = ("bl", "blb") if expect else ("blb", "bl")
             lines.append(f".meas tran sp{k}_{bit} param='{high}{k}_{bit} - {low}{k}_{bit}'")
             splits.append(f"sp{k}_{bit}")
             for side in ("dl", "dlb"):
-                lines.append(f".meas tran {side}{k}_{bit} find v(xm.xarr.xg{bit}.{side}) "
+                lines.append(f".meas tran {side}{k}_{bit} find v(xm.xarray.xg{bit}.{side}) "
                              f"when v(xm.sae)='vdd/2' rise=1 td={edge:.3f}n")
             data_high, data_low = ("dl", "dlb") if expect else ("dlb", "dl")
             lines.append(f".meas tran ds{k}_{bit} param='{data_high}{k}_{bit} - {data_low}{k}_{bit}'")
             data_splits.append(f"ds{k}_{bit}")
-            lines.append(f".meas tran bm{k}_{bit} min v(xm.xarr.xg{bit}.{low}{column}) "
+            lines.append(f".meas tran bm{k}_{bit} min v(xm.xarray.xg{bit}.{low}{column}) "
                          f"from={edge:.3f}n to={edge + PERIOD_NS:.3f}n")
             lows.append(f"bm{k}_{bit}")
         lines.append(f".meas tran qc{k} integ i(vdd) from={edge - 0.5:.3f}n to={edge + PERIOD_NS - 0.5:.3f}n")
@@ -257,8 +259,8 @@ def main():
     window = f"from={window_start:.2f}n to={stop_ns:.2f}n"
     for index, (cell, _) in enumerate(nodes):
         for side in ("q", "qb"):
-            lines.append(f".meas tran lo{side}{index} min v({cell}.{side}) {window}")
-            lines.append(f".meas tran hi{side}{index} max v({cell}.{side}) {window}")
+            lines.append(f".meas tran lo{side}{index} min v({cell}{side}) {window}")
+            lines.append(f".meas tran hi{side}{index} max v({cell}{side}) {window}")
         lines.append(f".meas tran un{index} param='(loq{index} > 0.8 * vdd && hiqb{index} < 0.2 * vdd) || "
                      f"(hiq{index} < 0.2 * vdd && loqb{index} > 0.8 * vdd) ? 0 : 1'")
         undecided.append(f"un{index}")

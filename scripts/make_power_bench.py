@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # top-level instances by block; every other instance counts as calibration
 BLOCKS = {
-    "xctl": "control",
-    "xdec": "decoder",
-    "xtc":  "timing_core",
-    "xarr": "array",
+    "xcontrol": "control",
+    "xdecoder": "decoder",
+    "xtiming":  "timing_core",
+    "xarray":   "array",
 }
 OTHER = "calibration"
 

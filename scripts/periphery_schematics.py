@@ -55,7 +55,7 @@ def grid(devices, per_row=4):
 
 ROOT = str(Path(__file__).resolve().parent.parent / "cells") + "/"
 P = dict(SA_ISO_W=0.6, SA_N_W=1.2, SA_N_L=0.26, SA_P_W=0.6, SA_P_L=0.26, SA_TAIL_W=2.0,
-         CAN_N1_W=1.2, CAN_N1_L=0.26, CAN_N2_W=1.2, CAN_N2_L=0.26, CAN_P1_W=0.6, CAN_P2_W=0.6, LAT_STACK_W=1.0, LAT_KP_W=0.4, CAN_ISO1_W=1.85, CAN_ISO2_W=0.6)
+         CAN_N1_W=1.2, CAN_N1_L=0.26, CAN_N2_W=1.2, CAN_N2_L=0.26, CAN_P1_W=0.6, CAN_P2_W=0.6, LAT_STACK_W=1.0, LAT_KP_W=0.4, CAN_ISO1_W=2.2, CAN_ISO2_W=0.6)
 
 def amplifier(name, title, n1w, n1l, n2w, n2l, p1w, p2w, note1, note2, iso1=None, iso2=None,
               iso_note="isolation, open in reset so SN follows DL; off at SAE"):
@@ -144,7 +144,7 @@ def main():
               P["CAN_N1_W"], P["CAN_N1_L"], P["CAN_N2_W"], P["CAN_N2_L"], P["CAN_P1_W"], P["CAN_P2_W"],
               "latch pair; same as lr_sense_amp",
               "same as MNL", P["CAN_ISO1_W"], P["CAN_ISO2_W"],
-              "isolation on the DL side, 3x wide: skews 100 to 130 mV against a read of 0 at every corner")
+              "isolation on the DL side, 3.7x wide: skews the latch against a read of 0, so the canary first passes between codes 2 and 12 at every corner")
 
     # output latch
     write(ROOT + "lr_dout_latch.sch", "lr_dout_latch.sch  read data output latch",

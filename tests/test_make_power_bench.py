@@ -25,8 +25,8 @@ def test_split_by_block(tmp_path):
     top = (tmp_path / "lucidread_power.sp").read_text().splitlines()
     assert ".subckt lucidread_power CLK Q VDD_CALIBRATION VDD_CONTROL VDD_ARRAY VSS" in top
     assert "xgate CLK_N CLK VDD_CALIBRATION VSS sg13g2_inv_1" in top
-    assert "xctl CLK_N WL VDD_CONTROL VSS lr_control" in top
-    assert "xarr WL Q VDD_ARRAY VSS lr_array" in top
+    assert "xcontrol CLK_N WL VDD_CONTROL VSS lr_control" in top
+    assert "xarray WL Q VDD_ARRAY VSS lr_array" in top
 
     bench = (tmp_path / "macro_power.sp").read_text().splitlines()
     assert "xm clk q vddm_calibration vddm_control vddm_array 0 lucidread_power" in bench
