@@ -6,28 +6,9 @@
 
 from pathlib import Path
 
+from schematic_text import mos
+
 HEADER = "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-
-
-def mos(kind, name, x, y, d, g, s, b, w, l, reason, shared=()):
-    """kind 'n' or 'p'; shared lists 'd'/'s' ends on a shared diffusion."""
-    lines = []
-    def area(end):
-        return w * (0.17 if end in shared else 0.34)
-    def perim(end):
-        return 2 * (w + (0.17 if end in shared else 0.34))
-    sym = "lr_nfet.sym" if kind == "n" else "lr_pfet.sym"
-    model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
-    fmt = lambda v: f"{v:.4g}"
-    lines.append(f"T {{{reason}}} {x-40} {y-75} 0 0 0.2 0.2 {{}}")
-    lines.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name} w={fmt(w)}u l={fmt(l)}u "
-                 f"as={fmt(area('s'))}p ad={fmt(area('d'))}p ps={fmt(perim('s'))}u pd={fmt(perim('d'))}u "
-                 f"model={model} spiceprefix=X}}")
-    if kind == "n":
-        pins = [(x + 20, y - 30, d), (x - 20, y, g), (x + 20, y + 30, s), (x + 20, y, b)]
-    else:
-        pins = [(x + 20, y + 30, d), (x - 20, y, g), (x + 20, y - 30, s), (x + 20, y, b)]
-    return lines, pins
 
 
 def write(path, title, ports, devices):
