@@ -128,7 +128,7 @@ xcqk   canary_q 0  cparasitic c=2f
 
 .control
 set bad = 0
-tran 2p 8n
+tran 2p 12n
 let vs = v(vddm)
 let hv = vs[0] / 2
 set half = "$&hv"
@@ -206,12 +206,38 @@ if kq < $half
   let canary_pass = 1
 end
 
+* The amplifier is back in reset once precharge has lowered SAE, and the
+* FSM samples the latch at the next clock edge, 10 ns after this read starts.
+let tsae_low = -1
+meas tran tsae_low when v(sae)=$half fall=1 td=$&tsae
+let kq_next = -1
+meas tran kq_next find v(canary_q) at=11.9n
+if tsae_low < 0
+  set bad = 1
+end
+if tsae_low > 11.9e-9
+  set bad = 1
+end
+if kq_next < -0.5
+  set bad = 1
+end
+let canary_latch_error = 1
+if kq < $half
+  if kq_next < $half
+    let canary_latch_error = 0
+  end
+else
+  if kq_next > $half
+    let canary_latch_error = 0
+  end
+end
+
 if $bad = 1
   echo "ERROR: a measure found no event"
   quit 1
 end
 print wl_to_sae_ps array_bl_split_mv array_dl_split_mv canary_bl_split_mv canary_dl_split_mv
-print ratio_r share_k canary_share_k canary_pass
+print ratio_r share_k canary_share_k canary_pass canary_latch_error
 .endc
 
 .end
