@@ -60,10 +60,11 @@ says so, and stands in ``signoff/pending``.
      - The macro bench was budgeted at 50 cycles instead of up to 90, near the
        30 minute default time-out, and a fault on a macro row would rerun it
        at five corners.
-     - ``minutes = 60`` on the macro bench, only needed nodes saved, and no
+     - ``minutes = 90`` on the macro bench, only needed nodes saved, and no
        fault aims at a macro row at every corner.
-     - CI wall time in the README. No ``[[fault]]`` entry exists yet
-       (pending).
+     - CI wall and CPU time printed by ``.ci/run`` and kept in the README.
+       Both faults aim at the short ``timing_core`` bench and at LVS of the
+       drawn core.
    * - R6
      - medium
      - The canary was written at the shortest wordline and failed to write at
@@ -92,7 +93,9 @@ says so, and stands in ``signoff/pending``.
      - The standby budget left out the canary and replica cells and the RM
        bank, and its fallback pushed the cell ratio past 2.
      - 288 cells at 1.7 nA or less, the RM bank under the periphery, and pass
-       gate and pull-down L grow together.
+       gate and pull-down L grow together. This fix was not made: a longer
+       NMOS L leaks more in this kit, so the cells stay at 0.13 um and their
+       share of the budget became 0.70 uA (R26).
      - Row ``standby_leakage`` at ff_hot, and the ratio stated on the
        ``lr_bitcell`` schematic.
    * - R10
@@ -102,3 +105,130 @@ says so, and stands in ``signoff/pending``.
      - Input flops gated by CE (data flops also by WE) through
        ``sg13g2_lgcp_1``.
      - Row ``read_energy`` at tt.
+
+2. Review of the first cut and of the revised plan
+==================================================
+
+The first cut was reviewed by reading its netlists, benches and logic and by
+short block decks, and the revised plan was then reviewed by hand
+calculation. The table below lists each finding with the test or run that
+now covers it. Where a fix did not reach its target, the row says so and the
+figure stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R11
+     - high
+     - RBL fell to the trip point in about 15 ps, so SAE was the driver's own
+       delay and each code moved it by 1.4 to 6 %.
+     - 7 um by 7 um MIM on RBL (about 93 fF in all) against 16 cell-sized
+       units, so each code step adds at least 2 % and code 15 is over 5
+       times code 0. The share of the RBL fall is still about 53 %, not 2/3.
+     - ``timing_core`` bench on the extracted core: rows
+       ``timing_core_step``, ``timing_core_range`` and
+       ``timing_core_rbl_share`` (pending), at every corner, and
+       ``timing_core_step`` in the core's own configuration.
+   * - R12
+     - high
+     - The wordline fell 0.86 ns after SAE, so the bitlines ran to ground.
+     - On a read SAE opens the wordline driver's header and pulls the
+       wordline down at the driver (``lr_wl_header``, ``lr_wl_driver``).
+     - Row ``read_energy`` at tt; ``macro.bl_low_mv`` printed.
+   * - R13
+     - medium
+     - The split and the canary skew were rated on the bitlines, while the
+       amplifiers sense the data lines.
+     - The macro prints the data-line split; ``canary_column`` prints both
+       columns' splits and r and k.
+     - ``macro.dl_split_mv`` and the ``canary_column`` bench. The 30-sample
+       ``cal_chain`` bench is not built yet (pending).
+   * - R14
+     - medium
+     - Kit cells gave 2.1 uA of the standby current.
+     - FSM on a switched rail with a header, clamp, trim register and
+       isolation (``lr_cal_domain``); the control rebuilt on own low-leakage
+       cells.
+     - Row ``standby_leakage`` at ff_hot; ``fsm_power`` rows
+       ``fsm_code_held``, ``fsm_rail_off`` and ``fsm_outputs_defined`` at
+       every corner.
+   * - R15
+     - medium
+     - The control took 0.87 pJ of the read energy.
+     - Own minimum-size flops and clock gate, the ACT flop on the ungated
+       clock, and the write-end delay chain reached by SAE on writes only.
+     - Row ``read_energy`` at tt.
+   * - R16
+     - medium
+     - The sense-offset row judged only mean + 3 sigma.
+     - The row holds both sides, -40 to 40 mV.
+     - Row ``sense_offset`` with ``min`` and ``max``.
+   * - R17
+     - medium
+     - The write-margin extractor took a one-point glitch for the flip.
+     - The flip must hold to the end of the sweep, or the sweep is refused.
+     - ``tests/cases/write_glitch`` in ``tests/test_write_margin.py``.
+   * - R18
+     - low
+     - Documents contradicted the files, and nothing checked the generated
+       files against their generators.
+     - Documents corrected; ``make generated`` rewrites the macro bench and
+       the typed-out schematics, and ``.ci/run`` fails on a difference.
+     - The ``git diff`` step of ``.ci/run``.
+   * - R19
+     - low
+     - A first pass at code 15 holds 15 with no guard code and ``CAL_FAIL``
+       low.
+     - Allowed by the specification, to be stated in the datasheet.
+     - Case "pass from 15" of ``tb/lr_cal_fsm_tb.sv``. The datasheet is not
+       written yet (pending).
+   * - R20
+     - medium
+     - The macro bench took 35 to 55 minutes a corner.
+     - Calibration reads once per code, and the bench stops at 600 ns
+       instead of 900 ns.
+     - CI wall and CPU time printed by ``.ci/run``.
+   * - R21
+     - high
+     - The replica targets put code 0 at a split of 0.55 to 0.85 V.
+     - Trip-to-SAE budget of 80 ps at tt, guard at least 4 %, held code 3 to
+       13. The chain from the trip point to SAE takes 140 ps at tt on the
+       extracted core, so this budget is missed.
+     - Rows ``timing_core_trip_to_sae`` (pending) and ``cal_code`` at every
+       corner.
+   * - R22
+     - high
+     - Six macro runs would take 210 to 330 CPU-minutes.
+     - The FSM reads once per code and repeats only after a good read, and RM
+       moves on the sampling edge. READY comes at most 22 edges after reset.
+     - ``tb/lr_cal_fsm_tb.sv`` (57 checks, including "ready within 23
+       edges"), and the CPU time printed by ``.ci/run``.
+   * - R23
+     - medium
+     - The canary's long-L pass gate let r spread from 0.58 to 0.81.
+     - Two array pass gates in series, and two array pull-ups in series.
+     - Row ``canary_ratio`` (0.5 to 0.65) on ``canary_column`` at every
+       corner; row ``canary_write`` at sf_cold.
+   * - R24
+     - medium
+     - The energy lines could not be met as stated.
+     - Wordline reset at its driver by SAE; lines re-budgeted.
+     - Row ``read_energy``; ``make power`` breakdown in ``doc/power.rst``.
+   * - R25
+     - medium
+     - With the header off, VDD_CAL would decay only through leakage.
+     - An NMOS clamp grounds VDD_CAL after the header is off, break before
+       make, and the FSM outputs are isolated.
+     - ``fsm_power`` rows at every corner.
+   * - R26
+     - medium
+     - The cell budget assumed that leakage scales with width.
+     - Cells 0.70 uA; periphery re-budgeted to 0.27 uA.
+     - Row ``standby_leakage`` at ff_hot; ``doc/power.rst``.
+

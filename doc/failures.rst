@@ -9,8 +9,10 @@
 Each failure below was met in simulation while the macro was built. The
 cause and the fix are given for each.
 
-Every circuit figure below is from the schematic: ngspice on the leaf-cell netlists
-and the hand-written SPICE, with no extracted layout and no model. The
+Every circuit figure below is from the schematic (ngspice on the leaf-cell
+netlists and the hand-written SPICE, with no model), except that the macro,
+``timing_core`` and ``canary_column`` figures of the replica-timer entries and
+those after them simulate the drawn timing core's extracted netlist. The
 figures of single cells and amplifiers come from block decks that were run
 by hand at the corners named and are not kept in the project, so no
 committed bench reproduces them. The canary write margin is the figure of
@@ -94,3 +96,58 @@ figures come from its synthesis and stock-flow runs.
        edge-triggered asynchronous reset never saw it fall.
      - The testbench starts reset unknown and drives it low, as a supply
        ramp does. The gate netlist on the kit's models passes the same test.
+   * - The replica did not time: RBL fell to its trip point in about 15 ps,
+       so each code moved SAE by 1.4 to 6 % and the calibrated codes ran from
+       1 to 11 over the corners.
+     - About 20 fF on RBL against 16 units of about 30 uA.
+     - A 7 um by 7 um MIM on RBL, about 93 fF in all. On the extracted core
+       each code step now adds 2.7 % or more and code 15 is 5.6 to 6.7
+       times code 0 (``timing_core`` bench, five corners).
+   * - The trip-to-SAE delay stayed at 100 to 185 ps at tt against 80 ps,
+       so RBL's fall is only about 53 % of RWL to SAE instead of 2/3.
+       Attempt 1: units of two and of three pass gates in series, to slow
+       RBL and shrink the fixed part's share. Attempt 2: the SAE driver as
+       a skewed inverter, a low switching point, a Schmitt trigger, a
+       regenerative pull-down on RBL, a charge-transfer device with a
+       keeper, and one large inverter (100 to 185 ps). Attempt 3: a
+       footless domino chain reset by PCH_N (107 to 114 ps).
+     - At the RBL slope a timer needs (4 to 5 mV/ps at code 7) a static
+       trip gate needs about 60 ps to swing, and two stages into about
+       80 fF of SAE need about 60 ps more. The stacked units turn on 60 to
+       80 ps after a cell, which lands in the fixed part. The domino chain
+       moved SAE only about 10 ps earlier.
+     - Not fixed. The three-stage driver of 140 ps (extracted, tt) stays,
+       and rows ``timing_core_rbl_share`` and ``timing_core_trip_to_sae``
+       stand pending with their figures.
+   * - At ss_cold the canary passed at code 0 and calibration held code 1,
+       against a held code of at least 3.
+     - The canary skew was about 97 mV on the data line at ss_cold, under
+       the 100 mV that the chain needs, and the fixed part of the timer
+       delay is largest at ss_cold, so code 0 already gave that split.
+     - The canary amplifier's DL-side isolation PMOS went from 1.85 um to
+       2.2 um. In the ``canary_column`` deck at ss_cold, 2.1 um moved the
+       first pass from code 1 to code 3; 2.5 um failed every code up to 3.
+   * - WDEN could glitch for about 140 ps at the start of a read that
+       followed a write, found by reading the control's clocking.
+     - ACT had moved to the free clock to shorten CLK to WLEN, while WE_Q
+       stayed on the gated clock, and WDEN is ACT and WE_Q.
+     - ACT shares the gated clock with WE_Q again. Access at ss_cold moved
+       from 3.01 to 3.03 ns in the macro bench, with the canary change above
+       in the same run.
+   * - The lowest bitline of the first read after the write phases falls to
+       about 0.30 V at tt, while every other read stops near 0.61 V.
+     - Not found yet. Moving ACT back to the gated clock did not change it.
+       The read data and the split at SAE of those reads equal the others'.
+     - Open. It costs read energy in two of the sixteen reads.
+   * - The canary's data-line share was 0.51 to 0.62 of its bitline split,
+       against 0.63 to 0.72 for an array column, which lifts the array
+       split at the canary's first pass to 400 to 450 mV.
+     - The canary column's dummy mux and its amplifier's wide isolation
+       device load its data line more than an array column's.
+     - Not fixed. The split window is a design target, not a row, and the
+       ``bitline_split`` row holds at every corner.
+   * - The decoder leaked 231 nA at ff_hot against its 40 nA budget.
+     - The four drivers of the selected group see VDD through their header,
+       and the three low predecoded lines are held by 2.4 um PMOS.
+     - Not fixed yet; ``standby_leakage`` stands pending.
+
