@@ -9,21 +9,25 @@ The diagram below shows the signal flow of one access.
 ```
  CLK RST_N CE WE A[5:0] D[3:0]
    |    |   |  |    |      |
- +-v----v---v--v----v------v--+      RM[3:0]  +------------------------+
- | lr_control: input flops,   |<--------------| lr_cal_fsm             |
- | cycle start, PCH_N, WLEN,  |  CAL, CAL_CE  | (kit cells, simulated  |
- | WDEN, self-timed end       |-------------->|  as transistors)       |
- +--+---------+---------+-----+  CANARY_Q     +------------------------+
-    | A[5:2]  | WLEN    | A[1:0], WDEN, D
+ +-v----v---v--v----v------v--+      RM[3:0]  +-----------------------------+
+ | lr_control (own low-leakage|<--------------| lr_cal_domain: trim latches |
+ | cells): input flops, cycle |  CAL, CAL_CE  | and isolation on VDD;       |
+ | start, PCH_N, WLEN, WDEN,  |-------------->| lr_cal_fsm (kit cells) on   |
+ | self-timed end             |  CANARY_Q     | VDD_CAL, switched off after |
+ +--+---------+---------+-----+               | READY by lr_cal_header      |
+    | A[5:2]  | WLEN    | A[1:0], WDEN, D     +-----------------------------+
  +--v-------+ |  +------v------------------------------------------+
  | lr_row_  | |  | 16 columns: lr_precharge, 16 x lr_bitcell,      |
  | decoder  |-+->| lr_colmux (4:1) -> 4 x (lr_write_driver,        |--> Q[3:0]
- | WL[15:0] |    |  lr_sense_amp, lr_dout_latch)                   |
- +----------+    | canary column: halved-PG cells, skewed SA ------|--> CANARY_Q
-     RWL         +------------------------^------------------------+
- +----v-------------------------------+   | SAE
- | lr_timing_core: replica column,    |---+
- | RM pull-down bank, SAE driver      |
+ | WL[15:0],|    |  lr_sense_amp, lr_dout_latch)                   |
+ | reset by |    | canary column: cells with two pass gates in     |
+ | SAE      |    | series, skewed amplifier, own latch ------------|--> CANARY_Q
+ +----------+    +------------------------^------------------------+
+     RWL                                  | SAE
+ +----v-------------------------------+   |
+ | lr_timing_core (drawn): replica    |---+
+ | column, RM pull-down bank, SAE     |
+ | driver                             |
  +------------------------------------+
 ```
 
