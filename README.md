@@ -51,59 +51,73 @@ The macro's pins are listed below. Every input is sampled on the rising edge of 
 
 ## 3. Results
 
-Every transistor figure below comes from the schematic: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE, with estimated wire loads and no extracted layout. The FSM timing figures come from its routed layout in the stock flow. No figure comes from a model, since the model is not built yet. The run that made them is the whole CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit a4dc92b, which calls `signoff run signoff/lucidread.toml`). Only documents changed after that commit. Its figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
+Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow. No figure comes from a model, since the model is not built yet. The figures are those of the whole CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit acc2444, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`), whose macro figures equal those of the earlier `signoff sim` runs on the same circuit. Only documents and the crossing script changed after that commit. Its figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
 
-The macro figures at each corner are listed below. The calibrated code is the held RM value, one above the first code that read the canary correctly twice.
+The drawn timing core is shown below (`make picture`, from the layout script's GDS).
 
-| Corner                   | Calibrated code | CAL_FAIL | Bit errors | Split (mV) | Access (ns) | Read energy (pJ) | Standby (uA) | Undecided cells |
-|--------------------------|-----------------|----------|------------|------------|-------------|------------------|--------------|-----------------|
-| tt (1.2 V, 27 C)         | 4               | 0        | 0          | 358.5      | 1.485       | 2.00             | 0.063        | 0               |
-| ss_cold (1.08 V, -40 C)  | 1               | 0        | 0          | 282.4      | 2.410       | 1.61             | 0.017        | 0               |
-| ff_hot (1.32 V, 105 C)   | 11              | 0        | 0          | 487.1      | 1.085       | 2.56             | 3.69         | 0               |
-| sf_cold (1.08 V, -40 C)  | 1               | 0        | 0          | 260.7      | 1.877       | 1.62             | 0.027        | 0               |
-| fs_hot (1.08 V, 105 C)   | 6               | 0        | 0          | 370.9      | 1.917       | 1.62             | 0.663        | 0               |
-| ss, 1.08 V, 105 C        | 6               | 0        | 0          | 307.2      | 2.407       | 1.61             | 0.102        | 0               |
+![Drawn timing core](doc/lr_timing_core.png)
 
-The results against the specification and the project's own rows are listed below.
+The macro figures at each corner are listed below. The calibrated code is the held RM value, one above the first code that read the canary correctly twice. The split is the smallest bitline split at SAE over the sixteen reads, the data-line split the same at the amplifier inputs, and the lowest bitline the lowest level of a selected bitline in any read.
+
+| Corner                   | Code | Split (mV) | Data-line split (mV) | Lowest bitline (mV) | Access (ns) | Read energy (pJ) | Standby (uA) |
+|--------------------------|------|------------|----------------------|---------------------|-------------|------------------|--------------|
+| tt (1.2 V, 27 C)         | 8    | 507.3      | 339.2                | 295                 | 2.042       | 1.463            | 0.050        |
+| ss_cold (1.08 V, -40 C)  | 5    | 416.2      | 271.8                | 337                 | 3.029       | 1.158            | 0.025        |
+| ff_hot (1.32 V, 105 C)   | 10   | 572.4      | 407.3                | 268                 | 1.549       | 1.874            | 1.543        |
+| sf_cold (1.08 V, -40 C)  | 7    | 407.3      | 293.3                | 372                 | 2.494       | 1.166            | 0.031        |
+| fs_hot (1.08 V, 105 C)   | 8    | 494.2      | 309.6                | 185                 | 2.708       | 1.199            | 0.383        |
+| ss, 1.08 V, 105 C        | 7    | 432.4      | 291.4                | 356                 | 3.212       | 1.179            | 0.071        |
+
+At every corner there were 0 bit errors, CAL_FAIL stayed low and no cell was undecided in the standby window. The results against the specification and the project's own rows are listed below.
 
 | Row                                   | Limit            | Result                      | Status  |
 |---------------------------------------|------------------|-----------------------------|---------|
-| Bit errors, tt (`function_tt`)        | 0                | 0                           | met     |
-| Bit errors, every corner (`function`) | 0                | 0                           | met     |
+| Bit errors, tt and every corner (`function_tt`, `function`) | 0 | 0                | met     |
 | CAL_FAIL, every corner (`calibration`) | 0               | 0                           | met     |
-| Bitline split at SAE (`bitline_split`) | at least 120 mV | 260.7 mV at sf_cold         | met     |
-| Clock to Q (`access_time`)            | at most 4.5 ns   | 2.41 ns at ss_cold, with the timing core as schematic | met on the schematic; the extracted core is pending |
-| Clock to Q, stretch                   | at most 3 ns     | 2.41 ns                     | met     |
-| Standby current, ff_hot (`standby_leakage`) | at most 1 uA | 3.69 uA                  | pending |
-| Read energy, tt (`read_energy`)       | at most 1.2 pJ   | 2.00 pJ                     | pending |
+| Bitline split at SAE (`bitline_split`) | at least 120 mV | 407.3 mV at sf_cold         | met     |
+| Clock to Q, extracted core (`access_time`) | at most 4.5 ns | 3.03 ns at ss_cold, 3.21 ns at ss, 1.08 V, 105 C | met |
+| Clock to Q, stretch                   | at most 3 ns     | 3.03 ns at ss_cold          | missed (stretch, gates nothing) |
+| Standby current, ff_hot (`standby_leakage`) | at most 1 uA | 1.54 uA                  | pending |
+| Read energy, tt (`read_energy`)       | at most 1.2 pJ   | 1.46 pJ                     | pending |
+| Calibrated code (`cal_code`, project) | 3 to 13          | 5 to 10                     | met     |
+| Timing core, smallest code step (`timing_core_step`) | at least 2 % | 2.71 % at tt       | met     |
+| Timing core, code 15 over code 0 (`timing_core_range`) | at least 3 | 5.64 at ff_hot     | met     |
+| Timing core, RBL share of RWL to SAE at code 7 | at least 66.7 % | 52.6 to 54.9 %    | pending |
+| Timing core, trip to SAE at tt        | at most 80 ps    | 140 ps                      | pending |
+| Canary read-current ratio in its column (`canary_ratio`) | 0.5 to 0.65 | 0.52 to 0.56 | met |
+| Canary latch holds to the next edge (`canary_latch_hold`) | 0 changes | 0            | met     |
+| FSM domain: held code, rail off, outputs defined (`fsm_*`) | 0, 0.1 V, 0 | 0, 1.5 mV at most, 0 | met |
+| Own rule script on the drawn core (`lub_violations`, `wide_space_violations`) | 0 | 0, 0 | met |
+| Drawn core: DRC, LVS, `timing_core_step` at tt, ss_cold, ff_hot (`signoff/lr_timing_core.toml`) | clean, match, 2 % | clean, match, met | met |
 | Read SNM, mean - 4 sigma, 200 samples | at least 50 mV (stretch 70 mV) | 101.8 mV (mean 146.4, sigma 11.15) | met, stretch met |
 | Write margin, mean - 4 sigma, 200 samples | at least 80 mV | 306.1 mV (mean 400.4, sigma 23.57) | met |
+| Canary write margin, sf_cold (project) | at least 80 mV  | 319.6 mV                    | met     |
+| Sense offset, mean - 3 sigma and mean + 3 sigma, 30 samples (project) | -40 to 40 mV | -35.2 and 29.2 mV | met |
 | Model against transistors (`model_agreement`) | at most 10 % | no model yet         | pending |
 | FSM bench around the model (`fsm_bench`) | 0 failures    | no model yet                | pending |
 | FSM reset test in Icarus (`fsm_reset`) | 0 unknown outputs | 0 (RTL and gate netlist)  | met     |
-| FSM setup slack, slow and fast, 5 % derate | at least 0 ns | 6.78 ns (routed FSM)      | met     |
-| FSM hold slack, slow and fast, 5 % derate | at least 0 ns | 0.111 ns (routed FSM)      | met     |
+| FSM setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 6.69 and 0.114 ns (routed FSM) | met |
 | FSM detailed-route violations         | 0                | 0 (routed FSM)              | met     |
-| Undecided cells in standby (project)  | 0                | 0 at every corner           | met     |
-| Canary write margin, sf_cold (project) | at least 80 mV  | 488.6 mV                    | met     |
-| Sense offset, 3 sigma of 30 samples (project) | at most 40 mV | 29.2 mV                | met     |
-| ss, 1.08 V, 105 C: bit errors, access, split (project) | 0, 4.5 ns, 120 mV | 0, 2.41 ns, 307.2 mV | met |
 
-The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The main open items are the read energy (about 2.0 pJ against 1.2 pJ; the wordline falls about 0.4 ns after SAE by estimate, so all 17 bitlines keep discharging well past the split, but no energy breakdown has been simulated yet), the standby current at ff_hot (3.7 uA against 1 uA; the 288 cells account for about 0.67 uA at 2.33 nA each from a block run, so about 3 uA comes from the periphery and logic, which has not been broken down yet), the drawn and extracted timing core, the model, and the planted faults.
+The bitline split is three to five times its limit. It is set by the canary chain, not by the timer: the canary's data line carries only 0.51 to 0.62 of its bitline split, and its skew was raised so that the code stays at 3 or more at ss_cold. Read energy and standby current are broken down by block in `doc/power.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-The last whole CI run (`bash .ci/run` on a fresh clone beside the shared documents, 8 cores, 2026-12-25) took about 2450 s (about 41 minutes), of which the tests and `signoff run` took 2443 s, and ended `SIGNOFF OPEN`, with the lock compared and passed: every failing item stands in `signoff/pending`. The six macro runs go side by side and take about 35 to 40 minutes each.
+That whole CI run (8 cores, empty HOME, beside the shared documents) took 3153 s of wall time (about 53 minutes, while other simulations shared the machine), of which `signoff run` took 3140 s and 19907 CPU-seconds (332 CPU-minutes): 1593 on the drawn core's configuration and 18314 on the macro's. It ended `SIGNOFF PASS` for `lr_timing_core` and `SIGNOFF OPEN` for `lucidread`, with the lock compared and passed and every failing item in `signoff/pending`. The six macro runs go side by side and take about 35 to 50 minutes each, about 200 CPU-minutes together, so CI misses its 200 CPU-minute budget and would not finish within 120 minutes on a 2-core machine. This stands in `signoff/pending` as `ci_cpu_time`.
 
 ## 4. Building and testing
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with pytest and NumPy, and `signoff`, the sign-off command installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Magic, Netgen, KLayout (and a Python with its `klayout` module in `PYTHON_EXE`), Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with pytest and NumPy, and `signoff`, the sign-off command installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 | Command                                   | Action                                                     |
 |-------------------------------------------|------------------------------------------------------------|
-| `make`                                    | Netlists the leaf schematics and synthesises the FSM to kit-cell SPICE |
+| `make`                                    | Netlists the leaf schematics, synthesises the FSM to kit-cell SPICE and draws the timing core (GDS and LVS netlist in `build/layout/`) |
 | `make sim BENCH=macro CORNER=tt`          | Runs one bench at one corner through `signoff sim`          |
-| `make test`                               | Runs the FSM testbench in Icarus, then the pytest suite of the extractors and the gate-netlist converter |
-| `bash .ci/run`                            | The test command: builds from source, runs pytest, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test`                               | Runs the FSM testbench in Icarus, then the pytest suite     |
+| `make generated`                          | Rewrites every committed generated file from its generator  |
+| `make picture`                            | Copies the drawn core's picture to `doc/lr_timing_core.png` |
+| `make power`                              | Runs the macro bench with one supply per block at tt and ff_hot (`doc/power.rst`) |
+| `make crossings`                          | Runs the block benches at the crossing corners and the macro at ff, 1.08 V, 105 C (`doc/crossings.rst`) |
+| `bash .ci/run`                            | The test command: builds from source, checks the generated files, runs the tests, then `signoff run` on each configuration in `signoff/`, prints its wall and CPU time and `signoff/pending` |
 
-The leaf cells are xschem schematics in `cells/`, and the levels above them (column, array, timing core, control, macro) are hand-written SPICE in `netlist/`. The periphery schematics of the column are typed out by `scripts/periphery_schematics.py`, and `benches/macro.sp` is written by `scripts/make_macro_bench.py`. Both scripts are committed beside their output.
+The leaf cells are xschem schematics in `cells/`, and the levels above them (column, array, timing core, decoder, control, calibration domain, macro) are hand-written SPICE in `netlist/`. The column periphery schematics are typed out by `scripts/periphery_schematics.py`, the low-leakage control cells by `scripts/control_cells.py`, and `benches/macro.sp` is written by `scripts/make_macro_bench.py`. Each script is committed beside its output. The timing core is drawn by `layout/lr_timing_core.tcl`, which reads its device sizes and unit counts from the core's netlist, and is signed off on its own in `signoff/lr_timing_core.toml` (kind analog: DRC, LVS, extraction and the `timing_core` bench at three corners, with a layout fault and a circuit fault).
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
