@@ -82,6 +82,16 @@ def storage_nodes():
         yield f"xm.xtiming.xrl{row}_", 1
 
 
+def split_at_sae(lines, name, sides, suffix, k, bit, edge, expect):
+    """Measures of one pair of lines at SAE's rise and their split; returns the side that falls."""
+    for side in sides:
+        lines.append(f".meas tran {side}{k}_{bit} find v(xm.xarray.xg{bit}.{side}{suffix}) "
+                     f"when v(xm.sae)='vdd/2' rise=1 td={edge:.3f}n")
+    high, low = sides if expect else sides[::-1]
+    lines.append(f".meas tran {name}{k}_{bit} param='{high}{k}_{bit} - {low}{k}_{bit}'")
+    return low
+
+
 def balanced(function, terms):
     while len(terms) > 1:
         terms = [f"{function}({a},{b})" if b else a for a, b in zip(terms[::2], terms[1::2] + [None] * (len(terms) % 2))]
@@ -209,17 +219,9 @@ def main():
             lines.append(f".meas tran ac{k}_{bit} trig v(clk) val='vdd/2' rise=1 td={edge - 1:.3f}n "
                          f"targ v(q{bit}) val='vdd/2' {'rise' if expect else 'fall'}=1 td={edge - 1:.3f}n")
             access.append(f"ac{k}_{bit}")
-            for side in ("bl", "blb"):
-                lines.append(f".meas tran {side}{k}_{bit} find v(xm.xarray.xg{bit}.{side}{column}) "
-                             f"when v(xm.sae)='vdd/2' rise=1 td={edge:.3f}n")
-            high, low = ("bl", "blb") if expect else ("blb", "bl")
-            lines.append(f".meas tran sp{k}_{bit} param='{high}{k}_{bit} - {low}{k}_{bit}'")
+            low = split_at_sae(lines, "sp", ("bl", "blb"), str(column), k, bit, edge, expect)
             splits.append(f"sp{k}_{bit}")
-            for side in ("dl", "dlb"):
-                lines.append(f".meas tran {side}{k}_{bit} find v(xm.xarray.xg{bit}.{side}) "
-                             f"when v(xm.sae)='vdd/2' rise=1 td={edge:.3f}n")
-            data_high, data_low = ("dl", "dlb") if expect else ("dlb", "dl")
-            lines.append(f".meas tran ds{k}_{bit} param='{data_high}{k}_{bit} - {data_low}{k}_{bit}'")
+            split_at_sae(lines, "ds", ("dl", "dlb"), "", k, bit, edge, expect)
             data_splits.append(f"ds{k}_{bit}")
             lines.append(f".meas tran bm{k}_{bit} min v(xm.xarray.xg{bit}.{low}{column}) "
                          f"from={edge:.3f}n to={edge + PERIOD_NS:.3f}n")
