@@ -51,7 +51,7 @@ The macro's pins are listed below. Every input is sampled on the rising edge of 
 
 ## 3. Results
 
-Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow. No figure comes from a model, since the model is not built yet. The figures are those of the whole CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit acc2444, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`), whose macro figures equal those of the earlier `signoff sim` runs on the same circuit. Only documents and the crossing script changed after that commit. Its figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
+Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow. No figure comes from a model, since the model is not built yet. The figures are those of the whole CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit acc2444, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`), whose macro figures equal those of the earlier `signoff sim` runs on the same circuit. After that commit only documents, the crossing script and one refactor of the bench generator changed, and the generator still writes the same deck. Its figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
 
 The drawn timing core is shown below (`make picture`, from the layout script's GDS).
 
