@@ -12,26 +12,31 @@
 * -----------------------------------------------------------------------------
 * The bench buffers, the canary stand-in and the output loads sit on their
 * own supply, so the domain's current is read alone.
-vdomain vddd 0 {vdd}
-vbench  vddb 0 {vdd}
+* Both supplies ramp up from 0 V with RST_N low. At ss_cold the operating
+* point with the supplies up failed every stepping method, while the
+* all-zero one is immediate and the reset sets every latch on the way up.
+vdomain vddd 0 pwl(0 0 5n {vdd})
+vbench  vddb 0 pwl(0 0 5n {vdd})
 
 * -----------------------------------------------------------------------------
 *  Stimulus through kit buffers
 * -----------------------------------------------------------------------------
-* The clock runs to 250 ns, stops low for the standby window, and runs again
-* from 305 ns, while RST_N pulses low for one cycle with the rail off.
-vs_clk s_clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-vs_run s_run 0 pwl(0 {vdd} 251n {vdd} 251.1n 0 302n 0 302.1n {vdd})
-xb_gate clk_gated s_clk s_run vddb 0 sg13g2_and2_1
-xb_clk clk clk_gated vddb 0 sg13g2_buf_1
-vs_rst_n s_rst_n 0 pwl(0 0 12n 0 12.1n {vdd} 300n {vdd} 300.1n 0 310n 0 310.1n {vdd})
-xb_rst_n rst_n s_rst_n vddb 0 sg13g2_buf_1
+* The clock runs to 170 ns, stops low for the standby window, and runs again
+* from 235 ns. RST_N pulses low for one cycle (230 to 240 ns) with the rail
+* off, and the FSM calibrates a second time.
+vs_clk   s_clk   0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+vs_run   s_run   0 pwl(0 0 5n {vdd} 171n {vdd} 171.1n 0 232n 0 232.1n {vdd})
+xb_gate  clk_gated s_clk s_run vddb 0 sg13g2_and2_1
+xb_clk   clk     clk_gated vddb 0 sg13g2_buf_1
+vs_rst_n s_rst_n 0 pwl(0 0 12n 0 12.1n {vdd} 230n {vdd} 230.1n 0 240n 0 240.1n {vdd})
+xb_rst_n rst_n   s_rst_n vddb 0 sg13g2_buf_1
 
-* Canary stand-in: the stored 0 reads back once RM is 5 or more, so the
-* first code that passes is 5 and the held code is 6.
-xcanary_or rm_low rm0 rm1 vddb 0 sg13g2_or2_1
-xcanary_gate canary_n rm2 rm_low rm3 vddb 0 sg13g2_a21oi_1
-xb_canary canary_q canary_n vddb 0 sg13g2_buf_1
+* Canary stand-in: the stored 0 reads back once RM is 3 or more, so the
+* first code that passes is 3 and the held code is 4. The step from 3 to 4
+* moves three RM bits on the edge before READY closes the trim register.
+xcanary_or   rm_high  rm2 rm3 vddb 0 sg13g2_or2_1
+xcanary_gate canary_n rm1 rm0 rm_high vddb 0 sg13g2_a21oi_1
+xb_canary    canary_q canary_n vddb 0 sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
 *  Domain and loads
@@ -62,7 +67,10 @@ xc_rm3      rm3      0 cparasitic c=5f
 * -----------------------------------------------------------------------------
 *  Analysis
 * -----------------------------------------------------------------------------
-.tran 20p 500n 0 50p
+* KLU is used because Sparse 1.3 spends over half of a cold run factoring
+* the matrix, while KLU takes the same steps to the same figures.
+.option klu
+.tran 20p 370n 0 1n
 .save v(clk) v(rst_n) v(cal) v(cal_ce) v(cal_we) v(ready) v(cal_fail)
 .save v(rm0) v(rm1) v(rm2) v(rm3) i(vdomain) v(vddd)
 .save v(xdomain.vdd_cal) v(xdomain.fsm_rm0) v(xdomain.fsm_rm1) v(xdomain.fsm_rm2) v(xdomain.fsm_rm3)
@@ -71,7 +79,7 @@ xc_rm3      rm3      0 cparasitic c=5f
 .control
 option numdgt=7
 run
-let vmax = v(vddd)[0]
+let vmax = vecmax(v(vddd))
 let lo = 0.2 * vmax
 let hi = 0.8 * vmax
 let half = 0.5 * vmax
@@ -90,11 +98,15 @@ if t_ready > 0
   meas tran fsm_bit1 find v(xdomain.fsm_rm1) at=$t_code
   meas tran fsm_bit2 find v(xdomain.fsm_rm2) at=$t_code
   meas tran fsm_bit3 find v(xdomain.fsm_rm3) at=$t_code
-  meas tran held_bit0 find v(rm0) at=295n
-  meas tran held_bit1 find v(rm1) at=295n
-  meas tran held_bit2 find v(rm2) at=295n
-  meas tran held_bit3 find v(rm3) at=295n
-  let reached = (fsm_bit0 gt half) + 2 * (fsm_bit1 gt half) + 4 * (fsm_bit2 gt half) + 8 * (fsm_bit3 gt half)
+  meas tran held_bit0 find v(rm0) at=225n
+  meas tran held_bit1 find v(rm1) at=225n
+  meas tran held_bit2 find v(rm2) at=225n
+  meas tran held_bit3 find v(rm3) at=225n
+  let bit0 = fsm_bit0 gt half
+  let bit1 = fsm_bit1 gt half
+  let bit2 = fsm_bit2 gt half
+  let bit3 = fsm_bit3 gt half
+  let reached = bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3
   let held = (held_bit0 gt half) + 2 * (held_bit1 gt half) + 4 * (held_bit2 gt half) + 8 * (held_bit3 gt half)
   let code_held_error = abs(held - reached)
   echo cal_code = $&held
@@ -116,14 +128,20 @@ if t_ready > 0
   echo header_off_na = $&header_off_na
   echo clamp_na = $&clamp_na
 
-  * outputs while the rail is off, then within two cycles of the reset
+  * expected levels of cal cal_ce cal_we ready cal_fail rm0 rm1 rm2 rm3
+  compose asleep values 0 0 0 1 0 $&bit0 $&bit1 $&bit2 $&bit3
+  compose awake values 1 0 0 0 0 1 1 1 1
   let undefined = 0
+  let wrong = 0
+
+  * outputs with the rail off, clock running and stopped
   let t_check = t_ready + 30n
   set checks = ( "$&t_check" )
   let t_check = t_ready + 60n
   set checks = ( $checks "$&t_check" )
-  set checks = ( $checks 240n 270n 295n 301n 305.5n 310n 315.5n 320n )
+  set checks = ( $checks 210n 229n )
   foreach t $checks
+    let bit = 0
     foreach node cal cal_ce cal_we ready cal_fail rm0 rm1 rm2 rm3
       meas tran level find v($node) at=$t
       if level > lo
@@ -131,25 +149,66 @@ if t_ready > 0
           let undefined = undefined + 1
         end
       end
+      if (level gt half) ne asleep[bit]
+        let wrong = wrong + 1
+      end
+      let bit = bit + 1
     end
   end
+
+  * outputs from two cycles after the reset
+  * No checkpoint falls in the first two cycles after the reset. The trim
+  * register clears and CAL rises to the FSM's reset level while the rail
+  * wakes, and that edge comes 4 to 6 ns after RST_N falls, so a fixed point
+  * there lands on it at some corner. The outputs hold their reset levels at
+  * the first checkpoint.
+  let point = 0
+  foreach t 250n 260n 270n
+    let bit = 0
+    foreach node cal cal_ce cal_we ready cal_fail rm0 rm1 rm2 rm3
+      meas tran level find v($node) at=$t
+      if level > lo
+        if level < hi
+          let undefined = undefined + 1
+        end
+      end
+      if point = 0
+        if (level gt half) ne awake[bit]
+          let wrong = wrong + 1
+        end
+      end
+      let bit = bit + 1
+    end
+    let point = point + 1
+  end
   echo undefined_outputs = $&undefined
+  echo wrong_level_outputs = $&wrong
 else
   echo error: READY never rose, so no figure can be taken
 end
 
 * whole domain, clock stopped and rail off
-meas tran i_standby avg i(vdomain) from=280n to=300n
+meas tran i_standby avg i(vdomain) from=200n to=220n
 let domain_standby_na = -1e9 * i_standby
 echo domain_standby_na = $&domain_standby_na
 
-* calibration after the reset
-meas tran t_ready2 when v(ready)=$half rise=1 from=310n
+* wake after the reset
+meas tran t_reset when v(rst_n)=$half fall=1 from=220n
+meas tran t_cal_up when v(cal)=$half rise=1 from=220n
+if t_cal_up > t_reset
+  let wake_ns = 1e9 * (t_cal_up - t_reset)
+  echo wake_ns = $&wake_ns
+else
+  echo error: CAL did not rise after the reset
+end
+
+* calibration after the reset, read with the rail off again
+meas tran t_ready2 when v(ready)=$half rise=1 from=240n
 if t_ready2 > 0
-  meas tran again_bit0 find v(rm0) at=499n
-  meas tran again_bit1 find v(rm1) at=499n
-  meas tran again_bit2 find v(rm2) at=499n
-  meas tran again_bit3 find v(rm3) at=499n
+  meas tran again_bit0 find v(rm0) at=369n
+  meas tran again_bit1 find v(rm1) at=369n
+  meas tran again_bit2 find v(rm2) at=369n
+  meas tran again_bit3 find v(rm3) at=369n
   let held2 = (again_bit0 gt half) + 2 * (again_bit1 gt half) + 4 * (again_bit2 gt half) + 8 * (again_bit3 gt half)
   echo recal_code = $&held2
 else

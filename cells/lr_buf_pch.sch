@@ -35,7 +35,7 @@ C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=B}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=VSS}
 T {75 fF, up before the wordline rises at ss_cold; off in idle, so long L} -40 125 0 0 0.2 0.2 {}
-C {lr_pfet.sym} 0 200 0 0 {name=MPY w=4.8u l=0.26u as=1.632p ad=1.632p ps=10.28u pd=10.28u model=sg13_lv_pmos spiceprefix=X}
+C {lr_pfet.sym} 0 200 0 0 {name=MPY w=3.6u l=0.26u as=1.224p ad=1.224p ps=7.88u pd=7.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l17 lab=Y}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=Y_N}
 C {lab_pin.sym} 20 170 0 0 {name=l19 lab=VDD}

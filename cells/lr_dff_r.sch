@@ -89,8 +89,8 @@ C {lab_pin.sym} 380 630 0 0 {name=l53 lab=SP}
 C {lab_pin.sym} 340 600 0 0 {name=l54 lab=M}
 C {lab_pin.sym} 380 570 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 380 600 0 0 {name=l56 lab=VDD}
-T {the rising S sets a falling row address} 680 525 0 0 0.2 0.2 {}
-C {lr_pfet.sym} 720 600 0 0 {name=MPSB w=0.45u l=0.13u as=0.0765p ad=0.153p ps=1.24u pd=1.58u model=sg13_lv_pmos spiceprefix=X}
+T {long L: it holds VDD off S in idle whenever Q is 1} 680 525 0 0 0.2 0.2 {}
+C {lr_pfet.sym} 720 600 0 0 {name=MPSB w=0.45u l=0.26u as=0.0765p ad=0.153p ps=1.24u pd=1.58u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 630 0 0 {name=l57 lab=S}
 C {lab_pin.sym} 700 600 0 0 {name=l58 lab=CLK_N}
 C {lab_pin.sym} 740 570 0 0 {name=l59 lab=SP}

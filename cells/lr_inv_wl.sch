@@ -4,20 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {lr_inv_wl.sch: wordline driver} -400 -320 0 0 0.4 0.4 {}
+T {lr_inv_wl.sch: group line driver} -400 -320 0 0 0.4 0.4 {}
+T {The pull-up and its n-well take the WLEN rail VS, so an idle line has nothing across it} -400 -280 0 0 0.25 0.25 {}
 C {ipin.sym} -500 -200 0 0 {name=p1 lab=A}
-C {opin.sym} -400 -200 0 0 {name=p2 lab=Y}
-C {iopin.sym} -500 -150 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -500 -120 0 0 {name=p4 lab=VSS}
-C {lr_pfet.sym} 0 -60 0 0 {name=MP w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_pmos spiceprefix=X}
-T {WL rise: 17 pass gates (about 9 fF) and 3 fF of wire to 50 % in under 0.1 ns at tt} 60 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=A}
-C {lab_pin.sym} 20 -90 0 0 {name=l2 lab=VDD}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=Y}
-C {lab_pin.sym} 20 -60 0 0 {name=l4 lab=VDD}
-C {lr_nfet.sym} 0 60 0 0 {name=MN w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_nmos spiceprefix=X}
-T {WL fall ends the access: half the PMOS width, since NMOS carries about twice the current} 60 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 60 0 0 {name=l5 lab=A}
-C {lab_pin.sym} 20 30 0 0 {name=l6 lab=Y}
-C {lab_pin.sym} 20 90 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 60 0 0 {name=l8 lab=VSS}
+C {opin.sym} -400 -170 0 0 {name=p2 lab=Y}
+C {iopin.sym} -500 -140 0 0 {name=p3 lab=VS}
+C {iopin.sym} -500 -110 0 0 {name=p4 lab=VSS}
+C {lr_pfet.sym} 0 -100 0 0 {name=MP w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X}
+T {one wordline charge through header and driver} 60 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -70 0 0 {name=l1 lab=Y}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 20 -130 0 0 {name=l3 lab=VS}
+C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VS}
+C {lr_nfet.sym} 700 -100 0 0 {name=MN w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+T {holds the idle lines low; no timed edge} 760 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -130 0 0 {name=l5 lab=Y}
+C {lab_pin.sym} 680 -100 0 0 {name=l6 lab=A}
+C {lab_pin.sym} 720 -70 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 720 -100 0 0 {name=l8 lab=VSS}

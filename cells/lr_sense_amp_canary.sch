@@ -13,14 +13,14 @@ C {opin.sym} -300 -210 0 0 {name=p4 lab=SO}
 C {opin.sym} -300 -180 0 0 {name=p5 lab=SOB}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=VSS}
-T {isolation on the DL side, 3.7x wide: skews the latch against a read of 0, so the canary first passes between codes 2 and 12 at every corner} -40 -75 0 0 0.2 0.2 {}
-C {lr_pfet.sym} 0 0 0 0 {name=MPIL w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u model=sg13_lv_pmos spiceprefix=X}
+T {DL-side isolation 2.5x the array's: its turn-off charge lifts SN, skewing the latch against a read of 0} -40 -75 0 0 0.2 0.2 {}
+C {lr_pfet.sym} 0 0 0 0 {name=MPIL w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=SN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=DL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {same as MPIL} 160 -75 0 0 0.2 0.2 {}
-C {lr_pfet.sym} 200 0 0 0 {name=MPILB w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
+T {DLB-side isolation at minimum width: less charge and load on SNB adds skew without loading the moving DL, so the canary data line keeps more of its bitline split; first pass at code 3 at ss_cold, one above the least} 160 -75 0 0 0.2 0.2 {}
+C {lr_pfet.sym} 200 0 0 0 {name=MPILB w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l5 lab=SNB}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=SAE}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=DLB}

@@ -78,9 +78,9 @@ The block rows at the four crossings are listed below.
      - met
    * - ``fsm_outputs_defined``
      - 0
-     - 0 at three crossings, 1 at ff_low_hot (one output at 0.59 V at one
-       checkpoint)
-     - missed at ff_low_hot (pending)
+     - 0 at three crossings; at ff_low_hot 1 on the first bench, 0 on the
+       revised one (see below)
+     - met
    * - ``read_snm_mean`` and sigma (10 samples)
      - mean at least 50 mV
      - mean 108.4 to 186.3 mV, sigma 10.9 to 11.4 mV
@@ -132,9 +132,17 @@ The whole macro at ff_low_hot is listed below against its rows.
      - 1.33 uA
      - over 1 uA, a row judged at ff_hot alone
 
-Every block kept working at every crossing. One row is missed at a crossing
-and nowhere else: ``fsm_outputs_defined`` at ff_low_hot, where one output
-of the calibration domain sits at 0.59 V at one checkpoint. Which output
-and which checkpoint has not been found yet, and it is not mended. It stands
-in ``signoff/pending`` as ``crossing_fsm_outputs``. Every other row missed
+Every block kept working at every crossing. One row was missed at a
+crossing and nowhere else: ``fsm_outputs_defined`` at ff_low_hot, where CAL
+read 0.59 V at the checkpoint 5.5 ns after the reset. The circuit was
+right. After RST_N falls with the rail off, the header turns on and
+VDD_CAL rises in 4 to 6 ns, and RAIL_OK then opens the isolation, so CAL
+makes one clean rise to its reset level. At ff_low_hot that rise fell on
+the checkpoint. The bench now checks the outputs with the rail off and from
+two cycles after the reset on, as the row requires, and also checks that
+each output sits at its own defined level (``wrong_level_outputs``). Rerun
+by ``signoff sim signoff/crossings/lucidread_crossings.toml fsm_power
+--corner ff_low_hot --samples 0`` on the revised bench and the same circuit,
+both figures are 0 and the rail wakes in 5.4 ns. The case is kept in CI as
+the row ``fsm_outputs_ff_low_hot`` (ff_hot at 1.08 V). Every other row missed
 at a crossing is missed at the locked corners too and stands there already.

@@ -27,8 +27,8 @@ says so, and stands in ``signoff/pending``.
      - The canary amplifier drives its own ``lr_dout_latch``, and the FSM
        samples that latch.
      - Macro bench at every corner (``cal_code``, rows ``calibration`` and
-       ``bitline_split``). The block bench that shows the latched canary
-       result held through the next edge is not built yet (pending).
+       ``bitline_split``), and row ``canary_latch_hold`` on the
+       ``canary_column`` bench at every corner.
    * - R2
      - high
      - A lightly loaded canary column split faster than an array column, so
@@ -36,8 +36,8 @@ says so, and stands in ``signoff/pending``.
      - The canary column carries a dummy 4:1 mux with one leg on, a data line
        with its write driver, the same amplifier and latch. Its pass gate is
        halved by a longer L.
-     - Row ``bitline_split`` on the macro bench. The side-by-side bench of
-       the canary and one array column is not built yet (pending).
+     - Row ``bitline_split`` on the macro bench, and the side-by-side
+       ``canary_column`` bench (``canary_ratio`` at every corner).
    * - R3
      - high
      - Unwritten cells sat at their metastable point in a simulation without
@@ -51,7 +51,7 @@ says so, and stands in ``signoff/pending``.
      - A data line left low by a write shared charge with the next bitline
        read through another column select and flipped the read.
      - Data-line precharge and equaliser on ``PCH_N`` in
-       ``lr_write_driver``. The bench writes all eight words first and reads
+       ``lr_write_driver``. The bench writes all four words first and reads
        each one after an access to another column select with opposite data.
      - Rows ``function_tt`` and ``function``, with the access order in
        ``scripts/make_macro_bench.py``.
@@ -147,8 +147,8 @@ figure stands in ``signoff/pending``.
        amplifiers sense the data lines.
      - The macro prints the data-line split; ``canary_column`` prints both
        columns' splits and r and k.
-     - ``macro.dl_split_mv`` and the ``canary_column`` bench. The 30-sample
-       ``cal_chain`` bench is not built yet (pending).
+     - ``macro.dl_split_mv``, the ``canary_column`` bench, and row
+       ``cal_chain_split`` (30 samples at tt, each at least 120 mV).
    * - R14
      - medium
      - Kit cells gave 2.1 uA of the standby current.
@@ -191,8 +191,8 @@ figure stands in ``signoff/pending``.
    * - R20
      - medium
      - The macro bench took 35 to 55 minutes a corner.
-     - Calibration reads once per code, and the bench stops at 600 ns
-       instead of 900 ns.
+     - Calibration reads once per code, and the bench writes and reads four
+       words instead of eight. It stops at 440 ns instead of 900 ns.
      - CI wall and CPU time printed by ``.ci/run``.
    * - R21
      - high

@@ -134,11 +134,16 @@ figures come from its synthesis and stock-flow runs.
      - ACT shares the gated clock with WE_Q again. Access at ss_cold moved
        from 3.01 to 3.03 ns in the macro bench, with the canary change above
        in the same run.
-   * - The lowest bitline of the first read after the write phases falls to
-       about 0.30 V at tt, while every other read stops near 0.61 V.
-     - Not found yet. Moving ACT back to the gated clock did not change it.
-       The read data and the split at SAE of those reads equal the others'.
-     - Open. It costs read energy in two of the sixteen reads.
+   * - The lowest bitline of the first read after the write phases fell to
+       about 0.29 V at tt, while every other read stopped near 0.61 V. Such a
+       read drew 1.47 pC against 1.22 pC.
+     - RD, the inverse of the write flop, was driven by the minimum
+       low-leakage inverter into the four wordline headers, the seventeen
+       drivers and five output latches, and took about 2 ns to rise. At SAE
+       the decoder still saw a write and kept the wordline on for about
+       0.5 ns more. Moving ACT back to the gated clock had not changed it.
+     - RD has its own driver (``lr_inv_rd``, 1.0 um PMOS, 0.5 um NMOS), so
+       it settles within a few hundred picoseconds of the clock edge.
    * - The canary's data-line share was 0.51 to 0.62 of its bitline split,
        against 0.63 to 0.72 for an array column, which lifts the array
        split at the canary's first pass to 400 to 450 mV.
@@ -146,8 +151,64 @@ figures come from its synthesis and stock-flow runs.
        device load its data line more than an array column's.
      - Not fixed. The split window is a design target, not a row, and the
        ``bitline_split`` row holds at every corner.
-   * - The decoder leaked 231 nA at ff_hot against its 40 nA budget.
-     - The four drivers of the selected group see VDD through their header,
-       and the three low predecoded lines are held by 2.4 um PMOS.
-     - Not fixed yet; ``standby_leakage`` stands pending.
+   * - The canary's data line kept only 0.40 to 0.50 of its bitline split
+       at tt (codes 0 to 6), so the array split at the first pass was about
+       505 mV at tt.
+     - The skew was set by a DL-side isolation PMOS of 2.2 um, which also
+       loads the moving data line.
+     - The DLB-side isolation went to the minimum 0.15 um, which adds skew
+       without loading DL, and the DL side came down to 1.5 um. The share
+       at tt rose to about 0.54. Eleven sizings were tried in ``cal_chain`` at
+       tt. 1.4 um saved one code at tt (472 mV) but left ss_cold's first
+       pass at code 2, the least the ``cal_code`` row allows, so 1.5 um
+       keeps one code of margin there and the tt split stays near 505 mV.
+       Longer latch NMOS and a PMOS capacitor on SNB spread the codes over
+       the corners or acted too late.
+   * - ``fsm_outputs_defined`` read 1 at ff, 1.08 V, 105 C in a crossing run.
+     - The circuit was right. After a reset with the rail off, CAL makes one
+       clean rise to its reset level once the rail wakes, 4 to 6 ns later,
+       and at that crossing the rise fell on a checkpoint.
+     - The bench checks the outputs with the rail off and from two cycles
+       after the reset on, and checks each output's level as well. The case
+       is a row in CI (``fsm_outputs_ff_low_hot``).
+   * - The macro bench took 2300 to 2450 CPU-seconds a corner in CI, and the
+       six runs about 233 CPU-minutes.
+     - The profile of the tt run (accepted time points per 10 ns cycle) gave
+       240 to 275 points in each active cycle, 62 in an idle one and 20 in
+       standby, so the 32 accesses took two thirds of the run. Each time
+       point needed about four Newton iterations, and 28 % of the steps were
+       rejected. A reltol of 1e-3, 5e-4 or 2e-4, with Gear or trapezoidal
+       integration and with or without rshunt, stopped with a time step too
+       small at 13 to 130 ns.
+     - Four words instead of eight, each written and read with both data
+       values, which takes the bench from 60 to 44 cycles. A truncation-error
+       bound of trtol 20 against 7 cut a further 30 % at tt on the earlier
+       circuit (1882 to 1314 CPU-seconds, split 1.3 % lower, code, access
+       and energy unchanged), but with the rail-switched decoder the runs at
+       tt, ss_cold and sf_cold stopped with a time step too small at 79 ns,
+       so the deck keeps ngspice's default. CI stays over its CPU budget
+       (``ci_cpu_time`` in ``signoff/pending``).
+   * - The decoder leaked 264 nA at ff_hot against its 40 nA budget.
+     - The four drivers of the selected group saw VDD through their header,
+       and the three low predecoded lines were held by 2.4 um PMOS.
+     - The decoder takes its supply from a WLEN rail (``lr_wlen_rail``, a
+       4.8/0.26 um switch and a clamp) that is clamped low between accesses,
+       so every group line, header and wordline driver sits at 0 V in idle,
+       and the n-wells of those PMOS sit on their switched supplies. Seven
+       sizings were run in a deck of the decoder alone: 70.2, 55.6 and
+       50.4 nA on the way, and 37.4 nA with a 3.6 um switch, which took the
+       wordline to 722 ps after WLEN at ss_cold against 0.7 ns. The 4.8 um
+       switch gives 49.7 nA, and the wordline comes 562 to 619 ps after WLEN
+       at ss_cold. The rail swings on every access, so the decoder's read
+       energy rose from 212 to 282 fJ at tt. About 29 nA is left in the row
+       selects and 8 nA in the rail switch.
+   * - The control leaked 216 nA at ff_hot against 140 nA.
+     - The two clock gates (12 nA each), the WLEN and WDEN drivers (9 and
+       10 nA), the flops (4 to 9 nA each), the RD driver (14 nA, mostly gate
+       leakage of its loads) and the precharge driver (9 nA).
+     - Long-L output PMOS in the four write-end delay cells
+       (``lr_delay_write``), the flop's MPSB at L = 0.26 um and the precharge
+       driver's output PMOS from 4.8 to 3.6 um gave 184 nA. Long L in the
+       wordline delay cell as well gave 177 nA but slowed CLK to WLEN by
+       33 ps, so it was not kept.
 

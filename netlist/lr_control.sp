@@ -83,10 +83,10 @@ xprecharge_driver      ACT          WLEN         PCH_N                     VDD  
 * too little time to flip a cell at the slow corners. The delay chain sees
 * SAE on writes only, so a read does not pay for it.
 xsae_write_gate        SAE          WE_Q         SAE_W                     VDD     VSS  lr_and2
-xsae_delay0            SAE_W        SAE_D0                                 VDD     VSS  lr_delay
-xsae_delay1            SAE_D0       SAE_D1                                 VDD     VSS  lr_delay
-xsae_delay2            SAE_D1       SAE_D2                                 VDD     VSS  lr_delay
-xsae_delay3            SAE_D2       SAE_D                                  VDD     VSS  lr_delay
+xsae_delay0            SAE_W        SAE_D0                                 VDD     VSS  lr_delay_write
+xsae_delay1            SAE_D0       SAE_D1                                 VDD     VSS  lr_delay_write
+xsae_delay2            SAE_D1       SAE_D2                                 VDD     VSS  lr_delay_write
+xsae_delay3            SAE_D2       SAE_D                                  VDD     VSS  lr_delay_write
 xdone_mux              SAE_D        SAE          RD           DONE         VDD     VSS  lr_mux2
 xactive_reset          DONE         RST_N        ACT_RST_N                 VDD     VSS  lr_nor2b
 
@@ -98,6 +98,6 @@ xwrite_enable          ACT          WE_Q         WDEN_I                    VDD  
 xcalwrite_inverter     CALW_Q       CALW_N                                 VDD     VSS  lr_inv
 xarray_write_enable    WDEN_I       CALW_N       WDEN                      VDD     VSS  lr_buf_wlen
 xcanary_write_enable   WDEN_I       CALW_Q       WDEN_C                    VDD     VSS  lr_and2
-xread_flag             WE_Q         RD                                     VDD     VSS  lr_inv
+xread_flag             WE_Q         RD                                     VDD     VSS  lr_inv_rd
 
 .ends lr_control

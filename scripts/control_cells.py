@@ -45,6 +45,13 @@ def main():
           [(P, "MP", "Y", "A", "VDD", "VDD", 0.3, LONG, "L = 0.26: 40 % of the off current at 0.13"),
            (N, "MN", "Y", "A", "VSS", "VSS", MIN, 0.13, "minimum width")])
 
+    # RD rises at the start of a read that follows a write, and the decoder
+    # resets the wordline at SAE only once RD is high
+    write("lr_inv_rd", "read flag driver",
+          [("i", "A"), ("o", "Y"), ("io", "VDD"), ("io", "VSS")],
+          [(P, "MP", "Y", "A", "VDD", "VDD", 1.0, 0.13, "4 headers, 17 drivers, 5 latches: high within 0.2 ns of WE_Q"),
+           (N, "MN", "Y", "A", "VSS", "VSS", 0.5, 0.13, "low before SAE on a write; off in idle")])
+
     write("lr_and2", "low-leakage AND gate",
           [("i", "A"), ("i", "B"), ("o", "X"), ("io", "VDD"), ("io", "VSS")],
           [(P, "MPA", "Y_N", "A", "VDD", "VDD", 0.3, LONG, "long L, off whenever X is low"),
@@ -97,7 +104,7 @@ def main():
            (P, "MPB", "Y_N", "B", "MID", "VDD", 0.6, LONG, "", ("s",)),
            (N, "MNA", "Y_N", "A", "VSS", "VSS", 0.8, 0.13, "ACT starts PCH_N, so this edge is timed: wide"),
            (N, "MNB", "Y_N", "B", "VSS", "VSS", MIN, 0.13, "WLEN only holds PCH_N up"),
-           (P, "MPY", "Y", "Y_N", "VDD", "VDD", 4.8, LONG, "75 fF, up before the wordline rises at ss_cold; off in idle, so long L"),
+           (P, "MPY", "Y", "Y_N", "VDD", "VDD", 3.6, LONG, "75 fF, up before the wordline rises at ss_cold; off in idle, so long L"),
            (N, "MNY", "Y", "Y_N", "VSS", "VSS", 0.8, 0.13, "restores precharge; the fall is not timed")])
 
     write("lr_buf_wlen", "wordline enable driver, AND of two inputs",
@@ -124,6 +131,14 @@ def main():
            (P, "MP2", "Y", "N1", "VDD", "VDD", 0.45, 0.13, "a sharp edge into the WLEN gate, about 2 fF"),
            (N, "MN2", "Y", "N1", "VSS", "VSS", MIN, 0.13, "only the falling edge of A takes this path")])
 
+    write("lr_delay_write", "write-end delay cell, two starved stages",
+          [("i", "A"), ("o", "Y"), ("io", "VDD"), ("io", "VSS")],
+          [(P, "MP1", "N1", "A", "VDD", "VDD", MIN, LONG, "long L, off in the idle state"),
+           (N, "MN1A", "N1", "A", "M1", "VSS", MIN, 0.13, "stacked minimum pull-downs set the delay of the rising edge and cut the idle leakage", ("s",)),
+           (N, "MN1B", "M1", "A", "VSS", "VSS", MIN, 0.13, "", ("d",)),
+           (P, "MP2", "Y", "N1", "VDD", "VDD", 0.45, LONG, "off in idle; long L, since only the next delay cell waits on it"),
+           (N, "MN2", "Y", "N1", "VSS", "VSS", MIN, 0.13, "only the falling edge of A takes this path")])
+
     # -----------------------------------------------------------------------------
     #  Storage
     # -----------------------------------------------------------------------------
@@ -144,7 +159,7 @@ def main():
            (P, "MPT2", "M", "CLK_N", "MF", "VDD", MIN, LONG, ""),
            (P, "MPSA", "SP", "M", "VDD", "VDD", 0.45, 0.13,
             "clocked slave input: two off devices in series while CLK is low, where a pass gate leaks", ("d",)),
-           (P, "MPSB", "S", "CLK_N", "SP", "VDD", 0.45, 0.13, "the rising S sets a falling row address", ("s",)),
+           (P, "MPSB", "S", "CLK_N", "SP", "VDD", 0.45, LONG, "long L: it holds VDD off S in idle whenever Q is 1", ("s",)),
            (N, "MNSB", "S", "CLK", "SN", "VSS", 0.3, 0.13, "twice minimum: the falling S sets clock to Q", ("s",)),
            (N, "MNSA", "SN", "M", "VSS", "VSS", 0.3, 0.13, "", ("d",)),
            (P, "MPQ", "Q", "S", "VDD", "VDD", 0.45, LONG, "output, about 5 fF of gates and wire; small, so S moves fast"),

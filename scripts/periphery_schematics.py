@@ -36,17 +36,17 @@ def grid(devices, per_row=4):
 
 ROOT = str(Path(__file__).resolve().parent.parent / "cells") + "/"
 P = dict(SA_ISO_W=0.6, SA_N_W=1.2, SA_N_L=0.26, SA_P_W=0.6, SA_P_L=0.26, SA_TAIL_W=2.0,
-         CAN_N1_W=1.2, CAN_N1_L=0.26, CAN_N2_W=1.2, CAN_N2_L=0.26, CAN_P1_W=0.6, CAN_P2_W=0.6, LAT_STACK_W=1.0, LAT_KP_W=0.4, CAN_ISO1_W=2.2, CAN_ISO2_W=0.6)
+         CAN_N1_W=1.2, CAN_N1_L=0.26, CAN_N2_W=1.2, CAN_N2_L=0.26, CAN_P1_W=0.6, CAN_P2_W=0.6, LAT_STACK_W=1.0, LAT_KP_W=0.4, CAN_ISO1_W=1.5, CAN_ISO2_W=0.15)
 
 def amplifier(name, title, n1w, n1l, n2w, n2l, p1w, p2w, note1, note2, iso1=None, iso2=None,
-              iso_note="isolation, open in reset so SN follows DL; off at SAE"):
+              iso_note="isolation, open in reset so SN follows DL; off at SAE", iso2_note="same as MPIL"):
     iso1 = iso1 or P["SA_ISO_W"]
     iso2 = iso2 or P["SA_ISO_W"]
     write(ROOT + name + ".sch", title,
           [("i", "DL"), ("i", "DLB"), ("i", "SAE"), ("o", "SO"), ("o", "SOB"), ("io", "VDD"), ("io", "VSS")],
           grid([
               ("p", "MPIL", "SN", "SAE", "DL", "VDD", iso1, 0.13, iso_note),
-              ("p", "MPILB", "SNB", "SAE", "DLB", "VDD", iso2, 0.13, "same as MPIL"),
+              ("p", "MPILB", "SNB", "SAE", "DLB", "VDD", iso2, 0.13, iso2_note),
               ("n", "MNL", "SN", "SNB", "TAIL", "VSS", n1w, n1l, note1),
               ("n", "MNLB", "SNB", "SN", "TAIL", "VSS", n2w, n2l, note2),
               ("p", "MPL", "SN", "SNB", "VDD", "VDD", p1w, P["SA_P_L"],
@@ -125,7 +125,9 @@ def main():
               P["CAN_N1_W"], P["CAN_N1_L"], P["CAN_N2_W"], P["CAN_N2_L"], P["CAN_P1_W"], P["CAN_P2_W"],
               "latch pair; same as lr_sense_amp",
               "same as MNL", P["CAN_ISO1_W"], P["CAN_ISO2_W"],
-              "isolation on the DL side, 3.7x wide: skews the latch against a read of 0, so the canary first passes between codes 2 and 12 at every corner")
+              "DL-side isolation 2.5x the array's: its turn-off charge lifts SN, skewing the latch against a read of 0",
+              "DLB-side isolation at minimum width: less charge and load on SNB adds skew without loading the moving DL, "
+              "so the canary data line keeps more of its bitline split; first pass at code 3 at ss_cold, one above the least")
 
     # output latch
     write(ROOT + "lr_dout_latch.sch", "lr_dout_latch.sch  read data output latch",
