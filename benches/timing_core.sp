@@ -143,7 +143,8 @@ if vm < 0.1
 end
 set vmv = "$&vm"
 
-tran 5p 104n
+* A 10 ps step moves the code delays by under 1 ps against 5 ps, at half the run
+tran 10p 104n
 let rbl_share_pct = -1
 let trip_to_sae_ps = -1
 let rm_settle_ps = -1

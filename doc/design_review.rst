@@ -51,7 +51,7 @@ says so, and stands in ``signoff/pending``.
      - A data line left low by a write shared charge with the next bitline
        read through another column select and flipped the read.
      - Data-line precharge and equaliser on ``PCH_N`` in
-       ``lr_write_driver``. The bench writes all four words first and reads
+       ``lr_write_driver``. The bench writes all eight words first and reads
        each one after an access to another column select with opposite data.
      - Rows ``function_tt`` and ``function``, with the access order in
        ``scripts/make_macro_bench.py``.
@@ -191,8 +191,8 @@ figure stands in ``signoff/pending``.
    * - R20
      - medium
      - The macro bench took 35 to 55 minutes a corner.
-     - Calibration reads once per code, and the bench writes and reads four
-       words instead of eight. It stops at 440 ns instead of 900 ns.
+     - Calibration reads once per code, and the bench stops at 600 ns
+       instead of 900 ns.
      - CI wall and CPU time printed by ``.ci/run``.
    * - R21
      - high

@@ -141,9 +141,15 @@ figures come from its synthesis and stock-flow runs.
        low-leakage inverter into the four wordline headers, the seventeen
        drivers and five output latches, and took about 2 ns to rise. At SAE
        the decoder still saw a write and kept the wordline on for about
-       0.5 ns more. Moving ACT back to the gated clock had not changed it.
+       0.5 ns more. The output latch's set and reset stacks wait for RD too,
+       so those reads also set the access time (1.98 to 2.04 ns at tt against
+       1.41 to 1.49 ns for the others). Moving ACT back to the gated clock
+       had not changed it.
      - RD has its own driver (``lr_inv_rd``, 1.0 um PMOS, 0.5 um NMOS), so
-       it settles within a few hundred picoseconds of the clock edge.
+       it settles within a few hundred picoseconds of the clock edge. The
+       lowest bitline is now above 0.5 V in every read. In the run that
+       also brought the switched decoder rail, access at tt came from 2.04
+       to 1.61 ns and at ss_cold from 3.03 to 2.44 ns.
    * - The canary's data-line share was 0.51 to 0.62 of its bitline split,
        against 0.63 to 0.72 for an array column, which lifts the array
        split at the canary's first pass to 400 to 450 mV.
@@ -180,13 +186,16 @@ figures come from its synthesis and stock-flow runs.
        rejected. A reltol of 1e-3, 5e-4 or 2e-4, with Gear or trapezoidal
        integration and with or without rshunt, stopped with a time step too
        small at 13 to 130 ns.
-     - Four words instead of eight, each written and read with both data
-       values, which takes the bench from 60 to 44 cycles. A truncation-error
-       bound of trtol 20 against 7 cut a further 30 % at tt on the earlier
-       circuit (1882 to 1314 CPU-seconds, split 1.3 % lower, code, access
-       and energy unchanged), but with the rail-switched decoder the runs at
-       tt, ss_cold and sf_cold stopped with a time step too small at 79 ns,
-       so the deck keeps ngspice's default. CI stays over its CPU budget
+     - Not fixed. Four words instead of eight took the bench from 60 to 44
+       cycles and the six runs to 117 CPU-minutes, but the specification
+       sets eight words, so the bench keeps them. A truncation-error bound
+       of trtol 20 against 7 cut a further 30 % at tt on the earlier circuit
+       (1882 to 1314 CPU-seconds, split 1.3 % lower, code, access and energy
+       unchanged), but with the rail-switched decoder the runs at tt,
+       ss_cold and sf_cold stopped with a time step too small at 79 ns, so
+       the deck keeps ngspice's default. The FSM domain bench went from 190
+       to 807 CPU-seconds a corner to about 110, and the timing core bench
+       takes a 10 ps step instead of 5 ps. CI stays over its CPU budget
        (``ci_cpu_time`` in ``signoff/pending``).
    * - The decoder leaked 264 nA at ff_hot against its 40 nA budget.
      - The four drivers of the selected group saw VDD through their header,
@@ -211,4 +220,28 @@ figures come from its synthesis and stock-flow runs.
        driver's output PMOS from 4.8 to 3.6 um gave 184 nA. Long L in the
        wordline delay cell as well gave 177 nA but slowed CLK to WLEN by
        33 ps, so it was not kept.
-
+   * - The read energy stayed over its 1.2 pJ limit at tt. Attempt 1: the
+       wordline reset at its driver by SAE, own control cells and the FSM on
+       a switched rail (2.00 to 1.44 pJ). Attempt 2: the canary skew raised
+       to keep the held code at 3 or more at ss_cold (1.46 pJ). Attempt 3:
+       the RD driver, the canary skew on the DLB side and the switched
+       decoder rail (1.56 pJ, ``make power`` on commit ea0ebc4).
+     - The array split at the calibrated code is about 470 mV at tt, and
+       code 0 already gives about 360 mV, because the timer's fixed part is
+       147 ps against 80 ps. RBL (about 93 fF) runs to ground on every read
+       for about 0.13 pJ. The decoder rail that saves 0.21 uA of standby
+       costs about 0.08 pJ.
+     - Not fixed. Scaling the RM units and the RBL load down together would
+       keep the delay and cut RBL's charge, but the core is drawn, and the
+       split waits on the trip-to-SAE chain. ``read_energy`` stands pending
+       with 1.56 pJ, and 1.44 pJ as its best.
+   * - The standby current stayed over its 1 uA limit at ff_hot. Attempt 1:
+       own low-leakage control cells and the FSM's rail switched off
+       (3.69 to 1.54 uA). Attempt 2: the decoder on a switched WLEN rail,
+       seven sizings (decoder 264 to 50 nA). Attempt 3: long-L delay cells,
+       flop and precharge driver in the control (216 to 184 nA). The macro
+       gave 1.29 uA (``make power`` on commit ea0ebc4).
+     - The cells take about 0.70 uA and cannot narrow further (see the
+       bitcell entry). The timing core's 0.22 uA is in no budget line, and
+       the control's clock gates, drivers and flops leak 4 to 12 nA each.
+     - Not fixed. ``standby_leakage`` stands pending with 1.29 uA.

@@ -2,7 +2,7 @@
 # =============================================================================
 #  make_macro_bench.py           writes the whole-macro testbench deck
 # =============================================================================
-"""Writes benches/macro.sp: reset, calibration, a pattern and its inverse on four words, standby."""
+"""Writes benches/macro.sp: reset, calibration, checkerboard and inverse on eight words, standby."""
 
 import argparse
 from pathlib import Path
@@ -15,14 +15,13 @@ STANDBY_SETTLE_NS = 20.0
 STANDBY_WINDOW_NS = 20.0
 ROWS, COLUMNS, BITS = 16, 4, 4
 
-# Four words on the diagonal: every row select, row group and column select
-# once, each read back with both data values over the two phases. Read in
-# this order the data alternates 0x5 / 0xA and the column select always moves.
-WORDS = [(0, 0), (5, 1), (10, 2), (15, 3)]
+# Eight words: every row group and column select twice. Read in this
+# order the data alternates 0x5 / 0xA and the column select always moves.
+WORDS = [(0, 0), (4, 1), (8, 2), (12, 3), (3, 1), (7, 0), (11, 3), (15, 2)]
 
 
-def pattern(index):
-    return 0x5 if index % 2 == 0 else 0xA
+def checkerboard(row, column):
+    return 0x5 if (row + column) % 2 == 0 else 0xA
 
 
 def edge_ns(index):
@@ -31,15 +30,14 @@ def edge_ns(index):
 
 def sequence():
     """(kind, row, column, data) for each access, in order."""
-    words = list(enumerate(WORDS))
-    phase_one = [("write", r, c, pattern(i)) for i, (r, c) in words]
-    phase_one += [("read", r, c, pattern(i)) for i, (r, c) in words]
+    phase_one = [("write", r, c, checkerboard(r, c)) for r, c in WORDS]
+    phase_one += [("read", r, c, checkerboard(r, c)) for r, c in WORDS]
     # the inverse phase swaps neighbours, so the first read still moves Q
     # and still follows a write of opposite data on another column
-    inverse_writes = words[:2] + [words[3], words[2]]
-    inverse_reads = [words[i ^ 1] for i in range(4)]
-    phase_two = [("write", r, c, 0xF ^ pattern(i)) for i, (r, c) in inverse_writes]
-    phase_two += [("read", r, c, 0xF ^ pattern(i)) for i, (r, c) in inverse_reads]
+    inverse_writes = WORDS[:6] + [WORDS[7], WORDS[6]]
+    inverse_reads = [WORDS[i ^ 1] for i in range(8)]
+    phase_two = [("write", r, c, 0xF ^ checkerboard(r, c)) for r, c in inverse_writes]
+    phase_two += [("read", r, c, 0xF ^ checkerboard(r, c)) for r, c in inverse_reads]
     return phase_one + phase_two
 
 
