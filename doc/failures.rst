@@ -225,7 +225,8 @@ figures come from its synthesis and stock-flow runs.
        a switched rail (2.00 to 1.44 pJ). Attempt 2: the canary skew raised
        to keep the held code at 3 or more at ss_cold (1.46 pJ). Attempt 3:
        the RD driver, the canary skew on the DLB side and the switched
-       decoder rail (1.56 pJ, ``make power`` on commit ea0ebc4).
+       decoder rail (1.56 pJ with four words, ``make power`` on commit
+       ea0ebc4, and 1.51 pJ with the eight words of CI on commit 38eaf9e).
      - The array split at the calibrated code is about 470 mV at tt, and
        code 0 already gives about 360 mV, because the timer's fixed part is
        147 ps against 80 ps. RBL (about 93 fF) runs to ground on every read
@@ -234,7 +235,7 @@ figures come from its synthesis and stock-flow runs.
      - Not fixed. Scaling the RM units and the RBL load down together would
        keep the delay and cut RBL's charge, but the core is drawn, and the
        split waits on the trip-to-SAE chain. ``read_energy`` stands pending
-       with 1.56 pJ, and 1.44 pJ as its best.
+       with 1.51 pJ, and 1.44 pJ as its best.
    * - The standby current stayed over its 1 uA limit at ff_hot. Attempt 1:
        own low-leakage control cells and the FSM's rail switched off
        (3.69 to 1.54 uA). Attempt 2: the decoder on a switched WLEN rail,

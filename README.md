@@ -19,9 +19,9 @@ The diagram below shows the signal flow of one access.
  +--v-------+ |  +------v------------------------------------------+
  | lr_row_  | |  | 16 columns: lr_precharge, 16 x lr_bitcell,      |
  | decoder  |-+->| lr_colmux (4:1) -> 4 x (lr_write_driver,        |--> Q[3:0]
- | WL[15:0],|    |  lr_sense_amp, lr_dout_latch)                   |
- | reset by |    | canary column: cells with two pass gates in     |
- | SAE      |    | series, skewed amplifier, own latch ------------|--> CANARY_Q
+ | WLEN rail|    |  lr_sense_amp, lr_dout_latch)                   |
+ | WL reset |    | canary column: cells with two pass gates in     |
+ | by SAE   |    | series, skewed amplifier, own latch ------------|--> CANARY_Q
  +----------+    +------------------------^------------------------+
      RWL                                  | SAE
  +----v-------------------------------+   |
@@ -51,7 +51,7 @@ The macro's pins are listed below. Every input is sampled on the rising edge of 
 
 ## 3. Results
 
-Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow. No figure comes from a model, since the model is not built yet. The figures are those of the whole CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit acc2444, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`), whose macro figures equal those of the earlier `signoff sim` runs on the same circuit. After that commit only documents, the crossing script and one refactor of the bench generator changed, and the generator still writes the same deck. Its figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
+Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow. No figure comes from a model, since the model is not built yet. The figures are those of the whole CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit 38eaf9e, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`). Its figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
 
 The drawn timing core is shown below (`make picture`, from the layout script's GDS).
 
@@ -61,32 +61,34 @@ The macro figures at each corner are listed below. The calibrated code is the he
 
 | Corner                   | Code | Split (mV) | Data-line split (mV) | Lowest bitline (mV) | Access (ns) | Read energy (pJ) | Standby (uA) |
 |--------------------------|------|------------|----------------------|---------------------|-------------|------------------|--------------|
-| tt (1.2 V, 27 C)         | 8    | 507.3      | 339.2                | 295                 | 2.042       | 1.463            | 0.050        |
-| ss_cold (1.08 V, -40 C)  | 5    | 416.2      | 271.8                | 337                 | 3.029       | 1.158            | 0.025        |
-| ff_hot (1.32 V, 105 C)   | 10   | 572.4      | 407.3                | 268                 | 1.549       | 1.874            | 1.543        |
-| sf_cold (1.08 V, -40 C)  | 7    | 407.3      | 293.3                | 372                 | 2.494       | 1.166            | 0.031        |
-| fs_hot (1.08 V, 105 C)   | 8    | 494.2      | 309.6                | 185                 | 2.708       | 1.199            | 0.383        |
-| ss, 1.08 V, 105 C        | 7    | 432.4      | 291.4                | 356                 | 3.212       | 1.179            | 0.071        |
+| tt (1.2 V, 27 C)         | 7    | 472.5      | 326.0                | 620                 | 1.614       | 1.513            | 0.049        |
+| ss_cold (1.08 V, -40 C)  | 3    | 385.3      | 258.7                | 603                 | 2.440       | 1.195            | 0.017        |
+| ff_hot (1.32 V, 105 C)   | 9    | 508.6      | 367.8                | 698                 | 1.210       | 1.925            | 1.291        |
+| sf_cold (1.08 V, -40 C)  | 4    | 360.6      | 266.7                | 633                 | 1.959       | 1.200            | 0.028        |
+| fs_hot (1.08 V, 105 C)   | 8    | 469.9      | 305.1                | 517                 | 2.103       | 1.237            | 0.370        |
+| ss, 1.08 V, 105 C        | 6    | 410.3      | 284.3                | 584                 | 2.591       | 1.221            | 0.066        |
 
-At every corner there were 0 bit errors, CAL_FAIL stayed low and no cell was undecided in the standby window. The results against the specification and the project's own rows are listed below.
+At every corner there were 0 bit errors, CAL_FAIL stayed low and no cell was undecided in the standby window. The held code at ss_cold is 3, the least that the `cal_code` row allows. The results against the specification and the project's own rows are listed below.
 
 | Row                                   | Limit            | Result                      | Status  |
 |---------------------------------------|------------------|-----------------------------|---------|
 | Bit errors, tt and every corner (`function_tt`, `function`) | 0 | 0                | met     |
 | CAL_FAIL, every corner (`calibration`) | 0               | 0                           | met     |
-| Bitline split at SAE (`bitline_split`) | at least 120 mV | 407.3 mV at sf_cold         | met     |
-| Clock to Q, extracted core (`access_time`) | at most 4.5 ns | 3.03 ns at ss_cold, 3.21 ns at ss, 1.08 V, 105 C | met |
-| Clock to Q, stretch                   | at most 3 ns     | 3.03 ns at ss_cold          | missed (stretch, gates nothing) |
-| Standby current, ff_hot (`standby_leakage`) | at most 1 uA | 1.54 uA                  | pending |
-| Read energy, tt (`read_energy`)       | at most 1.2 pJ   | 1.46 pJ                     | pending |
-| Calibrated code (`cal_code`, project) | 3 to 13          | 5 to 10                     | met     |
-| Timing core, smallest code step (`timing_core_step`) | at least 2 % | 2.71 % at tt       | met     |
-| Timing core, code 15 over code 0 (`timing_core_range`) | at least 3 | 5.64 at ff_hot     | met     |
-| Timing core, RBL share of RWL to SAE at code 7 | at least 66.7 % | 52.6 to 54.9 %    | pending |
-| Timing core, trip to SAE at tt        | at most 80 ps    | 140 ps                      | pending |
-| Canary read-current ratio in its column (`canary_ratio`) | 0.5 to 0.65 | 0.52 to 0.56 | met |
+| Bitline split at SAE (`bitline_split`) | at least 120 mV | 360.6 mV at sf_cold                     | met     |
+| Clock to Q, extracted core (`access_time`) | at most 4.5 ns | 2.44 ns at ss_cold, 2.59 ns at ss, 1.08 V, 105 C | met |
+| Clock to Q, stretch                   | at most 3 ns     | 2.44 ns at ss_cold                   | met (stretch) |
+| Standby current, ff_hot (`standby_leakage`) | at most 1 uA | 1.29 uA                | pending |
+| Read energy, tt (`read_energy`)       | at most 1.2 pJ   | 1.51 pJ                    | pending |
+| Calibrated code (`cal_code`, project) | 3 to 13          | 3 to 9                     | met     |
+| Calibration chain, 30 samples at tt (`cal_chain_split`, project) | at least 120 mV each | 408.3 mV at the least (held codes 2 to 9) | met |
+| Timing core, smallest code step (`timing_core_step`) | at least 2 % | 2.76 % at tt       | met     |
+| Timing core, code 15 over code 0 (`timing_core_range`) | at least 3 | 5.45 at ff_hot    | met     |
+| Timing core, RBL share of RWL to SAE at code 7 | at least 66.7 % | 56.3 to 57.3 %           | pending |
+| Timing core, trip to SAE at tt        | at most 80 ps    | 146.5 ps                      | pending |
+| Canary read-current ratio in its column (`canary_ratio`) | 0.5 to 0.65 | 0.52 to 0.55 | met |
 | Canary latch holds to the next edge (`canary_latch_hold`) | 0 changes | 0            | met     |
-| FSM domain: held code, rail off, outputs defined (`fsm_*`) | 0, 0.1 V, 0 | 0, 1.5 mV at most, 0 | met |
+| FSM domain: held code, rail off, outputs defined and at their levels (`fsm_*`) | 0, 0.1 V, 0, 0 | 0, 1.6 mV at most, 0, 0 | met |
+| FSM outputs defined at ff, 1.08 V, 105 C (`fsm_outputs_ff_low_hot`, from the crossings) | 0 | 0 | met |
 | Own rule script on the drawn core (`lub_violations`, `wide_space_violations`) | 0 | 0, 0 | met |
 | Drawn core: DRC, LVS, `timing_core_step` at tt, ss_cold, ff_hot (`signoff/lr_timing_core.toml`) | clean, match, 2 % | clean, match, met | met |
 | Read SNM, mean - 4 sigma, 200 samples | at least 50 mV (stretch 70 mV) | 101.8 mV (mean 146.4, sigma 11.15) | met, stretch met |
@@ -99,9 +101,9 @@ At every corner there were 0 bit errors, CAL_FAIL stayed low and no cell was und
 | FSM setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 6.69 and 0.114 ns (routed FSM) | met |
 | FSM detailed-route violations         | 0                | 0 (routed FSM)              | met     |
 
-The bitline split is three to five times its limit. It is set by the canary chain, not by the timer: the canary's data line carries only 0.51 to 0.62 of its bitline split, and its skew was raised so that the code stays at 3 or more at ss_cold. Read energy and standby current are broken down by block in `doc/power.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+The bitline split is three to four times its limit. It is set by the canary chain, not by the timer: code 0 already gives about 360 mV at tt, because the chain from the trip point to SAE takes 147 ps against its 80 ps budget. Read energy and standby current are broken down by block in `doc/power.rst`, and every design failure met, with its cause and fix or its recorded attempts, is in `doc/failures.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-That whole CI run (8 cores, empty HOME, beside the shared documents) took 3153 s of wall time (about 53 minutes, while other simulations shared the machine), of which `signoff run` took 3140 s and 19907 CPU-seconds (332 CPU-minutes): 1593 on the drawn core's configuration and 18314 on the macro's. It ended `SIGNOFF PASS` for `lr_timing_core` and `SIGNOFF OPEN` for `lucidread`, with the lock compared and passed and every failing item in `signoff/pending`. The six macro runs go side by side and take about 35 to 50 minutes each, about 200 CPU-minutes together, so CI misses its 200 CPU-minute budget and would not finish within 120 minutes on a 2-core machine. This stands in `signoff/pending` as `ci_cpu_time`.
+That whole CI run (8 cores, empty HOME, beside the shared documents, with no other simulation on the machine) took 2007 s of wall time (about 33 minutes) and 236 CPU-minutes, of which `signoff run` took 1999 s and 14134 CPU-seconds (236 CPU-minutes): 660 on the drawn core's configuration and 13473 on the macro's. It ended `SIGNOFF PASS` for `lr_timing_core` and `SIGNOFF OPEN` for `lucidread`, with the lock compared and passed and every failing item in `signoff/pending`. The six macro runs take about 28 minutes each, about 169 CPU-minutes together, so CI misses its 200 CPU-minute budget. This stands in `signoff/pending` as `ci_cpu_time`.
 
 ## 4. Building and testing
 
