@@ -36,6 +36,18 @@ N, P = "n", "p"
 LONG = 0.26
 MIN = 0.15
 
+
+def delay(name, title, output_length, output_note):
+    """Two starved stages; the cells differ only in the output PMOS length."""
+    write(name, title,
+          [("i", "A"), ("o", "Y"), ("io", "VDD"), ("io", "VSS")],
+          [(P, "MP1", "N1", "A", "VDD", "VDD", MIN, LONG, "long L, off in the idle state"),
+           (N, "MN1A", "N1", "A", "M1", "VSS", MIN, 0.13, "stacked minimum pull-downs set the delay of the rising edge and cut the idle leakage", ("s",)),
+           (N, "MN1B", "M1", "A", "VSS", "VSS", MIN, 0.13, "", ("d",)),
+           (P, "MP2", "Y", "N1", "VDD", "VDD", 0.45, output_length, output_note),
+           (N, "MN2", "Y", "N1", "VSS", "VSS", MIN, 0.13, "only the falling edge of A takes this path")])
+
+
 def main():
     # -----------------------------------------------------------------------------
     #  Logic gates
@@ -123,21 +135,9 @@ def main():
            (P, "MPT", "Y", "Y_N", "VDD", "VDD", 0.45, LONG, "four mux NMOS pairs and wire, about 8 fF"),
            (N, "MNT", "Y", "Y_N", "VSS", "VSS", 0.2, 0.13, "")])
 
-    write("lr_delay", "delay cell, two starved stages",
-          [("i", "A"), ("o", "Y"), ("io", "VDD"), ("io", "VSS")],
-          [(P, "MP1", "N1", "A", "VDD", "VDD", MIN, LONG, "long L, off in the idle state"),
-           (N, "MN1A", "N1", "A", "M1", "VSS", MIN, 0.13, "stacked minimum pull-downs set the delay of the rising edge and cut the idle leakage", ("s",)),
-           (N, "MN1B", "M1", "A", "VSS", "VSS", MIN, 0.13, "", ("d",)),
-           (P, "MP2", "Y", "N1", "VDD", "VDD", 0.45, 0.13, "a sharp edge into the WLEN gate, about 2 fF"),
-           (N, "MN2", "Y", "N1", "VSS", "VSS", MIN, 0.13, "only the falling edge of A takes this path")])
-
-    write("lr_delay_write", "write-end delay cell, two starved stages",
-          [("i", "A"), ("o", "Y"), ("io", "VDD"), ("io", "VSS")],
-          [(P, "MP1", "N1", "A", "VDD", "VDD", MIN, LONG, "long L, off in the idle state"),
-           (N, "MN1A", "N1", "A", "M1", "VSS", MIN, 0.13, "stacked minimum pull-downs set the delay of the rising edge and cut the idle leakage", ("s",)),
-           (N, "MN1B", "M1", "A", "VSS", "VSS", MIN, 0.13, "", ("d",)),
-           (P, "MP2", "Y", "N1", "VDD", "VDD", 0.45, LONG, "off in idle; long L, since only the next delay cell waits on it"),
-           (N, "MN2", "Y", "N1", "VSS", "VSS", MIN, 0.13, "only the falling edge of A takes this path")])
+    delay("lr_delay", "delay cell, two starved stages", 0.13, "a sharp edge into the WLEN gate, about 2 fF")
+    delay("lr_delay_write", "write-end delay cell, two starved stages", LONG,
+          "off in idle; long L, since only the next delay cell waits on it")
 
     # -----------------------------------------------------------------------------
     #  Storage
