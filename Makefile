@@ -11,13 +11,15 @@ PYTHON     ?= python3
 BENCH      ?= macro
 CORNER     ?= tt
 CONFIG     ?= signoff/lucidread.toml
+JOBS       ?= 4
+RUN_LABEL  ?= signoff run of $(shell git rev-parse --short HEAD)
 
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 export PDK_ROOT PDK
 
-.PHONY: all cells fsm layout picture generated sim test tb signoff crossings power clean
+.PHONY: all cells fsm layout picture generated sim test tb signoff crossings power record-codes record-failures plots clean
 
 all: cells fsm layout
 
@@ -79,6 +81,17 @@ power: all
 	$(PYTHON) scripts/make_power_bench.py
 	bash -o pipefail -c "signoff sim build/power/power.toml power --corner tt,ff_hot -j 2 \
 	  --out build/power/sim | tee build/power/power.txt"
+
+# model records too long for CI; doc/records keeps their tables
+record-codes: all
+	$(PYTHON) scripts/records.py codes -j $(JOBS)
+
+record-failures: all
+	$(PYTHON) scripts/records.py failures --draws 1000 --samples 100 -j $(JOBS)
+
+# datasheet curves from the last signoff run of the macro and the code record
+plots:
+	$(PYTHON) scripts/plots.py --label "$(RUN_LABEL)"
 
 clean:
 	rm -rf build

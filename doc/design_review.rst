@@ -63,8 +63,9 @@ says so, and stands in ``signoff/pending``.
      - ``minutes = 90`` on the macro bench, only needed nodes saved, and no
        fault aims at a macro row at every corner.
      - CI wall and CPU time printed by ``.ci/run`` and kept in the README.
-       Both faults aim at the short ``timing_core`` bench and at LVS of the
-       drawn core.
+       The four planted faults aim at LVS of the drawn core, at the short
+       ``timing_core`` bench, at the ``sense_offset`` row at tt and at the
+       Icarus ``fsm_bench`` (section 2).
    * - R6
      - medium
      - The canary was written at the shortest wordline and failed to write at
@@ -186,8 +187,9 @@ figure stands in ``signoff/pending``.
      - A first pass at code 15 holds 15 with no guard code and ``CAL_FAIL``
        low.
      - Allowed by the specification, to be stated in the datasheet.
-     - Case "pass from 15" of ``tb/lr_cal_fsm_tb.sv``. The datasheet is not
-       written yet (pending).
+     - Case "pass from 15" of ``tb/lr_cal_fsm_tb.sv``, case ``pass_15`` of
+       ``fsm_bench`` around the model, and section 3 of
+       ``doc/datasheet.rst``.
    * - R20
      - medium
      - The macro bench took 35 to 55 minutes a corner.
@@ -232,3 +234,48 @@ figure stands in ``signoff/pending``.
      - Cells 0.70 uA; periphery re-budgeted to 0.27 uA.
      - Row ``standby_leakage`` at ff_hot; ``doc/power.rst``.
 
+2. Planted faults
+=================
+
+Each fault below is a patch under ``signoff/faults/`` that ``signoff run``
+applies to a copy of the project. Each is a slip that a designer could
+make, and each must fail the check named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``timing_core_enable_swap``
+     - The weight-1 pull-down unit of the drawn core wired to EN1.
+     - LVS of ``lr_timing_core``
+   * - ``timing_core_unit_on_en2``
+     - One weight-8 pull-down unit wired to EN2, in the schematic that the
+       layout script follows.
+     - Row ``timing_core_step`` of ``lr_timing_core``
+   * - ``sense_amp_latch_width``
+     - The right-hand latch NMOS of ``lr_sense_amp`` drawn 1.0 um wide
+       instead of 1.2 um.
+     - Row ``sense_offset`` (30 samples at tt)
+   * - ``fsm_no_guard``
+     - The FSM holds the passing code itself, with no guard code.
+     - Row ``fsm_bench`` (Icarus, around the model)
+
+The two circuit faults also move the model's parameters, which the
+``model`` bench makes from block runs. Both were run through that bench at
+tt on a patched copy of the project, outside CI:
+
+* ``timing_core_unit_on_en2`` moves the replica slew per code
+  (``rbl_slew_v_per_ns``) at codes 4 to 11. Codes 4 to 7 run 5 to 8 %
+  slower and codes 8 to 11 run 8 to 14 % faster, so the slew rises from
+  code 7 (2.370 V/ns) to code 8 (2.562 V/ns) where it should fall (2.563 to
+  2.370 V/ns without the fault). The model reports that the replica does
+  not slow from code 7 to 8, and its held code falls from 7 to 6.
+* ``sense_amp_latch_width`` moves the amplifier's nominal input offset
+  from -0.1 to 21.6 mV (``benches/sense_offset.sp`` with nominal devices),
+  and the ``sense_offset`` row over 30 samples reads 49.0 mV at mean plus
+  3 sigma against 40 mV. The
+  model's ``sense_offset_mean_mv`` over its eight seeds moves from -3.2 to
+  15.2 mV and its sigma from 12.8 to 13.3 mV.

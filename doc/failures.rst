@@ -246,3 +246,35 @@ figures come from its synthesis and stock-flow runs.
        bitcell entry). The timing core's 0.22 uA is in no budget line, and
        the control's clock gates, drivers and flops leak 4 to 12 nA each.
      - Not fixed. ``standby_leakage`` stands pending with 1.29 uA.
+   * - The timed model held code 4 at tt where the macro holds 7 and the
+       ``model`` bench's own chain run 6 (``model`` bench at tt, schematic,
+       extracted core). At ss_cold it held 1 against 2 and 3.
+     - The model took one data-line share (the mean over the codes, 0.739)
+       and the canary ratio at code 7 (0.466). The share rises from 0.68 to
+       1.0 over the codes and the ratio from 0.36 to 0.91, and the canary's
+       data-line split grows by only 11 to 13 mV a code near its pass, so a
+       10 % error moved the pass by two codes.
+     - Both are parameters per code (``dl_share_c``, ``canary_ratio_c``).
+       The model then holds 7 at tt, as the macro does.
+   * - The ``model`` bench stopped at tt, 1.32 V, 105 C and at sf, 1.2 V,
+       105 C with RWL rising before the clock, in ``make record-codes``. A
+       third point (sf, 1.32 V, 105 C) stopped too, and its log was not read
+       before the rerun.
+     - RWL rises again for about 80 ps after WLEN falls at those points
+       (seen in the control and decoder run at tt, 1.32 V, 105 C), and the
+       measure counted RWL edges from the start of the run.
+     - Each read is measured from its own clock edge. The RWL pulse itself
+       is left as it is: it comes after SAE, while RBL is being
+       precharged, so it costs a little charge and no timing. It was not
+       looked at in the macro bench.
+   * - The ``model`` bench's chain run read 15 codes of 16 at ff, 1.08 V,
+       -40 C.
+     - Reads near the canary's threshold are run again with 1 ns more, and
+       the loop allowed only 17 reads for 16 codes.
+     - 32 reads, one retry for every code.
+   * - The ``interface`` bench stopped with a time step too small at
+       ss_cold in its reset runs.
+     - A kit buffer was fed straight from a PULSE source, as in the
+       macro bench's clock buffer.
+     - A kit AND gate in front of the buffer, as ``benches/fsm_power.sp``
+       has.

@@ -1,0 +1,678 @@
+..
+   ===========================================================================
+    datasheet.rst                 lucidread 256-bit SRAM macro datasheet
+   ===========================================================================
+
+##############################################
+lucidread, 64 x 4 self-timed SRAM for SG13G2
+##############################################
+
+1. Description
+==============
+
+lucidread is a 256-bit synchronous single-port SRAM hard macro for the IHP
+SG13G2 process, built on sg13_lv MOS only. It stores 64 words of 4 bits in
+16 rows by 16 columns behind a 4:1 column mux, and runs from 1.08 to 1.32 V
+and from -40 to 105 C with a 100 MHz clock.
+
+Every read is self-timed. A replica bitline, discharged through a pull-down
+bank whose strength is set by a 4-bit code RM, fires the sense enable (SAE).
+At start-up a calibration FSM writes a 0 into a canary column whose cells
+carry half an array cell's read current and whose sense amplifier is skewed
+against that 0. It raises RM from 0 until the canary reads correctly twice,
+adds one guard code and holds the result until the next reset. The macro
+therefore sets its own sense timing at every process, supply and temperature.
+
+Every figure in this datasheet names its run and its view. "Schematic"
+means the leaf cells from their xschem netlists and the levels above from
+hand-written SPICE with estimated wire loads. "Extracted core" means that
+the drawn timing core is simulated from its extracted layout (capacitance
+only) inside that schematic. "Model" means the timed real-number model of
+section 9.
+
+The signal flow of one access is shown below.
+
+.. code-block:: text
+
+    CLK RST_N CE WE A[5:0] D[3:0]
+      |    |   |  |    |      |
+    +-v----v---v--v----v------v--+      RM[3:0]  +-----------------------------+
+    | lr_control: input flops,   |<--------------| lr_cal_domain: trim latches |
+    | cycle start, PCH_N, WLEN,  |  CAL, CAL_CE  | and isolation on VDD;       |
+    | WDEN, self-timed end       |-------------->| lr_cal_fsm on VDD_CAL,      |
+    +--+---------+---------+-----+  CANARY_Q     | switched off after READY    |
+       | A[5:2]  | WLEN    | A[1:0], WDEN, D     +-----------------------------+
+    +--v-------+ |  +------v------------------------------------------+
+    | lr_row_  | |  | 16 columns: precharge, 16 cells, 4:1 mux        |
+    | decoder  |-+->| -> 4 x (write driver, sense amplifier, latch)   |--> Q[3:0]
+    | WL reset | |  | canary column: weak cells, skewed amplifier ----|--> CANARY_Q
+    | by SAE   | |  +------------------------^------------------------+
+    +----------+ | RWL                       | SAE
+              +--v---------------------------+--+
+              | lr_timing_core (drawn): replica |
+              | column, RM bank, SAE driver     |
+              +---------------------------------+
+
+2. Pins
+=======
+
+The pins are listed below. Every input is sampled on the rising edge of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Clock, 100 MHz
+   * - RST_N
+     - in
+     - Asynchronous reset, low active. Calibration starts when it rises
+   * - CE
+     - in
+     - Access enable
+   * - WE
+     - in
+     - 1 writes D, 0 reads to Q
+   * - A[5:0]
+     - in
+     - A[5:2] selects the row, A[1:0] the column
+   * - D[3:0]
+     - in
+     - Write data
+   * - Q[3:0]
+     - out
+     - Read data, held until the next read
+   * - READY
+     - out
+     - Calibration finished. Accesses before it are ignored
+   * - CAL_FAIL
+     - out
+     - No code passed; RM holds 15
+   * - RM[3:0]
+     - out
+     - The held code, for test
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+3. Operation
+============
+
+The operation on each rising CLK edge is listed below. While READY is low
+the FSM owns the access controls, so CE and WE are ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 70
+
+   * - CE
+     - WE
+     - READY
+     - Operation
+   * - 0
+     - x
+     - 1
+     - No operation. Q holds
+   * - 1
+     - 0
+     - 1
+     - Read of word A to Q, valid one access time after the edge
+   * - 1
+     - 1
+     - 1
+     - Write of D to word A. Q holds
+   * - x
+     - x
+     - 0
+     - Ignored (calibration or reset)
+
+On a read, precharge is released at the edge, and the selected wordline and the
+replica wordline RWL rise together, and when the replica bitline crosses the
+SAE driver's threshold, SAE fires the four sense amplifiers and the canary
+amplifier and closes the wordline at its driver. The output latches take
+the result, and precharge resumes until the next edge. A write holds its
+wordline for four delay cells after SAE. Q changes only on reads.
+
+After power-up or a reset, the calibration runs by itself:
+
+1. RST_N low clears RM, READY and CAL_FAIL and switches the FSM's rail on.
+2. After RST_N rises, the FSM sets RM to 15 and writes 0 into the canary
+   cell of row 0.
+3. It sets RM to 0 and reads row 0 once per cycle. A failed read moves RM up
+   by one. A good read is repeated once at the same code.
+4. At the first code that reads the canary correctly twice, it holds that
+   code plus one (the guard code) and raises READY. The trim register keeps
+   RM, READY and CAL_FAIL, and the FSM's rail is switched off.
+5. If code 15 fails, RM holds 15 and CAL_FAIL and READY rise together.
+
+A pass found first at code 15 holds 15 with no guard code, and CAL_FAIL
+stays low. The macro then reads with the longest timer it has, and nothing
+signals that the guard is missing.
+
+4. Timing
+=========
+
+4.1 Timing diagram
+------------------
+
+A write followed by a read is drawn below. Inputs must be stable from the
+setup time before the rising CLK edge to the hold time after it.
+
+.. code-block:: text
+
+            +----+    +----+    +----+    +----+
+    CLK  ---+    +----+    +----+    +----+    +----
+              tsu|th
+    CE   ====X=======X=========X==================
+    WE   ====X==1====X====0====X==================
+    A    ====X==a1===X===a2====X==================
+    D    ====X==d1===X=========X==================
+                               |<- tacc ->|
+    Q    ==========================old===X==(a2)==
+    READY ---------------------------------------- (high after calibration)
+
+4.2 Timing parameters
+---------------------
+
+The timing parameters are listed below, as the worst over the five
+sign-off corners. Setup and hold come from the ``interface`` bench
+(``benches/interface.sp``, schematic): ``lr_control`` with its real next
+stages (row decoder, column muxes, write drivers, precharge, output
+latches) and every input and CLK through a kit buffer. Each is found by
+bisection on the input edge in six steps over a 2 ns bracket, so it is
+resolved to 31 ps, for both edges of every A and D bit. The shortest RST_N
+low time comes from the calibration domain with the synthesised FSM, in
+four steps (120 ps), for a reset during calibration and one after READY.
+A negative setup or hold time means that the input may change that long
+after (setup) or before (hold) the CLK edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Parameter
+     - Min
+     - Max
+     - Note
+   * - Clock period
+     - 10 ns
+     -
+     - the only period characterised
+   * - Setup, CE
+     -
+     - 0.55 ns
+     - ss, 1.08 V, -40 C, CE rising
+   * - Setup, WE
+     -
+     - 0.65 ns
+     - ss, 1.08 V, -40 C, WE rising
+   * - Setup, A
+     -
+     - 0.12 ns
+     - ss, 1.08 V, -40 C
+   * - Setup, D
+     -
+     - -0.02 ns
+     - tt
+   * - Hold, CE
+     -
+     - -0.01 ns
+     - tt, CE falling
+   * - Hold, WE
+     -
+     - -0.01 ns
+     - tt, WE falling
+   * - Hold, A
+     -
+     - 0.05 ns
+     - sf, 1.08 V, -40 C
+   * - Hold, D
+     -
+     - 0.14 ns
+     - ss, 1.08 V, -40 C
+   * - Access, CLK to Q
+     -
+     - 2.59 ns
+     - ss, 1.08 V, 105 C (section 5)
+   * - RST_N low
+     - 1.18 ns
+     -
+     - ss, 1.08 V, -40 C, reset during calibration
+   * - Calibration, RST_N rising to READY
+     -
+     - 22 CLK edges
+     - READY rises on edge f + 7 for a first pass at code f, on edge 21
+       when no code passes
+
+The figures at each corner are listed below (interface bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - Figure (ns)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Setup, CE
+     - 0.390
+     - 0.551
+     - 0.293
+     - 0.423
+     - 0.520
+   * - Setup, WE
+     - 0.454
+     - 0.649
+     - 0.356
+     - 0.517
+     - 0.585
+   * - Setup, A
+     - 0.078
+     - 0.117
+     - 0.075
+     - 0.081
+     - 0.084
+   * - Setup, D
+     - -0.018
+     - -0.043
+     - -0.020
+     - -0.046
+     - -0.043
+   * - Hold, A
+     - 0.021
+     - 0.046
+     - 0.020
+     - 0.047
+     - 0.019
+   * - Hold, D
+     - 0.083
+     - 0.141
+     - 0.053
+     - 0.110
+     - 0.111
+   * - RST_N low, during calibration
+     - 0.698
+     - 1.179
+     - 0.580
+     - 0.942
+     - 0.819
+   * - RST_N low, after READY
+     - 0.338
+     - 0.460
+     - 0.340
+     - 0.340
+     - 0.580
+
+Note that the hold time of D is positive at every corner. The data flops
+are clocked behind the write clock gate, so D must be held until the gated
+clock arrives. A kit flop (``sg13g2_dfrbpq_1``) that launches D on the same
+edge takes at least 0.106 ns from CLK to Q in the kit's fast Liberty, which
+leaves about 50 ps at ff, 1.32 V, 105 C for clock skew in the macro's
+favour. A design whose clock reaches the macro later than that must add
+hold delay in front of D. The row ``input_hold_fast`` holds the largest
+hold time at ff, 1.32 V, 105 C to 0.1 ns.
+
+The calibration time follows from the FSM: RM = 15 and the canary write
+take four edges, each code up to the first pass takes one read, the
+passing code a second, and READY follows two edges later. A reset that
+lasts one clock cycle restarts calibration with margin at every corner.
+
+5. Electrical characteristics
+=============================
+
+The characteristics at the five sign-off corners and at the slowest point
+(ss, 1.08 V, 105 C) are listed below. They come from the macro testbench
+(``benches/macro.sp``) of the whole CI run of commit 38eaf9e (schematic,
+extracted core; the circuit has not changed since). The bench calibrates,
+writes checkerboard and its inverse to eight words covering every row group
+and column select, reads each back, and then stops the clock for the standby
+window. The split is the smallest bitline split at SAE over the reads, the
+data-line split the same at the amplifier inputs, the access time the
+largest CLK to Q over the reads, the read energy the mean over the reads,
+and the standby current that of the whole macro with CLK stopped and CE low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 11 12 11 12 12
+
+   * - Corner
+     - Code
+     - Split (mV)
+     - Data-line split (mV)
+     - Access (ns)
+     - Read energy (pJ)
+     - Standby (uA)
+   * - tt, 1.2 V, 27 C
+     - 7
+     - 472.5
+     - 326.0
+     - 1.614
+     - 1.513
+     - 0.049
+   * - ss, 1.08 V, -40 C
+     - 3
+     - 385.3
+     - 258.7
+     - 2.440
+     - 1.195
+     - 0.017
+   * - ff, 1.32 V, 105 C
+     - 9
+     - 508.6
+     - 367.8
+     - 1.210
+     - 1.925
+     - 1.291
+   * - sf, 1.08 V, -40 C
+     - 4
+     - 360.6
+     - 266.7
+     - 1.959
+     - 1.200
+     - 0.028
+   * - fs, 1.08 V, 105 C
+     - 8
+     - 469.9
+     - 305.1
+     - 2.103
+     - 1.237
+     - 0.370
+   * - ss, 1.08 V, 105 C
+     - 6
+     - 410.3
+     - 284.3
+     - 2.591
+     - 1.221
+     - 0.066
+
+Every corner read back with 0 bit errors, CAL_FAIL stayed low, and no cell
+was undecided in the standby window. The limits of the specification are
+120 mV of split, 4.5 ns of access (3 ns as a stretch goal), 1 uA of standby
+at ff, 1.32 V, 105 C, and 1.2 pJ of read energy at tt. Two of them are
+missed:
+
+* The read energy at tt is 1.51 pJ against 1.2 pJ. The canary chain holds
+  the array split near 470 mV at tt, and the replica bitline runs to ground
+  on every read.
+* The standby current at ff, 1.32 V, 105 C is 1.29 uA against 1 uA. The
+  cells take about 0.70 uA of it.
+
+Both stand as open rows in ``signoff/pending``, with three recorded
+attempts each in ``doc/failures.rst`` and a breakdown by block in
+``doc/power.rst``.
+
+6. Calibration
+==============
+
+The held code at each sign-off corner is listed below, from the macro
+testbench (whole CI run of commit 38eaf9e, schematic, extracted core) and
+from the timed model on the block runs of that corner (``make
+record-codes``, ``doc/records/codes.txt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - Macro, held code
+     - Model, first pass
+     - Model, held code
+   * - tt, 1.2 V, 27 C
+     - 7
+     - 6
+     - 7
+   * - ss, 1.08 V, -40 C
+     - 3
+     - 3
+     - 4
+   * - ff, 1.32 V, 105 C
+     - 9
+     - 8
+     - 9
+   * - sf, 1.08 V, -40 C
+     - 4
+     - 4
+     - 5
+   * - fs, 1.08 V, 105 C
+     - 8
+     - 7
+     - 8
+   * - ss, 1.08 V, 105 C
+     - 6
+     - 6
+     - 7
+
+The model agrees with the macro at tt, ff and fs and holds one code more
+at the three slow points. Its bitline split lies about 3 % under that of
+its own chain run at the same code, because the chain run's wordline rises
+slightly ahead of RWL, and that is enough to move a pass by one code.
+
+The record over every process corner, supply (1.08, 1.2 and 1.32 V) and
+temperature (-40, 27 and 105 C) holds codes 4 to 9 at all 45 points, with
+CAL_FAIL low at each. The code rises with temperature by two to three
+codes over -40 to 105 C, and moves by at most one code over supply. The
+access time at the held code over supply is shown below (model).
+
+.. image:: lucidread_access.png
+
+With mismatch, the calibration chain bench (canary column, one array
+column and the timing core, 30 fixed-seed samples at tt, schematic,
+extracted core; whole CI run of commit 38eaf9e) held codes 2 to 9, and the
+least array bitline split at SAE over the samples was 408.3 mV against the
+120 mV limit. The split is three times the limit because the canary chain,
+not the timer, sets it: code 0 already gives about 360 mV at tt, since the
+path from the replica's trip point to SAE takes 147 ps against its 80 ps
+budget.
+
+7. Cell and amplifier margins
+=============================
+
+The margins of the bitcell, the canary cell and the sense amplifier are
+listed below. They come from the whole CI run of commit 38eaf9e (schematic,
+fixed-seed mismatch samples). Read SNM and write margin involve no trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 14 16
+
+   * - Margin
+     - Condition
+     - Mean
+     - Sigma
+     - Result
+   * - Read SNM (butterfly), 200 samples
+     - tt, 1.08 V, 105 C
+     - 146.4 mV
+     - 11.15 mV
+     - mean - 4 sigma 101.8 mV (limit 50 mV, stretch 70 mV)
+   * - Write margin (bitline flip voltage), 200 samples
+     - tt, 1.08 V, -40 C
+     - 400.4 mV
+     - 23.57 mV
+     - mean - 4 sigma 306.1 mV (limit 80 mV)
+   * - Canary cell write margin, nominal
+     - sf, 1.08 V, -40 C
+     - 319.6 mV
+     - not run
+     - limit 80 mV
+   * - Sense amplifier input offset, 30 samples
+     - tt, 1.2 V, 27 C
+     - -3.0 mV
+     - 10.7 mV
+     - mean - 3 sigma -35.2 mV, mean + 3 sigma 29.2 mV (limit 40 mV)
+
+The read butterfly and the write sweep of sample 1 are shown below.
+
+.. image:: lucidread_butterfly.png
+
+.. image:: lucidread_write_sweep.png
+
+The read-failure estimate of the model is listed below (``make
+record-failures``, ``doc/records/failures.txt``). Each of 1000 fixed-seed
+draws gives every array cell, the canary cell and every amplifier its own
+mismatch, calibrates, and writes and reads checkerboard and its inverse on
+all 64 words. The spreads come from block runs with mismatch at tt
+(schematic): the read current of 100 array and canary cells, and the input
+offset of 100 amplifiers. The timing and splits come from the ``model``
+bench's block runs at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Reads, failed reads
+     - 128000, 0
+   * - Failures per read, 95 % upper bound, reads taken as independent
+     - 2.3e-5
+   * - Draws with a failed read, 95 % upper bound
+     - 0 of 1000, 3.0e-3
+   * - Held codes over the draws
+     - 3 to 10 (7 in 364 draws)
+   * - Array cell read current, sigma
+     - 5.6 %
+   * - Canary cell read current, sigma
+     - 4.2 %
+   * - Amplifier offset, mean and sigma
+     - -0.6 mV, 10.7 mV
+
+No read failed. The bound is set by the number of draws, not by the
+design: the data-line split at the held code is about 330 mV at tt, about
+30 sigma of the amplifier's offset, so a failure would need the chain to
+hold a far shorter timer than any draw gave.
+
+8. Replica timer
+================
+
+The delay from RWL to SAE over the RM code, at three corners, is shown
+below (``timing_core`` bench, extracted core, whole CI run of commit
+38eaf9e). Code 15 is 5.45 times code 0 at the least (ff), and the smallest
+step between adjacent codes is 2.76 % (tt). The replica bitline's fall
+takes 56 to 57 % of RWL to SAE at code 7, against the 66.7 % that the
+specification sets, because the trip gate and the SAE buffers take 146.5 ps
+at tt against 80 ps. Both rows stand open in ``signoff/pending``.
+
+.. image:: lucidread_timer.png
+
+9. Timed model
+==============
+
+The timed real-number model ``model/lucidread_model.sv`` has the macro's
+pins and runs in Icarus Verilog (``iverilog -g2012``). It contains the
+calibration FSM's RTL itself, the trim register and the canary, so
+calibration, the guard code and CAL_FAIL behave as in the circuit. Its real
+parameters are read from a text file (``+params=FILE``), which the ``model``
+bench (``scripts/model_bench.py``) writes from block runs at the corner
+being simulated. A read at code c follows the equations below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Quantity
+     - Equation
+   * - RWL rise
+     - t(CLK) + ``clk_to_rwl_ns``
+   * - SAE rise
+     - t(RWL) + ``rwl_to_sae_ns[c]``
+   * - Bitline split at SAE
+     - ``bl_slew_mv_per_ns[c]`` x (``rwl_to_sae_ns[c]`` - ``rwl_to_wl_ns``)
+   * - Data-line split
+     - ``dl_share[c]`` x bitline split
+   * - Array bit read right
+     - data-line split above the amplifier's offset (``sense_offset_mean_mv``,
+       spread by ``sense_offset_sigma_mv`` in a mismatch draw)
+   * - Canary read passes
+     - ``canary_ratio[c]`` x data-line split above ``canary_skew_mv`` plus
+       the canary amplifier's own offset
+   * - Q changes
+     - t(SAE) + ``sae_to_q_ns``, so the access time is ``clk_to_rwl_ns`` +
+       ``rwl_to_sae_ns[c]`` + ``sae_to_q_ns``
+
+The block runs behind each parameter are listed below. Each is a plain
+ngspice deck in ``benches/model/`` that the bench fills in with the corner's
+models and the cells' netlists (schematic, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Block run
+     - Parameters
+   * - Timing core, one array column and the canary column, one read at each
+       of the 16 codes
+     - ``rwl_to_sae_ns``, ``rbl_slew_v_per_ns`` (replica slew per code),
+       ``bl_slew_mv_per_ns``, ``dl_share``, ``canary_ratio``
+   * - Control, decoder and timing core, two reads
+     - ``clk_to_rwl_ns``, ``rwl_to_wl_ns``
+   * - SAE driver, amplifier, output latch and the Q load
+     - ``sae_to_q_ns``
+   * - Canary amplifier in its column, bisection
+     - ``canary_skew_mv``
+   * - Both amplifiers, bisection over fixed seeds 1 to 8
+     - ``sense_offset_mean_mv``, ``sense_offset_sigma_mv``,
+       ``canary_offset_sigma_mv``
+
+The model is compared with a short transistor read path in the same run:
+control, decoder, timing core and array without the FSM, with RM from a
+bench source at the code that the model picked, a write and two reads. At tt the model gives 1.603 ns from CLK to Q at
+code 7 and the transistor read path 1.606 ns, an error of 0.20 % against
+the 10 % limit (``model`` bench, run of 2026-12-25 on the design of commit
+38eaf9e, schematic, extracted core). Its pieces agree within 5 ps: CLK to
+RWL 0.966 ns, RWL to SAE 0.341 ns, SAE to Q 0.296 ns in the model against
+0.966, 0.340 and 0.300 ns in the transistor path. The agreement is close
+because the model adds the same three pieces that the transistor path
+runs through, each measured in a block run with its real loads. The
+largest part of the residual, 4 ps, is in SAE to Q.
+
+The per-code data-line share and canary ratio matter. The share rises from
+0.68 to 1.0 over the codes at tt, and the canary's data-line split grows by
+only 11 to 13 mV a code near its pass, so one mean share moved the model's
+pass by two codes.
+
+10. Layout
+==========
+
+The timing core (replica column, RM pull-down bank, RBL precharge and SAE
+driver) is drawn in Magic under the kit's ordinary logic rules, is DRC
+clean, matches its schematic in LVS, and covers 2059.7 um2. The rest of the
+macro is not drawn. It is shown below (``make picture``).
+
+.. image:: lr_timing_core.png
+
+11. Noise
+=========
+
+No noise figure is given. ngspice has no periodic noise analysis, and its
+devices are silent in a transient run, so the noise of a clocked sense
+amplifier can only be estimated from a ``.noise`` run at a frozen bias
+point. No such estimate has been made. The read margins above rest on the
+amplifier's static input offset, and the data-line split at the calibrated
+code (259 mV at the least, ss, 1.08 V, -40 C) is eight times the offset's
+3-sigma figure.
+
+12. Not characterised
+=====================
+
+The following are not characterised:
+
+* Area, wiring and parasitics of everything but the timing core, which is
+  the only part drawn. Every other block is simulated from its schematic
+  with estimated wire loads.
+* Noise (section 11).
+* Power-up with a ramping supply and RST_N held low. The benches start with
+  the supply up.
+* Clock frequencies other than 100 MHz, and clock duty cycles other than
+  50 %.
+* Mismatch in the whole macro. Mismatch is run on the cells, the
+  amplifiers and the calibration chain, and the read-failure record of
+  section 7 combines them in the model.
+* Ageing, electromigration and latch-up, beyond the own rule script's
+  check of substrate-tie distance on the drawn core.

@@ -51,7 +51,9 @@ The macro's pins are listed below. Every input is sampled on the rising edge of 
 
 ## 3. Results
 
-Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow. No figure comes from a model, since the model is not built yet. The figures are those of the whole CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit 38eaf9e, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`). Its figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
+Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow, and the figures marked as the model's come from the timed real-number model (`model/lucidread_model.sv`) on parameters from block runs. The macro figures are those of the whole CI run of 2026-12-25 on commit 38eaf9e (`bash .ci/run` on a fresh clone, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`); the circuit has not changed since. The model, interface and FSM bench figures are from the runs named in `doc/datasheet.rst`. A run's figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
+
+The datasheet, `doc/datasheet.rst`, describes the macro for its users: operation, timing parameters, electrical characteristics over the corners, the calibration and its code over supply and temperature, the margins, the model and what is not characterised.
 
 The drawn timing core is shown below (`make picture`, from the layout script's GDS).
 
@@ -95,11 +97,15 @@ At every corner there were 0 bit errors, CAL_FAIL stayed low and no cell was und
 | Write margin, mean - 4 sigma, 200 samples | at least 80 mV | 306.1 mV (mean 400.4, sigma 23.57) | met |
 | Canary write margin, sf_cold (project) | at least 80 mV  | 319.6 mV                    | met     |
 | Sense offset, mean - 3 sigma and mean + 3 sigma, 30 samples (project) | -40 to 40 mV | -35.2 and 29.2 mV | met |
-| Model against transistors (`model_agreement`) | at most 10 % | no model yet         | pending |
-| FSM bench around the model (`fsm_bench`) | 0 failures    | no model yet                | pending |
+| Model access time against the transistor read path at tt (`model_agreement`) | at most 10 % | 0.20 % (1.603 ns model, 1.606 ns transistors, code 7) | met |
+| Interface bench: every setup, hold and reset search found its edge (`interface_checks`, project) | 0 errors | 0 at every corner | met |
+| Largest input hold time at ff_hot (`input_hold_fast`, project) | at most 0.1 ns | 0.053 ns (D) | met |
+| FSM bench around the model (`fsm_bench`) | 0 failures    | 0 of 334 checks (Icarus, RTL in the model) | met |
 | FSM reset test in Icarus (`fsm_reset`) | 0 unknown outputs | 0 (RTL and gate netlist)  | met     |
 | FSM setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 6.69 and 0.114 ns (routed FSM) | met |
 | FSM detailed-route violations         | 0                | 0 (routed FSM)              | met     |
+
+The model's records, too long for CI, are in `doc/records/`. The calibrated code over the five process corners, three supplies and three temperatures (`make record-codes`) lies between 4 and 9 at all 45 points, with CAL_FAIL low. Over 1000 fixed-seed mismatch draws of cells and amplifiers at tt (`make record-failures`), no read of 128000 failed, which bounds the failure rate at 2.3e-5 per read (95 %, reads taken as independent) and 3.0e-3 per draw. Setup times are at most 0.65 ns and hold times at most 0.14 ns (D, ss_cold) over the corners, and RST_N must stay low for at least 1.18 ns (interface bench, schematic).
 
 The bitline split is three to four times its limit. It is set by the canary chain, not by the timer: code 0 already gives about 360 mV at tt, because the chain from the trip point to SAE takes 147 ps against its 80 ps budget. Read energy and standby current are broken down by block in `doc/power.rst`, and every design failure met, with its cause and fix or its recorded attempts, is in `doc/failures.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -112,8 +118,12 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Magic, N
 | Command                                   | Action                                                     |
 |-------------------------------------------|------------------------------------------------------------|
 | `make`                                    | Netlists the leaf schematics, synthesises the FSM to kit-cell SPICE and draws the timing core (GDS and LVS netlist in `build/layout/`) |
-| `make sim BENCH=macro CORNER=tt`          | Runs one bench at one corner through `signoff sim`          |
+| `make signoff`                            | The main job: builds everything, then `signoff run signoff/lucidread.toml` |
+| `make sim BENCH=macro CORNER=tt`          | Runs one bench at one corner through `signoff sim` (`BENCH=model` runs the model bench) |
 | `make test`                               | Runs the FSM testbench in Icarus, then the pytest suite     |
+| `make record-codes`                       | The calibrated code from the model at every process, supply and temperature (`doc/records/codes.txt`, about 2.3 CPU-hours) |
+| `make record-failures`                    | The read-failure estimate of the model over 1000 mismatch draws (`doc/records/failures.txt`) |
+| `make plots RUN_LABEL=...`                | Draws the datasheet's curves from `build/signoff/lucidread` and the code record (needs matplotlib) |
 | `make generated`                          | Rewrites every committed generated file from its generator  |
 | `make picture`                            | Copies the drawn core's picture to `doc/lr_timing_core.png` |
 | `make power`                              | Runs the macro bench with one supply per block at tt and ff_hot (`doc/power.rst`) |
@@ -121,5 +131,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Magic, N
 | `bash .ci/run`                            | The test command: builds from source, checks the generated files, runs the tests, then `signoff run` on each configuration in `signoff/`, prints its wall and CPU time and `signoff/pending` |
 
 The leaf cells are xschem schematics in `cells/`, and the levels above them (column, array, timing core, decoder, control, calibration domain, macro) are hand-written SPICE in `netlist/`. The column periphery schematics are typed out by `scripts/periphery_schematics.py`, the low-leakage control cells by `scripts/control_cells.py`, and `benches/macro.sp` is written by `scripts/make_macro_bench.py`. Each script is committed beside its output. The timing core is drawn by `layout/lr_timing_core.tcl`, which reads its device sizes and unit counts from the core's netlist, and is signed off on its own in `signoff/lr_timing_core.toml` (kind analog: DRC, LVS, extraction and the `timing_core` bench at three corners, with a layout fault and a circuit fault).
+
+The timed model is `model/lucidread_model.sv`, which runs the FSM's RTL inside it. Its parameters come from the `model` bench, `scripts/model_bench.py`, which fills in the block decks of `benches/model/` with the corner's models and netlists, runs the model in Icarus, and runs a short transistor read path at the code the model picked. The FSM's testbench around the model is `tb/lr_cal_fsm_model_tb.sv`, run by `tb/fsm_bench.sh` over the cases in `tests/cases/fsm_bench/`. The input timing comes from `benches/interface.sp`. Four planted faults stand in `signoff/faults/` (listed in `doc/design_review.rst`).
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
