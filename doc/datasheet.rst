@@ -248,7 +248,8 @@ after (setup) or before (hold) the CLK edge.
      - READY rises on edge f + 7 for a first pass at code f, on edge 21
        when no code passes
 
-The figures at each corner are listed below (interface bench, schematic).
+The figures at each corner are listed below (interface bench, schematic,
+whole CI run of commit 87543a1).
 
 .. list-table::
    :header-rows: 1
@@ -328,8 +329,8 @@ lasts one clock cycle restarts calibration with margin at every corner.
 
 The characteristics at the five sign-off corners and at the slowest point
 (ss, 1.08 V, 105 C) are listed below. They come from the macro testbench
-(``benches/macro.sp``) of the whole CI run of commit 38eaf9e (schematic,
-extracted core; the circuit has not changed since). The bench calibrates,
+(``benches/macro.sp``) of the whole CI run of commit 87543a1 (schematic,
+extracted core), which gave the same figures as the run of commit 38eaf9e. The bench calibrates,
 writes checkerboard and its inverse to eight words covering every row group
 and column select, reads each back, and then stops the clock for the standby
 window. The split is the smallest bitline split at SAE over the reads, the
@@ -411,7 +412,7 @@ attempts each in ``doc/failures.rst`` and a breakdown by block in
 ==============
 
 The held code at each sign-off corner is listed below, from the macro
-testbench (whole CI run of commit 38eaf9e, schematic, extracted core) and
+testbench (whole CI run of commit 87543a1, schematic, extracted core) and
 from the timed model on the block runs of that corner (``make
 record-codes``, ``doc/records/codes.txt``).
 
@@ -463,7 +464,7 @@ access time at the held code over supply is shown below (model).
 
 With mismatch, the calibration chain bench (canary column, one array
 column and the timing core, 30 fixed-seed samples at tt, schematic,
-extracted core; whole CI run of commit 38eaf9e) held codes 2 to 9, and the
+extracted core; whole CI run of commit 87543a1) held codes 2 to 9, and the
 least array bitline split at SAE over the samples was 408.3 mV against the
 120 mV limit. The split is three times the limit because the canary chain,
 not the timer, sets it: code 0 already gives about 360 mV at tt, since the
@@ -474,7 +475,7 @@ budget.
 =============================
 
 The margins of the bitcell, the canary cell and the sense amplifier are
-listed below. They come from the whole CI run of commit 38eaf9e (schematic,
+listed below. They come from the whole CI run of commit 87543a1 (schematic,
 fixed-seed mismatch samples). Read SNM and write margin involve no trim.
 
 .. list-table::
@@ -507,7 +508,9 @@ fixed-seed mismatch samples). Read SNM and write margin involve no trim.
      - 10.7 mV
      - mean - 3 sigma -35.2 mV, mean + 3 sigma 29.2 mV (limit 40 mV)
 
-The read butterfly and the write sweep of sample 1 are shown below.
+The read butterfly and the write sweep of sample 1 are shown below, drawn
+by ``make plots`` from the whole CI run of commit 38eaf9e, whose margins
+are the same.
 
 .. image:: lucidread_butterfly.png
 
@@ -553,7 +556,7 @@ hold a far shorter timer than any draw gave.
 
 The delay from RWL to SAE over the RM code, at three corners, is shown
 below (``timing_core`` bench, extracted core, whole CI run of commit
-38eaf9e). Code 15 is 5.45 times code 0 at the least (ff), and the smallest
+38eaf9e, whose figures the run of commit 87543a1 repeats). Code 15 is 5.45 times code 0 at the least (ff), and the smallest
 step between adjacent codes is 2.76 % (tt). The replica bitline's fall
 takes 56 to 57 % of RWL to SAE at code 7, against the 66.7 % that the
 specification sets, because the trip gate and the SAE buffers take 146.5 ps
@@ -624,8 +627,8 @@ The model is compared with a short transistor read path in the same run:
 control, decoder, timing core and array without the FSM, with RM from a
 bench source at the code that the model picked, a write and two reads. At tt the model gives 1.603 ns from CLK to Q at
 code 7 and the transistor read path 1.606 ns, an error of 0.20 % against
-the 10 % limit (``model`` bench, run of 2026-12-25 on the design of commit
-38eaf9e, schematic, extracted core). Its pieces agree within 5 ps: CLK to
+the 10 % limit (``model`` bench, whole CI run of commit 87543a1,
+schematic, extracted core). Its pieces agree within 5 ps: CLK to
 RWL 0.966 ns, RWL to SAE 0.341 ns, SAE to Q 0.296 ns in the model against
 0.966, 0.340 and 0.300 ns in the transistor path. The agreement is close
 because the model adds the same three pieces that the transistor path

@@ -276,6 +276,6 @@ tt on a patched copy of the project, outside CI:
 * ``sense_amp_latch_width`` moves the amplifier's nominal input offset
   from -0.1 to 21.6 mV (``benches/sense_offset.sp`` with nominal devices),
   and the ``sense_offset`` row over 30 samples reads 49.0 mV at mean plus
-  3 sigma against 40 mV. The
-  model's ``sense_offset_mean_mv`` over its eight seeds moves from -3.2 to
-  15.2 mV and its sigma from 12.8 to 13.3 mV.
+  3 sigma against 40 mV. The model's ``sense_offset_mean_mv`` over its
+  eight seeds moves from -3.2 to 15.2 mV and its sigma from 12.8 to
+  13.3 mV.

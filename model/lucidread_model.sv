@@ -178,6 +178,29 @@ module lucidread_model (
     return -1;
   endfunction
 
+  function automatic key_t series_name(int series);
+    case (series)
+      0:       return "rwl_to_sae_ns";
+      1:       return "rbl_slew_v_per_ns";
+      2:       return "bl_slew_mv_per_ns";
+      3:       return "dl_share";
+      4:       return "canary_ratio";
+      default: return "";
+    endcase
+  endfunction
+
+  task automatic set_code_value(int series, int code, real value);
+    case (series)
+      0:       rwl_to_sae_ns[code]     = value;
+      1:       rbl_slew_v_per_ns[code] = value;
+      2:       bl_slew_mv_per_ns[code] = value;
+      3:       dl_share[code]          = value;
+      4:       canary_ratio[code]      = value;
+      default: ;
+    endcase
+    found_code[series][code] = 1'b1;
+  endtask
+
   function automatic logic [7:0] first_byte(key_t key);
     for (int i = KEY_BYTES - 1; i >= 0; i--)
       if (key[8*i +: 8] != 8'd0)
@@ -186,7 +209,7 @@ module lucidread_model (
   endfunction
 
   task automatic read_parameters(logic [8*LINE_BYTES-1:0] file);
-    int                        handle, fields, index, line_number, code;
+    int                        handle, fields, index, line_number, code, series;
     logic [8*LINE_BYTES-1:0]   line;
     key_t                      key, rest;
     real                       value;
@@ -206,28 +229,16 @@ module lucidread_model (
       index = scalar_index(key);
       if (index >= 0)
         set_scalar(index, value);
-      else if (code_of(key, "rwl_to_sae_ns") >= 0) begin
-        code = code_of(key, "rwl_to_sae_ns");
-        rwl_to_sae_ns[code] = value;
-        found_code[0][code] = 1'b1;
-      end else if (code_of(key, "rbl_slew_v_per_ns") >= 0) begin
-        code = code_of(key, "rbl_slew_v_per_ns");
-        rbl_slew_v_per_ns[code] = value;
-        found_code[1][code] = 1'b1;
-      end else if (code_of(key, "bl_slew_mv_per_ns") >= 0) begin
-        code = code_of(key, "bl_slew_mv_per_ns");
-        bl_slew_mv_per_ns[code] = value;
-        found_code[2][code] = 1'b1;
-      end else if (code_of(key, "dl_share") >= 0) begin
-        code = code_of(key, "dl_share");
-        dl_share[code] = value;
-        found_code[3][code] = 1'b1;
-      end else if (code_of(key, "canary_ratio") >= 0) begin
-        code = code_of(key, "canary_ratio");
-        canary_ratio[code] = value;
-        found_code[4][code] = 1'b1;
-      end else
-        $fatal(1, "lucidread_model: %0s line %0d has an unknown key %0s", file, line_number, key);
+      else begin
+        series = -1;
+        for (int k = 0; k < 5 && series < 0; k++)
+          if (code_of(key, series_name(k)) >= 0)
+            series = k;
+        if (series < 0)
+          $fatal(1, "lucidread_model: %0s line %0d has an unknown key %0s", file, line_number, key);
+        code = code_of(key, series_name(series));
+        set_code_value(series, code, value);
+      end
     end
     $fclose(handle);
 
@@ -237,7 +248,7 @@ module lucidread_model (
     for (int k = 0; k < 5; k++)
       for (int c = 0; c < 16; c++)
         if (!found_code[k][c])
-          $fatal(1, "lucidread_model: %0s lacks a per-code key for code %0d", file, c);
+          $fatal(1, "lucidread_model: %0s lacks the key %0s_%0d", file, series_name(k), c);
 
     // Sanity of the timing chain
     if (clk_to_rwl_ns <= 0.0 || sae_to_q_ns <= 0.0)

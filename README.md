@@ -51,7 +51,7 @@ The macro's pins are listed below. Every input is sampled on the rising edge of 
 
 ## 3. Results
 
-Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow, and the figures marked as the model's come from the timed real-number model (`model/lucidread_model.sv`) on parameters from block runs. The macro figures are those of the whole CI run of 2026-12-25 on commit 38eaf9e (`bash .ci/run` on a fresh clone, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`); the circuit has not changed since. The model, interface and FSM bench figures are from the runs named in `doc/datasheet.rst`. A run's figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
+Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow, and the figures marked as the model's come from the timed real-number model (`model/lucidread_model.sv`) on parameters from block runs. The figures are those of the whole CI run of 2026-12-25 on commit 87543a1 (`bash .ci/run` on a fresh clone, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`). Its macro figures equal those of the earlier run of commit 38eaf9e, since the circuit did not change between them. The records come from the make targets named below, and `doc/datasheet.rst` names the run of every figure it gives. A run's figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
 
 The datasheet, `doc/datasheet.rst`, describes the macro for its users: operation, timing parameters, electrical characteristics over the corners, the calibration and its code over supply and temperature, the margins, the model and what is not characterised.
 
@@ -109,7 +109,7 @@ The model's records, too long for CI, are in `doc/records/`. The calibrated code
 
 The bitline split is three to four times its limit. It is set by the canary chain, not by the timer: code 0 already gives about 360 mV at tt, because the chain from the trip point to SAE takes 147 ps against its 80 ps budget. Read energy and standby current are broken down by block in `doc/power.rst`, and every design failure met, with its cause and fix or its recorded attempts, is in `doc/failures.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-That whole CI run (8 cores, empty HOME, beside the shared documents, with no other simulation on the machine) took 2007 s of wall time (about 33 minutes) and 236 CPU-minutes, of which `signoff run` took 1999 s and 14134 CPU-seconds (236 CPU-minutes): 660 on the drawn core's configuration and 13473 on the macro's. It ended `SIGNOFF PASS` for `lr_timing_core` and `SIGNOFF OPEN` for `lucidread`, with the lock compared and passed and every failing item in `signoff/pending`. The six macro runs take about 28 minutes each, about 169 CPU-minutes together, so CI misses its 200 CPU-minute budget. This stands in `signoff/pending` as `ci_cpu_time`.
+That whole CI run (8 cores, empty HOME, beside the shared documents, with no other simulation on the machine) took 2364 s of wall time (about 39 minutes) and about 268 CPU-minutes, of which `signoff run` took 2357 s and 16041 CPU-seconds (267 CPU-minutes): 637 on the drawn core's configuration and 15403 on the macro's. It ended `SIGNOFF PASS` for `lr_timing_core` and `SIGNOFF OPEN` for `lucidread` (34 of 38 rows met, both planted faults of the macro's configuration caught), with the lock compared and passed and every failing item in `signoff/pending`. The six macro runs took 1577 to 1658 s each, about 161 CPU-minutes together, the `interface` bench 419 to 482 s a corner, about 38 CPU-minutes over its five corners, and the `model` bench 327 CPU-seconds at tt (wall time of each single-threaded run, from its run folder). CI therefore misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`. One commit came after that run: it folds the model's five per-code parameter branches into one and rewords the documents.
 
 ## 4. Building and testing
 
