@@ -114,23 +114,6 @@ module lucidread_model (
   localparam int LINE_BYTES = 256;
   typedef logic [8*KEY_BYTES-1:0] key_t;
 
-  function automatic int scalar_index(key_t key);
-    case (key)
-      "vdd_v":                     return 0;
-      "temp_c":                    return 1;
-      "clk_to_rwl_ns":             return 2;
-      "rwl_to_wl_ns":              return 3;
-      "canary_skew_mv":            return 4;
-      "sae_to_q_ns":               return 5;
-      "sense_offset_mean_mv":      return 6;
-      "sense_offset_sigma_mv":     return 7;
-      "canary_offset_sigma_mv":    return 8;
-      "cell_current_sigma_pct":    return 9;
-      "canary_current_sigma_pct":  return 10;
-      default:                    return -1;
-    endcase
-  endfunction
-
   function automatic key_t scalar_name(int index);
     case (index)
       0:   return "vdd_v";
@@ -146,6 +129,13 @@ module lucidread_model (
       10:  return "canary_current_sigma_pct";
       default: return "";
     endcase
+  endfunction
+
+  function automatic int scalar_index(key_t key);
+    for (int i = 0; i < SCALARS; i++)
+      if (key == scalar_name(i))
+        return i;
+    return -1;
   endfunction
 
   task automatic set_scalar(int index, real value);

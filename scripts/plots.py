@@ -71,6 +71,16 @@ def code_record(path):
 # -----------------------------------------------------------------------------
 #  Curves
 # -----------------------------------------------------------------------------
+def finish(figure, axes, title, note, path, legend_size=7, legend_columns=1):
+    """Title, legend and the run's name at the foot, then the PNG."""
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=legend_size, ncol=legend_columns)
+    figure.text(0.01, 0.01, note, fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def butterfly(spec, label, out):
     run = first_sample(spec / "snm", "tt_temp_105_vdd_1.08")
     forced_q = columns(run / "butterfly_q.dat")
@@ -81,12 +91,8 @@ def butterfly(spec, label, out):
     axes.set_xlabel("Q (V)")
     axes.set_ylabel("QB (V)")
     axes.set_aspect("equal")
-    axes.set_title("Read butterfly, tt, 1.08 V, 105 C, schematic", fontsize=9)
-    axes.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"{label}, {run.name}", fontsize=6)
-    figure.tight_layout()
-    figure.savefig(out / "lucidread_butterfly.png")
-    plt.close(figure)
+    finish(figure, axes, "Read butterfly, tt, 1.08 V, 105 C, schematic", f"{label}, {run.name}",
+           out / "lucidread_butterfly.png")
 
 
 def write_sweep(spec, label, out):
@@ -98,12 +104,8 @@ def write_sweep(spec, label, out):
     axes.invert_xaxis()
     axes.set_xlabel("BL (V), falling")
     axes.set_ylabel("storage node (V)")
-    axes.set_title("Write sweep, tt, 1.08 V, -40 C, schematic", fontsize=9)
-    axes.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"{label}, {run.name}", fontsize=6)
-    figure.tight_layout()
-    figure.savefig(out / "lucidread_write_sweep.png")
-    plt.close(figure)
+    finish(figure, axes, "Write sweep, tt, 1.08 V, -40 C, schematic", f"{label}, {run.name}",
+           out / "lucidread_write_sweep.png")
 
 
 def timer(spec, label, out):
@@ -113,12 +115,8 @@ def timer(spec, label, out):
         axes.plot(range(16), delays, marker="o", markersize=3, label=corner)
     axes.set_xlabel("RM code")
     axes.set_ylabel("RWL to SAE (ps)")
-    axes.set_title("Replica timer delay over code, extracted core", fontsize=9)
-    axes.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"{label}, timing_core bench", fontsize=6)
-    figure.tight_layout()
-    figure.savefig(out / "lucidread_timer.png")
-    plt.close(figure)
+    finish(figure, axes, "Replica timer delay over code, extracted core", f"{label}, timing_core bench",
+           out / "lucidread_timer.png")
 
 
 def access(record, out):
@@ -132,12 +130,8 @@ def access(record, out):
                           label=f"{process.split('_')[0]}, {temp:.0f} C")
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("CLK to Q (ns)")
-    axes.set_title("Access time over supply at the calibrated code, model", fontsize=9)
-    axes.legend(fontsize=6, ncol=2)
-    figure.text(0.01, 0.01, "make record-codes, doc/records/codes.txt", fontsize=6)
-    figure.tight_layout()
-    figure.savefig(out / "lucidread_access.png")
-    plt.close(figure)
+    finish(figure, axes, "Access time over supply at the calibrated code, model",
+           "make record-codes, doc/records/codes.txt", out / "lucidread_access.png", legend_size=6, legend_columns=2)
 
 
 def main(argv=None):

@@ -11,13 +11,13 @@ failures  a read-failure estimate over fixed-seed mismatch draws of cells and
 """
 
 import argparse
-import math
-import re
 import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+import model_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "records"
@@ -58,37 +58,20 @@ reason  = "mismatch draws of the amplifier for the read-failure record"
 """
 
 
-class RecordError(Exception):
-    pass
+# One error for every failed step, the model bench's parsers' too
+RecordError = model_bench.BenchError
 
 
 # -----------------------------------------------------------------------------
 #  Reading runs
 # -----------------------------------------------------------------------------
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
+# Logs and parameter files are read by the model bench's own parsers.
 def figures(log_text):
-    """Every 'name = number' line of a run log; a later line wins."""
-    found = {}
-    for line in log_text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return model_bench.measures(log_text)
 
 
 def read_parameters(path):
-    """The model's parameter file as a dictionary; comment lines are skipped."""
-    values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) != 2:
-            raise RecordError(f"{path} line {number} is not a key and a value")
-        values[words[0]] = float(words[1])
-    return values
+    return model_bench.read_parameters(Path(path).read_text())
 
 
 def write_parameters(path, values, header):
@@ -105,11 +88,7 @@ def run_folders(sim_out, bench):
 
 
 def mean_sigma(values):
-    if len(values) < 2:
-        raise RecordError("fewer than two draws")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
-    return mean, sigma
+    return model_bench.mean(values), model_bench.sigma(values)
 
 
 def zero_failure_bound(trials, confidence=0.95):
