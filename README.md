@@ -109,7 +109,7 @@ The model's records, too long for CI, are in `doc/records/`. The calibrated code
 
 The bitline split is three to four times its limit. It is set by the canary chain, not by the timer: code 0 already gives about 360 mV at tt, because the chain from the trip point to SAE takes 147 ps against its 80 ps budget. Read energy and standby current are broken down by block in `doc/power.rst`, and every design failure met, with its cause and fix or its recorded attempts, is in `doc/failures.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-That whole CI run (8 cores, empty HOME, beside the shared documents, with no other simulation on the machine) took 2364 s of wall time (about 39 minutes) and about 268 CPU-minutes, of which `signoff run` took 2357 s and 16041 CPU-seconds (267 CPU-minutes): 637 on the drawn core's configuration and 15403 on the macro's. It ended `SIGNOFF PASS` for `lr_timing_core` and `SIGNOFF OPEN` for `lucidread` (34 of 38 rows met, both planted faults of the macro's configuration caught), with the lock compared and passed and every failing item in `signoff/pending`. The six macro runs took 1577 to 1658 s each, about 161 CPU-minutes together, the `interface` bench 419 to 482 s a corner, about 38 CPU-minutes over its five corners, and the `model` bench 327 CPU-seconds at tt (wall time of each single-threaded run, from its run folder). CI therefore misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`. One commit came after that run: it folds the model's five per-code parameter branches into one and rewords the documents.
+That whole CI run (8 cores, empty HOME, beside the shared documents, with no other simulation on the machine) took 2364 s of wall time (about 39 minutes) and about 268 CPU-minutes, of which `signoff run` took 2357 s and 16041 CPU-seconds (267 CPU-minutes): 637 on the drawn core's configuration and 15403 on the macro's. It ended `SIGNOFF PASS` for `lr_timing_core` and `SIGNOFF OPEN` for `lucidread` (34 of 38 rows met, both planted faults of the macro's configuration caught), with the lock compared and passed and every failing item in `signoff/pending`. The six macro runs took 1577 to 1658 s each, about 161 CPU-minutes together, the `interface` bench 419 to 482 s a corner, about 38 CPU-minutes over its five corners, and the `model` bench 327 CPU-seconds at tt (wall time of each single-threaded run, from its run folder). CI therefore misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`. Three commits came after that run. They fold repeated code in the model's parameter reader, in `scripts/records.py` and in `scripts/plots.py`, and update the documents. No circuit, bench or limit changed.
 
 ## 4. Building and testing
 
