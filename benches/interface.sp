@@ -146,18 +146,19 @@ xt_cal_ce cal_ce_off vddc 0 sg13g2_tielo
 xt_cal_we cal_we_off vddc 0 sg13g2_tielo
 
 * Each segment's reset ends its access, so the replica timer is left out
-* and SAE stays low.
+* and SAE and TRIP stay low.
 xt_sae    sae        vddc 0 sg13g2_tielo
+xt_trip   trip       vddc 0 sg13g2_tielo
 
 * -----------------------------------------------------------------------------
 *  Control and its loads
 * -----------------------------------------------------------------------------
-xctl  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal_off cal_ce_off cal_we_off sae
+xctl  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal_off cal_ce_off cal_we_off sae rwl
 +     ra2 ra3 ra4 ra5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
 +     dq0 dq1 dq2 dq3 wlen pch_n wden wden_c rd vddc 0  lr_control
 
-* Row address, WLEN, SAE and RD into the decoder
-xdec  ra2 ra3 ra4 ra5 wlen sae rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
+* Row address, WLEN, TRIP and RD into the decoder
+xdec  ra2 ra3 ra4 ra5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
 +     wl10 wl11 wl12 wl13 wl14 wl15 rwl vddc 0  lr_row_decoder
 
 * The FSM clock gate on CLK, its rail clamped to ground after READY

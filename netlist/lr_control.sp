@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt lr_control CLK RST_N CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
-+ CAL CAL_CE CAL_WE SAE
++ CAL CAL_CE CAL_WE SAE RWL
 + RA2 RA3 RA4 RA5 SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
 + DQ0 DQ1 DQ2 DQ3 WLEN PCH_N WDEN WDEN_C RD VDD VSS
 
@@ -70,10 +70,11 @@ xselect_driver3        S3           SEL3         SEL3_N                    VDD  
 * -----------------------------------------------------------------------------
 * WLEN rises one delay cell after ACT and falls with it. The address flops
 * share ACT's clock, so the delay and the decoder's WLEN buffer cover the
-* complement stage. Precharge stays off until WLEN has fallen again.
+* complement stage. Precharge stays off until WLEN has fallen and the
+* replica row, which closes with the selected row, is down.
 xwordline_delay        ACT          ACT_D                                  VDD     VSS  lr_delay
 xwordline_enable       ACT          ACT_D        WLEN                      VDD     VSS  lr_buf_wlen
-xprecharge_driver      ACT          WLEN         PCH_N                     VDD     VSS  lr_buf_pch
+xprecharge_driver      ACT          WLEN         RWL          PCH_N        VDD     VSS  lr_buf_pch
 
 * -----------------------------------------------------------------------------
 *  Self-timed end of cycle

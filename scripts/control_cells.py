@@ -57,12 +57,12 @@ def main():
           [(P, "MP", "Y", "A", "VDD", "VDD", 0.3, LONG, "L = 0.26: 40 % of the off current at 0.13"),
            (N, "MN", "Y", "A", "VSS", "VSS", MIN, 0.13, "minimum width")])
 
-    # RD rises at the start of a read that follows a write, and the decoder
-    # resets the wordline at SAE only once RD is high
+    # RD rises at the start of a read that follows a write, and the trip
+    # closes the row only once RD is high
     write("lr_inv_rd", "read flag driver",
           [("i", "A"), ("o", "Y"), ("io", "VDD"), ("io", "VSS")],
-          [(P, "MP", "Y", "A", "VDD", "VDD", 1.0, 0.13, "4 headers, 17 drivers, 5 latches: high within 0.2 ns of WE_Q"),
-           (N, "MN", "Y", "A", "VSS", "VSS", 0.5, 0.13, "low before SAE on a write; off in idle")])
+          [(P, "MP", "Y", "A", "VDD", "VDD", 1.0, 0.13, "the row close gate, 5 latches and wire: high well before the trip"),
+           (N, "MN", "Y", "A", "VSS", "VSS", 0.5, 0.13, "low before the trip on a write; off in idle")])
 
     write("lr_and2", "low-leakage AND gate",
           [("i", "A"), ("i", "B"), ("o", "X"), ("io", "VDD"), ("io", "VSS")],
@@ -110,12 +110,17 @@ def main():
     # -----------------------------------------------------------------------------
     #  Drivers
     # -----------------------------------------------------------------------------
-    write("lr_buf_pch", "precharge driver, OR of two inputs",
-          [("i", "A"), ("i", "B"), ("o", "Y"), ("io", "VDD"), ("io", "VSS")],
-          [(P, "MPA", "MID", "A", "VDD", "VDD", 0.6, LONG, "stack, off in the idle state; slow rise only ends the cycle", ("d",)),
-           (P, "MPB", "Y_N", "B", "MID", "VDD", 0.6, LONG, "", ("s",)),
+    # RWL holds precharge off until the replica row is below the NMOS
+    # threshold, and the stack and output stage take it the rest of the way
+    # to 0.1 V before PCH_N falls, so precharge never meets an open row
+    write("lr_buf_pch", "precharge driver, OR of three inputs",
+          [("i", "A"), ("i", "B"), ("i", "C"), ("o", "Y"), ("io", "VDD"), ("io", "VSS")],
+          [(P, "MPA", "MA", "A", "VDD", "VDD", 0.6, LONG, "stack, off in the idle state; slow rise only ends the cycle", ("d",)),
+           (P, "MPB", "MB", "B", "MA", "VDD", 0.6, LONG, "", ("s", "d")),
+           (P, "MPC", "Y_N", "C", "MB", "VDD", 0.6, LONG, "", ("s",)),
            (N, "MNA", "Y_N", "A", "VSS", "VSS", 0.8, 0.13, "ACT starts PCH_N, so this edge is timed: wide"),
            (N, "MNB", "Y_N", "B", "VSS", "VSS", MIN, 0.13, "WLEN only holds PCH_N up"),
+           (N, "MNC", "Y_N", "C", "VSS", "VSS", MIN, 0.13, "RWL only holds PCH_N up"),
            (P, "MPY", "Y", "Y_N", "VDD", "VDD", 3.6, LONG, "75 fF, up before the wordline rises at ss_cold; off in idle, so long L"),
            (N, "MNY", "Y", "Y_N", "VSS", "VSS", 0.8, 0.13, "restores precharge; the fall is not timed")])
 

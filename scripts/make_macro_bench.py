@@ -77,9 +77,6 @@ def storage_nodes():
                 yield f"xm.xarray.xg{bit}.xc{column}.xb{row}.", stored
     for row in range(ROWS):
         yield f"xm.xarray.xk.xk{row}.", 1
-    # the drawn core is simulated flat, with its cells' nodes labelled xrlN_q
-    for row in range(ROWS):
-        yield f"xm.xtiming.xrl{row}_", 1
 
 
 def split_at_sae(lines, name, sides, suffix, k, bit, edge, expect):
