@@ -278,3 +278,19 @@ figures come from its synthesis and stock-flow runs.
        macro bench's clock buffer.
      - A kit AND gate in front of the buffer, as ``benches/fsm_power.sp``
        has.
+   * - ``tools/rule_check.py`` passed two wide lines close together, for
+       example two 0.5 um Metal1 lines 0.20 um apart over a 3 um run, or two
+       6 um TopMetal2 lines 4 um apart over 60 um.
+     - The spacing was a separation check between each metal and its own
+       wide part. Two wide lines lie in both inputs, so no pair between them
+       was measured. The kit's KLayout deck writes M1.e and its like the same
+       way, and the tests had drawn a wide line beside a narrow one only.
+     - A space check over the whole layer, which keeps an edge pair when
+       either edge runs along a wide part, with each rule's parallel run as
+       before. ``test_metal1_two_wide_lines_at_0p20_fail``,
+       ``test_metal2_two_wide_lines_at_0p23_fail``,
+       ``test_metal1_two_very_wide_lines_at_0p5_fail`` and
+       ``test_topmetal2_two_wide_lines_at_4_fail`` failed before the fix,
+       and each has a passing case at the rule's space. On the drawn core
+       the script now measures two 0.4 um Metal2 lines 0.30 um apart over
+       76 um, against 0.24 um, and finds no violation.

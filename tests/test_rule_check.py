@@ -181,6 +181,83 @@ def test_topmetal2_wide_line(tmp_path):
     assert values["wide_space_violations"] == "0"
 
 
+def wide_pair(layer, width, space, run):
+    """Two wide lines of one width side by side."""
+    return wide_and_narrow(layer, width, width, space, run)
+
+
+def rule_lines(result):
+    return [line for line in result.stdout.splitlines() if "spacing violations" in line]
+
+
+def test_metal1_two_wide_lines_at_0p20_fail(tmp_path):
+    values = figures(check(draw(tmp_path, wide_pair(METAL1, 0.5, 0.20, run=3.0))))
+    assert values["wide_lines"] == "2"
+    assert values["wide_space_violations"] == "1"
+
+
+def test_metal1_two_wide_lines_at_0p22_pass(tmp_path):
+    values = figures(check(draw(tmp_path, wide_pair(METAL1, 0.5, 0.22, run=3.0))))
+    assert values["wide_lines"] == "2"
+    assert values["wide_space_violations"] == "0"
+
+
+def test_metal1_two_wide_lines_on_a_short_run_pass(tmp_path):
+    values = figures(check(draw(tmp_path, wide_pair(METAL1, 0.5, 0.20, run=0.8))))
+    assert values["wide_space_violations"] == "0"
+
+
+def test_metal1_three_wide_lines_at_0p20_give_two(tmp_path):
+    shapes = wide_pair(METAL1, 0.5, 0.20, run=3.0) + [(METAL1, (1.4, 0.0, 1.9, 3.0))]
+    values = figures(check(draw(tmp_path, shapes)))
+    assert values["wide_lines"] == "3"
+    assert values["wide_space_violations"] == "2"
+
+
+def test_metal2_two_wide_lines_at_0p23_fail(tmp_path):
+    values = figures(check(draw(tmp_path, wide_pair(METAL2, 0.5, 0.23, run=3.0))))
+    assert values["wide_lines"] == "2"
+    assert values["wide_space_violations"] == "1"
+
+
+def test_metal2_two_wide_lines_at_0p24_pass(tmp_path):
+    values = figures(check(draw(tmp_path, wide_pair(METAL2, 0.5, 0.24, run=3.0))))
+    assert values["wide_space_violations"] == "0"
+
+
+def test_metal1_two_very_wide_lines_at_0p5_fail(tmp_path):
+    # 0.5 um clears M1.e, so the one violation must come from M1.f
+    result = check(draw(tmp_path, wide_pair(METAL1, 10.5, 0.5, run=12.0)))
+    values = figures(result)
+    assert values["wide_lines"] == "4"
+    assert values["wide_space_violations"] == "1"
+    assert rule_lines(result) == ["M1.f: 1 spacing violations"]
+
+
+def test_metal1_two_very_wide_lines_pass(tmp_path):
+    cases = {
+        "far.gds":   wide_pair(METAL1, 10.5, 0.6, run=12.0),
+        "short.gds": wide_pair(METAL1, 10.5, 0.5, run=8.0),
+        "6um.gds":   wide_pair(METAL1, 6.0, 0.5, run=12.0),
+    }
+    for name, shapes in cases.items():
+        values = figures(check(draw(tmp_path, shapes, name)))
+        assert values["wide_space_violations"] == "0", name
+
+
+def test_topmetal2_two_wide_lines_at_4_fail(tmp_path):
+    result = check(draw(tmp_path, wide_pair(TOPMETAL2, 6.0, 4.0, run=60.0)))
+    values = figures(result)
+    assert values["wide_lines"] == "2"
+    assert values["wide_space_violations"] == "1"
+    assert rule_lines(result) == ["TM2.bR: 1 spacing violations"]
+
+
+def test_topmetal2_two_wide_lines_at_5_pass(tmp_path):
+    values = figures(check(draw(tmp_path, wide_pair(TOPMETAL2, 6.0, 5.0, run=60.0))))
+    assert values["wide_space_violations"] == "0"
+
+
 # -----------------------------------------------------------------------------
 #  Bad input
 # -----------------------------------------------------------------------------

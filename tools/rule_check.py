@@ -154,10 +154,16 @@ def spacing_violations(layout, top, layers):
         half = int(round(width / 2 / layout.dbu))
         wide = metal.sized(-half).sized(half)
         wide_lines += wide.count()
-        pairs = metal.separation_check(
-            wide, int(round(space / layout.dbu)), False, kdb.Region.Euclidian, None,
+
+        # Check the whole layer and keep a pair when either edge runs along a
+        # wide part. A separation check against the wide part misses two wide
+        # lines close together, since both of its inputs cover them.
+        wide_edges = wide.edges()
+        pairs = metal.space_check(
+            int(round(space / layout.dbu)), False, kdb.Region.Euclidian, None,
             int(round(run / layout.dbu)) + 1, None)
-        found[rule] = pairs.count()
+        found[rule] = sum(1 for pair in pairs.each()
+                          if not (kdb.Edges([pair.first, pair.second]) & wide_edges).is_empty())
     return wide_lines, found
 
 
