@@ -1,6 +1,6 @@
 * lucidread timing core testbench
 * =============================================================================
-*  timing_core.sp                replica timer delay over the 16 RM codes
+*  timing_core.sp                replica timer over the 16 RM codes
 * =============================================================================
 .include ../netlist/lr_row_decoder.sp
 .include ../netlist/lr_timing_core.sp
@@ -47,9 +47,9 @@ xb_rd    rd    s_high  vddb 0  sg13g2_buf_1
 * -----------------------------------------------------------------------------
 *  Row decoder and timing core
 * -----------------------------------------------------------------------------
-xdec  a2 a3 a4 a5 wlen sae rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
+xdec  a2 a3 a4 a5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 +     wl12 wl13 wl14 wl15 rwl vdd_dec 0  lr_row_decoder
-xtc   rwl rm0 rm1 rm2 rm3 pch_n sae vdd_core 0  lr_timing_core
+xtc   rwl rm0 rm1 rm2 rm3 pch_n sae trip vdd_core 0  lr_timing_core
 
 * -----------------------------------------------------------------------------
 *  Loads
@@ -105,15 +105,12 @@ xsa4   dl4 dlb4 sae so4 sob4 vdd_sa 0  lr_sense_amp_canary
 * SAE across 17 columns and its feed: 10 fF
 xcsae  sae 0  cparasitic c=10f
 
-* Copy of the SAE driver for its DC switching point
+* Copy of the trip latch with PCH_N low, which opens its loop, for the trip
+* gate's DC switching point
 vvm    rbl_dc 0 {vdd}
-xvm    rbl_dc sae_dc vdd_sa 0  lr_sae_driver
+xvm    rbl_dc 0 trip_dc vddb 0  lr_trip_latch
 
 * Storage nodes preset so no cell starts at its metastable point
-.ic v(xtc.xrl0.q)=0 v(xtc.xrl0.qb)={vdd} v(xtc.xrl1.q)=0 v(xtc.xrl1.qb)={vdd} v(xtc.xrl2.q)=0 v(xtc.xrl2.qb)={vdd} v(xtc.xrl3.q)=0 v(xtc.xrl3.qb)={vdd}
-.ic v(xtc.xrl4.q)=0 v(xtc.xrl4.qb)={vdd} v(xtc.xrl5.q)=0 v(xtc.xrl5.qb)={vdd} v(xtc.xrl6.q)=0 v(xtc.xrl6.qb)={vdd} v(xtc.xrl7.q)=0 v(xtc.xrl7.qb)={vdd}
-.ic v(xtc.xrl8.q)=0 v(xtc.xrl8.qb)={vdd} v(xtc.xrl9.q)=0 v(xtc.xrl9.qb)={vdd} v(xtc.xrl10.q)=0 v(xtc.xrl10.qb)={vdd} v(xtc.xrl11.q)=0 v(xtc.xrl11.qb)={vdd}
-.ic v(xtc.xrl12.q)=0 v(xtc.xrl12.qb)={vdd} v(xtc.xrl13.q)=0 v(xtc.xrl13.qb)={vdd} v(xtc.xrl14.q)=0 v(xtc.xrl14.qb)={vdd} v(xtc.xrl15.q)=0 v(xtc.xrl15.qb)={vdd}
 .ic v(xw0.q)=0 v(xw0.qb)={vdd} v(xw1.q)=0 v(xw1.qb)={vdd} v(xw2.q)=0 v(xw2.qb)={vdd} v(xw3.q)=0 v(xw3.qb)={vdd}
 .ic v(xw4.q)=0 v(xw4.qb)={vdd} v(xw5.q)=0 v(xw5.qb)={vdd} v(xw6.q)=0 v(xw6.qb)={vdd} v(xw7.q)=0 v(xw7.qb)={vdd}
 .ic v(xw8.q)=0 v(xw8.qb)={vdd} v(xw9.q)=0 v(xw9.qb)={vdd} v(xw10.q)=0 v(xw10.qb)={vdd} v(xw11.q)=0 v(xw11.qb)={vdd}
@@ -137,7 +134,7 @@ set lo = "$&lv"
 set hi = "$&uv"
 dc vvm 0 $vsup 1m
 let vm = -1
-meas dc vm when v(xvm.trip_n)=$half
+meas dc vm when v(trip_dc)=$half
 if vm < 0.1
   set bad = 1
 end
@@ -147,65 +144,115 @@ set vmv = "$&vm"
 tran 10p 104n
 let rbl_share_pct = -1
 let trip_to_sae_ps = -1
+let trip_to_wl_ps = -1
 let rm_settle_ps = -1
-let wl_reset_ps = -1
 let wlen_to_rwl_ps = -1
 let rwl_to_wl_ps = -1
 let e_core_fj = -1
 let e_decoder_fj = -1
+let reopen_count = 0
 let d = vector(16)
 let k = 0
 while k < 16
   let tk = 8e-9 + k * 6e-9
-  let tend = tk + 4.4e-9
-  let dly = -1
-  meas tran dly trig v(rwl) val=$half rise=1 td=$&tk targ v(sae) val=$half rise=1 td=$&tk
-  if dly <= 0
+  let tn = tk + 5.9e-9
+
+* RWL at 50 % to the wordline's fall at 50 %
+  let trk = -1
+  let twk = -1
+  meas tran trk when v(rwl)=$half rise=1 td=$&tk
+  meas tran twk when v(wl0)=$half fall=1 td=$&tk
+  if trk <= tk
     set bad = 1
   end
+  if twk <= trk
+    set bad = 1
+  end
+  let dly = twk - trk
   if dly > 4.1e-9
     set bad = 1
   end
   let d[k] = dly
+
+* one SAE rise, and neither the row nor RWL reopens, through precharge
+  let tsk = -1
+  let tc = twk + 0.2e-9
+  meas tran tsk when v(sae)=$half rise=1 td=$&tk
+  if tsk <= tk
+    set bad = 1
+  end
+  let tsk2 = -1
+  meas tran tsk2 when v(sae)=$half rise=2 td=$&tk
+  if tsk2 > tk
+    if tsk2 < tn
+      let reopen_count = reopen_count + 1
+    end
+  end
+  let wmax = -1
+  let rmax = -1
+  meas tran wmax max v(wl0) from=$&tc to=$&tn
+  meas tran rmax max v(rwl) from=$&tc to=$&tn
+  if wmax < 0
+    set bad = 1
+  end
+  if rmax < 0
+    set bad = 1
+  end
+  if wmax > $lo
+    let reopen_count = reopen_count + 1
+  end
+  if rmax > $lo
+    let reopen_count = reopen_count + 1
+  end
   let k = k + 1
 end
 
-* code 7: the RBL fall and the path after the trip
+* code 7: the RBL fall and both branches after the trip
 let t7 = 8e-9 + 7 * 6e-9
 let tr7 = -1
 let ts7 = -1
 let tb7 = -1
+let twf7 = -1
 meas tran tr7 when v(rwl)=$half rise=1 td=$&t7
 meas tran ts7 when v(sae)=$half rise=1 td=$&t7
 meas tran tb7 when v(xtc.rbl)=$vmv fall=1 td=$&t7
+meas tran twf7 when v(wl0)=$half fall=1 td=$&t7
 if tb7 <= tr7
   set bad = 1
 end
 if ts7 <= tb7
   set bad = 1
 end
-let rbl_share_pct = 100 * (tb7 - tr7) / d[7]
+if twf7 <= tb7
+  set bad = 1
+end
+let rbl_share_pct = 100 * (tb7 - tr7) / (twf7 - tr7)
 let trip_to_sae_ps = 1e12 * (ts7 - tb7)
+let trip_to_wl_ps = 1e12 * (twf7 - tb7)
 
-* wordline: rise with RWL, reset by SAE
+* wordline rise against RWL
 let twl7 = -1
-let twf7 = -1
 let twe7 = -1
 meas tran twe7 when v(wlen)=$half rise=1 td=$&t7
 meas tran twl7 when v(wl0)=$half rise=1 td=$&t7
-meas tran twf7 when v(wl0)=$half fall=1 td=$&t7
 if twe7 < t7
   set bad = 1
 end
 if twl7 <= twe7
   set bad = 1
 end
-if twf7 <= ts7
-  set bad = 1
-end
 let wlen_to_rwl_ps = 1e12 * (tr7 - twe7)
 let rwl_to_wl_ps = 1e12 * (twl7 - tr7)
-let wl_reset_ps = 1e12 * (twf7 - ts7)
+
+* RBL left at the close, against VDD
+let rbl_min7 = -1
+let tq7 = t7 + 4.4e-9
+meas tran rbl_min7 min v(xtc.rbl) from=$&t7 to=$&tq7
+if rbl_min7 < 0
+  set bad = 1
+end
+let rbl_low_mv = 1000 * rbl_min7
+let vm_mv = 1000 * $vmv
 
 * RM 7 to 8 moves every bit: source edge at 50 % to the last enable settled
 let tm8 = 8e-9 + 8 * 6e-9 - 0.65e-9
@@ -243,8 +290,16 @@ let rm_settle_ps = 1e12 * (tset - tm8)
 
 * energy of the code 7 access, precharge included, before RM moves
 let tq = t7 + 5.25e-9
+let qcore = 0
+let qdec = 0
 meas tran qcore integ i(vcore) from=$&t7 to=$&tq
 meas tran qdec integ i(vdec) from=$&t7 to=$&tq
+if qcore >= 0
+  set bad = 1
+end
+if qdec >= 0
+  set bad = 1
+end
 let e_core_fj = -1e15 * qcore * $vsup
 let e_decoder_fj = -1e15 * qdec * $vsup
 
@@ -282,8 +337,8 @@ let delay_code14_ps = 1e12 * d[14]
 let delay_code15_ps = 1e12 * d[15]
 print delay_code0_ps delay_code1_ps delay_code2_ps delay_code3_ps delay_code4_ps delay_code5_ps delay_code6_ps delay_code7_ps
 print delay_code8_ps delay_code9_ps delay_code10_ps delay_code11_ps delay_code12_ps delay_code13_ps delay_code14_ps delay_code15_ps
-print trip_to_sae_ps rbl_share_pct min_step_pct range_ratio rm_settle_ps
-print wlen_to_rwl_ps rwl_to_wl_ps wl_reset_ps e_core_fj e_decoder_fj
+print trip_to_wl_ps trip_to_sae_ps rbl_share_pct min_step_pct range_ratio rm_settle_ps
+print wlen_to_rwl_ps rwl_to_wl_ps vm_mv rbl_low_mv reopen_count e_core_fj e_decoder_fj
 .endc
 
 .end

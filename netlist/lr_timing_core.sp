@@ -1,50 +1,44 @@
 * =============================================================================
-*  lr_timing_core.sp             replica bitline timer and SAE driver
+*  lr_timing_core.sp             replica bitline timer, trip latch, SAE driver
 * =============================================================================
 
-.subckt lr_timing_core RWL RM0 RM1 RM2 RM3 PCH_N SAE VDD VSS
+.subckt lr_timing_core RWL RM0 RM1 RM2 RM3 PCH_N SAE TRIP VDD VSS
 
 * -----------------------------------------------------------------------------
 *  RBL precharge
 * -----------------------------------------------------------------------------
-* Three precharge cells restore the MIM load before the next access
-xpre0  RBL RBLB PCH_N VDD  lr_precharge
-xpre1  RBL RBLB PCH_N VDD  lr_precharge
-xpre2  RBL RBLB PCH_N VDD  lr_precharge
+xpre   RBL PCH_N VDD  lr_replica_precharge
 
 * -----------------------------------------------------------------------------
 *  Replica load column
 * -----------------------------------------------------------------------------
-* Sixteen cells with their wordline off give RBL the drain load of an array
-* bitline. RBLB only carries the cells' other side.
-xrl0   RBL RBLB VDD VSS  lr_replica_cell
-xrl1   RBL RBLB VDD VSS  lr_replica_cell
-xrl2   RBL RBLB VDD VSS  lr_replica_cell
-xrl3   RBL RBLB VDD VSS  lr_replica_cell
-xrl4   RBL RBLB VDD VSS  lr_replica_cell
-xrl5   RBL RBLB VDD VSS  lr_replica_cell
-xrl6   RBL RBLB VDD VSS  lr_replica_cell
-xrl7   RBL RBLB VDD VSS  lr_replica_cell
-xrl8   RBL RBLB VDD VSS  lr_replica_cell
-xrl9   RBL RBLB VDD VSS  lr_replica_cell
-xrl10  RBL RBLB VDD VSS  lr_replica_cell
-xrl11  RBL RBLB VDD VSS  lr_replica_cell
-xrl12  RBL RBLB VDD VSS  lr_replica_cell
-xrl13  RBL RBLB VDD VSS  lr_replica_cell
-xrl14  RBL RBLB VDD VSS  lr_replica_cell
-xrl15  RBL RBLB VDD VSS  lr_replica_cell
+* Sixteen bare pass gates give RBL the drain load of an array bitline.
+xrl0   RBL VSS  lr_replica_cell
+xrl1   RBL VSS  lr_replica_cell
+xrl2   RBL VSS  lr_replica_cell
+xrl3   RBL VSS  lr_replica_cell
+xrl4   RBL VSS  lr_replica_cell
+xrl5   RBL VSS  lr_replica_cell
+xrl6   RBL VSS  lr_replica_cell
+xrl7   RBL VSS  lr_replica_cell
+xrl8   RBL VSS  lr_replica_cell
+xrl9   RBL VSS  lr_replica_cell
+xrl10  RBL VSS  lr_replica_cell
+xrl11  RBL VSS  lr_replica_cell
+xrl12  RBL VSS  lr_replica_cell
+xrl13  RBL VSS  lr_replica_cell
+xrl14  RBL VSS  lr_replica_cell
+xrl15  RBL VSS  lr_replica_cell
 
 * -----------------------------------------------------------------------------
 *  Pull-down bank
 * -----------------------------------------------------------------------------
 * RM[i] = 1 switches its units off, so the bank holds 16 - RM units and
-* code 0 is the fastest. A unit is a cell read path (about 41 uA averaged
-* over the fall to the trip point at tt), so the fall takes about
-* 1.1 ns / (16 - RM) at tt on top of a fixed 0.16 ns.
-xen0   EN0 RM0 VDD VSS  sg13g2_inv_1
-xen1   EN1 RM1 VDD VSS  sg13g2_inv_1
-xen2   EN2 RM2 VDD VSS  sg13g2_inv_1
-xen3   EN3 RM3 VDD VSS  sg13g2_inv_1
+* code 0 is the fastest. A unit carries about half a cell's read current.
+xen0   RM0 EN0 VDD VSS  lr_inv
+xen1   RM1 EN1 VDD VSS  lr_inv
+xen2   RM2 EN2 VDD VSS  lr_inv
+xen3   RM3 EN3 VDD VSS  lr_inv
 
 xu_on  RBL RWL VDD VSS  lr_rm_unit
 xu0_0  RBL RWL EN0 VSS  lr_rm_unit
@@ -66,17 +60,17 @@ xu3_7  RBL RWL EN3 VSS  lr_rm_unit
 * -----------------------------------------------------------------------------
 *  RBL load
 * -----------------------------------------------------------------------------
-* RBL is about 93 fF in all: 75 fF of MIM and 18 fF of cells, units, wire,
-* precharge and trip gate. A 0.5 V fall to the trip point at 41 uA a unit
-* takes 1.1 ns at code 15 and 70 ps at code 0, so each code step is at least
-* 2 % of the RWL to SAE delay.
-xcadd  RBL VSS  cap_cmim w=7u l=7u
+* Half the units' current on about half the load keeps the fall of the
+* previous core: MIM, 16 load cells, 16 unit drains, precharge, trip gate and
+* wire.
+xcadd  RBL VSS  cap_cmim w=5.2u l=5.2u
 * RBL wire, 16 rows of 2.4 um on Metal2 at 0.2 fF/um
 xcwire RBL VSS  cparasitic c=7.7f
 
 * -----------------------------------------------------------------------------
-*  SAE driver
+*  Trip latch and SAE driver
 * -----------------------------------------------------------------------------
-xsae   RBL SAE VDD VSS  lr_sae_driver
+xtrip  RBL PCH_N TRIP VDD VSS  lr_trip_latch
+xsae   TRIP SAE VDD VSS  lr_sae_driver
 
 .ends lr_timing_core
