@@ -198,13 +198,15 @@ xcsae  sae 0  cparasitic c=10f
 set noaskquit
 option numdgt=7
 
+* thresholds from the corner's supply
+let vs = @vdd[dc]
+let hv = vs / 2
+let rv = 0.2 * vs
+set half = "$&hv"
+set reopen = "$&rv"
+set low = 0.1
+
 tran 5p 76n
-let vs = v(vddm)[0]
-let half = vs / 2
-let low = 0.1
-let reopen = 0.2 * vs
-set half = "$&half"
-set reopen = "$&reopen"
 
 * -----------------------------------------------------------------------------
 *  Per access
@@ -231,18 +233,25 @@ while k < 6
     end
   end
 
+  * one SAE pulse: a rise, a fall, and nothing after it up to the next edge
   let ts1 = -1
-  let ts2 = -1
+  let tsf = -1
   meas tran ts1 when v(sae)=$half rise=1 td=$&te
-  meas tran ts2 when v(sae)=$half rise=2 td=$&te
   if ts1 < te
     set bad = 1
   end
   if ts1 > tn
     let sae_errors = sae_errors + 1
   end
-  if ts2 > te
-    if ts2 < tn
+  meas tran tsf when v(sae)=$half fall=1 td=$&ts1
+  if tsf < ts1
+    set bad = 1
+  end
+  let tsr = tsf + 0.1e-9
+  if tsr < tn
+    let smax = -1
+    meas tran smax max v(sae) from=$&tsr to=$&tn
+    if smax > $half
       let sae_errors = sae_errors + 1
     end
   end
@@ -255,16 +264,16 @@ while k < 6
   let tpr = -1
   let tpf = -1
   if is_row4 = 1
-    meas tran twr when v(wl4)=$&low rise=1 td=$&tb
+    meas tran twr when v(wl4)=$low rise=1 td=$&tb
     meas tran twf when v(wl4)=$half fall=1 td=$&te
-    meas tran tw01 when v(wl4)=$&low fall=1 td=$&te
+    meas tran tw01 when v(wl4)=$low fall=1 td=$&te
   else
-    meas tran twr when v(wl0)=$&low rise=1 td=$&tb
+    meas tran twr when v(wl0)=$low rise=1 td=$&tb
     meas tran twf when v(wl0)=$half fall=1 td=$&te
-    meas tran tw01 when v(wl0)=$&low fall=1 td=$&te
+    meas tran tw01 when v(wl0)=$low fall=1 td=$&te
   end
   meas tran trf when v(rwl)=$half fall=1 td=$&te
-  meas tran tr01 when v(rwl)=$&low fall=1 td=$&te
+  meas tran tr01 when v(rwl)=$low fall=1 td=$&te
   meas tran tpr when v(pch_n)=$half rise=1 td=$&tb
   meas tran tpf when v(pch_n)=$half fall=1 td=$&te
   if twr < tb

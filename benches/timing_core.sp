@@ -181,10 +181,21 @@ while k < 16
   if tsk <= tk
     set bad = 1
   end
-  let tsk2 = -1
-  meas tran tsk2 when v(sae)=$half rise=2 td=$&tk
-  if tsk2 > tk
-    if tsk2 < tn
+  let tsf = -1
+  meas tran tsf when v(sae)=$half fall=1 td=$&tsk
+  if tsf <= tsk
+    set bad = 1
+  end
+* SAE may fall after the next PCH_N edge, when the window is empty
+  let tsr = tsf + 0.1e-9
+  let tend = tk + 6.3e-9
+  if tend > 103.9e-9
+    let tend = 103.9e-9
+  end
+  if tsr < tend
+    let smax = -1
+    meas tran smax max v(sae) from=$&tsr to=$&tend
+    if smax > $half
       let reopen_count = reopen_count + 1
     end
   end
