@@ -23,10 +23,11 @@ PARAMETER_FILE = "model_params.txt"
 CELLS = [
     "lr_bitcell", "lr_canary_cell", "lr_replica_cell", "lr_rm_unit", "lr_sae_driver",
     "lr_precharge", "lr_colmux", "lr_write_driver", "lr_sense_amp", "lr_sense_amp_canary",
-    "lr_dout_latch", "lr_inv_addr", "lr_wlen_rail", "lr_nand3", "lr_nand2", "lr_inv_wl",
-    "lr_wl_driver", "lr_wl_header", "lr_inv", "lr_inv_rd", "lr_and2", "lr_nor2", "lr_nor2b",
-    "lr_mux2", "lr_buf_pch", "lr_buf_wlen", "lr_buf_sel", "lr_delay", "lr_delay_write",
-    "lr_dff_r", "lr_icg", "lr_timing_core", "sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_8",
+    "lr_dout_latch", "lr_inv_addr", "lr_wlen_rail", "lr_row_select", "lr_row_close", "lr_nand2",
+    "lr_inv_wl", "lr_wl_driver", "lr_trip_latch", "lr_replica_precharge",
+    "lr_inv", "lr_inv_rd", "lr_and2", "lr_nor2", "lr_nor2b", "lr_mux2", "lr_buf_pch", "lr_buf_wlen",
+    "lr_buf_sel", "lr_delay", "lr_delay_write", "lr_dff_r", "lr_icg", "lr_timing_core",
+    "sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_8",
 ]
 
 CODES = 16
@@ -92,13 +93,19 @@ CHAIN_FIELDS = ["vdd", "t_rwl", "t_wl", "t_trip", "t_sae", "bl", "blb", "dl", "d
 
 
 def parse_chain(text):
-    """The trip voltage and one dict per code from the chain deck's 'trip' and 'read' lines."""
+    """The trip voltage and one dict per code from the chain deck's 'trip_point' and 'read' lines.
+
+    The deck has a net named trip, which ngspice lists with its voltage at
+    every operating point, so the switching point goes under its own keyword.
+    """
     trip, reads = None, []
     for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["trip"]:
+        if words[:1] == ["trip_point"]:
             if len(words) != 2:
                 raise BenchError(f"chain: garbled line '{line}'")
+            if trip is not None:
+                raise BenchError("chain: more than one trip voltage")
             trip = number(words[1], "chain trip voltage")
         elif words[:1] == ["read"]:
             if len(words) != 2 + len(CHAIN_FIELDS):
@@ -310,15 +317,14 @@ def stimulus(code):
     return "\n".join(lines)
 
 
-def preset(flat_core):
-    """.ic lines: the macro bench's pattern, canary and replica at 1, Q on Q_START."""
+def preset():
+    """.ic lines: the macro bench's pattern, canary at 1, Q on Q_START."""
     cells = []
     for bit in range(BITS):
         for column in range(COLUMNS):
             for row in range(ROWS):
                 cells.append((f"xarray.xg{bit}.xc{column}.xb{row}.", (row + column + bit) % 2))
     cells += [(f"xarray.xk.xk{row}.", 1) for row in range(ROWS)]
-    cells += [(f"xtiming.xrl{row}{'_' if flat_core else '.'}", 1) for row in range(ROWS)]
     lines = [f".ic v({cell}q)={'{vdd}' if stored else '0'} v({cell}qb)={'0' if stored else '{vdd}'}"
              for cell, stored in cells]
     for bit in range(BITS):
@@ -532,7 +538,7 @@ def main():
     read = None
     if not args.parameters_only:
         measure_lines, names = read_measures()
-        deck = fill("read_path.sp", stimulus=stimulus(code), preset=preset("xrl0_q" in netlist_text),
+        deck = fill("read_path.sp", stimulus=stimulus(code), preset=preset(),
                     measures=measure_lines,
                     analysis=f".tran 0.1n {edge_ns(len(ACCESSES) - 1) + SETTLED_AFTER_EDGE_NS + 1:.1f}n", **common)
         read = read_results(measures(runs.spice("read_path", "read_path", deck)), names, vdd)

@@ -26,7 +26,7 @@ def chain_line(code, t_sae_ns=1.2, canary_q=1.2):
 
 
 def chain_text(codes=16, first_pass=5):
-    lines = ["Circuit: chain", "trip 0.7"]
+    lines = ["Circuit: chain", "trip_point 0.7"]
     lines += [chain_line(code, 1.2 + 0.01 * code, 0.0 if code >= first_pass else 1.2) for code in range(codes)]
     return "\n".join(lines + ["done"])
 
@@ -76,7 +76,19 @@ def test_chain_short_line_fails():
 
 def test_chain_without_trip_fails():
     with pytest.raises(BenchError, match="trip"):
-        bench.parse_chain(chain_text().replace("trip 0.7", ""))
+        bench.parse_chain(chain_text().replace("trip_point 0.7", ""))
+
+
+def test_chain_takes_no_node_voltage_for_the_trip():
+    # the operating point lists the net trip at 0 V before each read
+    text = chain_text().replace("read 3 ", "trip                               4.25577e-07\nread 3 ")
+    trip, _ = bench.parse_chain(text)
+    assert trip == pytest.approx(0.7)
+
+
+def test_chain_second_trip_fails():
+    with pytest.raises(BenchError, match="more than one"):
+        bench.parse_chain(chain_text().replace("trip_point 0.7", "trip_point 0.7\ntrip_point 0.6"))
 
 
 def test_chain_events_out_of_order_fail():

@@ -50,9 +50,9 @@ xb_wdenc wden_c s_low  vddb 0  sg13g2_buf_1
 * -----------------------------------------------------------------------------
 *  Decoder, timing core, canary column
 * -----------------------------------------------------------------------------
-xdec  a2 a3 a4 a5 wlen sae rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
+xdec  a2 a3 a4 a5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 +     wl12 wl13 wl14 wl15 rwl vddm 0  lr_row_decoder
-xtc   rwl rm0 rm1 rm2 rm3 pch_n sae vddm 0  lr_timing_core
+xtc   rwl rm0 rm1 rm2 rm3 pch_n sae trip vddm 0  lr_timing_core
 xk    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 +     pch_n wden_c sae rd canary_q vddm 0  lr_canary_column
 
@@ -108,9 +108,10 @@ xw14  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
 xcq   q         0  cparasitic c=10f
 xcqk  canary_q  0  cparasitic c=2f
 
-* Copy of the SAE driver for its DC switching point
+* Copy of the trip latch with PCH_N low, which opens its loop, for the trip
+* gate's DC switching point
 vtrip  rbl_dc 0 {vdd}
-xtrip  rbl_dc sae_dc vddm 0  lr_sae_driver
+xtrip  rbl_dc 0 trip_dc vddm 0  lr_trip_latch
 
 * -----------------------------------------------------------------------------
 *  Stored data
@@ -142,7 +143,7 @@ xtrip  rbl_dc sae_dc vddm 0  lr_sae_driver
 * Both output latches start on a failed read
 .ic v(xk.xlat.x)={vdd} v(xk.xlat.xb)=0 v(xlat.x)={vdd} v(xlat.xb)=0
 
-.save v(vddm) v(rwl) v(wl0) v(sae) v(xtc.rbl) v(bl0) v(blb0) v(dl) v(dlb) v(xtrip.trip_n)
+.save v(vddm) v(rwl) v(wl0) v(trip) v(sae) v(xtc.rbl) v(bl0) v(blb0) v(dl) v(dlb) v(trip_dc)
 .save v(so) v(sob) v(q) v(xk.bl) v(xk.blb) v(xk.dl) v(xk.dlb) v(xk.so) v(xk.sob) v(canary_q)
 
 * -----------------------------------------------------------------------------
@@ -163,13 +164,13 @@ let hv0 = vs0 / 2
 set half0 = "$&hv0"
 dc vtrip 0 $&vs0 1m
 let vtrip_v = -1
-meas dc vtrip_v when v(xtrip.trip_n)=$half0
+meas dc vtrip_v when v(trip_dc)=$half0
 if vtrip_v < 0.1
-  echo "ERROR: no switching point of the SAE driver"
+  echo "ERROR: no switching point of the trip latch"
   quit 1
 end
 set vtrip = "$&vtrip_v"
-echo "trip $vtrip"
+echo "trip_point $vtrip"
 
 * 16 codes and up to one retry each
 repeat 32

@@ -19,9 +19,9 @@ vbl    vdd_bl 0 {vdd}
 * -----------------------------------------------------------------------------
 *  Stimulus through kit buffers
 * -----------------------------------------------------------------------------
-* The SAE driver's input falls through the trip point at 1 ns
-vs_rbl   s_rbl   0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-xb_rbl   rbl     s_rbl   vddb 0  sg13g2_buf_1
+* TRIP rises at 1 ns, as the trip latch sets
+vs_trip  s_trip  0 pwl(0 0 1n 0 1.1n {vdd})
+xb_trip  trip    s_trip  vddb 0  sg13g2_buf_1
 vs_high  s_high  0 {vdd}
 vs_low   s_low   0 0
 xb_rd    rd      s_high  vddb 0  sg13g2_buf_1
@@ -43,7 +43,7 @@ rob      one_low   dlbo  10k
 * -----------------------------------------------------------------------------
 *  SAE driver and its five amplifiers
 * -----------------------------------------------------------------------------
-xsae   rbl sae vddm 0  lr_sae_driver
+xsae   trip sae vddm 0  lr_sae_driver
 xcsae  sae 0  cparasitic c=10f
 
 * A bit reading 0 and a bit reading 1, each with its data line as in a column
