@@ -585,8 +585,11 @@ being simulated. A read at code c follows the equations below.
      - t(CLK) + ``clk_to_rwl_ns``
    * - SAE rise
      - t(RWL) + ``rwl_to_sae_ns[c]``
+   * - Row close (from the trip)
+     - t(RWL) + ``rwl_to_close_ns[c]``
    * - Bitline split at SAE
-     - ``bl_slew_mv_per_ns[c]`` x (``rwl_to_sae_ns[c]`` - ``rwl_to_wl_ns``)
+     - ``bl_slew_mv_per_ns[c]`` x (min(``rwl_to_close_ns[c]``,
+       ``rwl_to_sae_ns[c]``) - ``rwl_to_wl_ns``)
    * - Data-line split
      - ``dl_share[c]`` x bitline split
    * - Array bit read right
@@ -611,11 +614,12 @@ models and the cells' netlists (schematic, extracted core).
      - Parameters
    * - Timing core, one array column and the canary column, one read at each
        of the 16 codes
-     - ``rwl_to_sae_ns``, ``rbl_slew_v_per_ns`` (replica slew per code),
+     - ``rwl_to_sae_ns``, ``rwl_to_close_ns``, ``rbl_slew_v_per_ns``
+       (replica slew to the trip latch's switching point, per code),
        ``bl_slew_mv_per_ns``, ``dl_share``, ``canary_ratio``
    * - Control, decoder and timing core, two reads
      - ``clk_to_rwl_ns``, ``rwl_to_wl_ns``
-   * - SAE driver, amplifier, output latch and the Q load
+   * - SAE driver from TRIP, amplifier, output latch and the Q load
      - ``sae_to_q_ns``
    * - Canary amplifier in its column, bisection
      - ``canary_skew_mv``

@@ -23,6 +23,7 @@ module lucidread_model (
   real clk_to_rwl_ns;
   real rwl_to_wl_ns;
   real rwl_to_sae_ns      [0:15];
+  real rwl_to_close_ns    [0:15];
   real rbl_slew_v_per_ns  [0:15];
   real bl_slew_mv_per_ns  [0:15];
   real dl_share           [0:15];
@@ -40,8 +41,9 @@ module lucidread_model (
   // Keys that every parameter file must give; the mismatch sigmas of the
   // cells are needed only when a seed is set.
   localparam int SCALARS = 11;
+  localparam int SERIES  = 6;
   bit   found        [0:SCALARS-1];
-  bit   found_code   [0:4][0:15];
+  bit   found_code   [0:SERIES-1][0:15];
 
   // ---------------------------------------------------------------------------
   //  Mismatch draws
@@ -175,6 +177,7 @@ module lucidread_model (
       2:       return "bl_slew_mv_per_ns";
       3:       return "dl_share";
       4:       return "canary_ratio";
+      5:       return "rwl_to_close_ns";
       default: return "";
     endcase
   endfunction
@@ -186,6 +189,7 @@ module lucidread_model (
       2:       bl_slew_mv_per_ns[code] = value;
       3:       dl_share[code]          = value;
       4:       canary_ratio[code]      = value;
+      5:       rwl_to_close_ns[code]   = value;
       default: ;
     endcase
     found_code[series][code] = 1'b1;
@@ -221,7 +225,7 @@ module lucidread_model (
         set_scalar(index, value);
       else begin
         series = -1;
-        for (int k = 0; k < 5 && series < 0; k++)
+        for (int k = 0; k < SERIES && series < 0; k++)
           if (code_of(key, series_name(k)) >= 0)
             series = k;
         if (series < 0)
@@ -235,7 +239,7 @@ module lucidread_model (
     for (int i = 0; i <= 8; i++)
       if (!found[i])
         $fatal(1, "lucidread_model: %0s lacks the key %0s", file, scalar_name(i));
-    for (int k = 0; k < 5; k++)
+    for (int k = 0; k < SERIES; k++)
       for (int c = 0; c < 16; c++)
         if (!found_code[k][c])
           $fatal(1, "lucidread_model: %0s lacks the key %0s_%0d", file, series_name(k), c);
@@ -252,9 +256,10 @@ module lucidread_model (
         $display("WARNING: lucidread_model: the replica does not slow from code %0d to %0d", c - 1, c);
       end
     for (int c = 0; c < 16; c++)
-      if (rwl_to_sae_ns[c] <= rwl_to_wl_ns || bl_slew_mv_per_ns[c] <= 0.0 || dl_share[c] <= 0.0 ||
-          canary_ratio[c] <= 0.0)
-        $fatal(1, "lucidread_model: %0s code %0d has SAE before the wordline, or no slew, share or ratio", file, c);
+      if (rwl_to_sae_ns[c] <= rwl_to_wl_ns || rwl_to_close_ns[c] <= rwl_to_wl_ns || bl_slew_mv_per_ns[c] <= 0.0 ||
+          dl_share[c] <= 0.0 || canary_ratio[c] <= 0.0)
+        $fatal(1, "lucidread_model: %0s code %0d has SAE or the close before the wordline, or no slew, share or ratio",
+               file, c);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -306,7 +311,7 @@ module lucidread_model (
   initial begin
     for (int i = 0; i < SCALARS; i++)
       found[i] = 1'b0;
-    for (int k = 0; k < 5; k++)
+    for (int k = 0; k < SERIES; k++)
       for (int c = 0; c < 16; c++)
         found_code[k][c] = 1'b0;
     if (!$value$plusargs("params=%s", parameter_file))
@@ -370,21 +375,24 @@ module lucidread_model (
   endtask
 
   // A read at code c: the replica wordline rises with the selected
-  // wordline, the bitline split grows at that code's slew until SAE, and
-  // each amplifier decides against its own offset.
+  // wordline, and the trip closes the row and raises SAE. The bitline
+  // split grows at that code's slew while the row is open and holds after
+  // the close, so the amplifiers see the split at the close or at SAE,
+  // whichever comes first. Each amplifier decides against its own offset.
   task automatic read_word(logic [5:0] word);
     int         code, row, select, cell_index;
-    real        window, split_mv, data_mv, canary_mv, access;
+    real        row_end, window, split_mv, data_mv, canary_mv, access;
     logic [3:0] stored, result;
     logic       canary_result;
     int         reset_mark;
 
     reset_mark = resets;
     #(clk_to_rwl_ns);
-    code   = (^RM === 1'bx) ? 15 : RM;
-    row    = word[5:2];
-    select = word[1:0];
-    window = rwl_to_sae_ns[code] - rwl_to_wl_ns;
+    code     = (^RM === 1'bx) ? 15 : RM;
+    row      = word[5:2];
+    select   = word[1:0];
+    row_end  = (rwl_to_close_ns[code] < rwl_to_sae_ns[code]) ? rwl_to_close_ns[code] : rwl_to_sae_ns[code];
+    window   = row_end - rwl_to_wl_ns;
     split_mv = bl_slew_mv_per_ns[code] * window;
     data_mv  = dl_share[code] * split_mv;
 

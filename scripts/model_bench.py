@@ -88,7 +88,7 @@ def required(values, names, what):
     return [values[name] for name in names]
 
 
-CHAIN_FIELDS = ["vdd", "t_rwl", "t_wl", "t_trip", "t_sae", "bl", "blb", "dl", "dlb",
+CHAIN_FIELDS = ["vdd", "t_rwl", "t_wl", "t_trip", "t_sae", "t_close", "bl", "blb", "dl", "dlb",
                 "canary_bl", "canary_blb", "canary_dl", "canary_dlb", "canary_q", "array_q"]
 
 
@@ -192,24 +192,29 @@ def guard_code(first):
 def chain_parameters(trip, reads):
     """The per-code keys of the chain run.
 
-    The data-line share and the canary ratio are kept per code: the share
-    rises from 0.68 to 1.0 over the codes at tt and the ratio from 0.36 to
-    0.9, and the canary's split grows by only 10 to 15 mV a code near its
-    pass, so a mean over codes moved the model's pass by two codes.
+    The data-line share and the canary ratio are kept per code. Both rise
+    over the codes, and the canary's split grows by only a few percent a
+    code near its pass, so a mean over codes moved the model's pass by two
+    codes. The bitline slew is taken over the time the row is open, up to
+    the close or to SAE, whichever comes first.
     """
     keys = {}
     for code, read in enumerate(reads):
         rwl_to_sae = (read["t_sae"] - read["t_rwl"]) * 1e9
+        rwl_to_close = (read["t_close"] - read["t_rwl"]) * 1e9
         rbl_fall = (read["t_trip"] - read["t_rwl"]) * 1e9
-        wl_to_sae = (read["t_sae"] - read["t_wl"]) * 1e9
+        trip_to_sae = (read["t_sae"] - read["t_trip"]) * 1e9
+        trip_to_close = (read["t_close"] - read["t_trip"]) * 1e9
+        row_open = (min(read["t_close"], read["t_sae"]) - read["t_wl"]) * 1e9
         split = read["blb"] - read["bl"]
         array_dl = read["dlb"] - read["dl"]
         canary_dl = read["canary_dlb"] - read["canary_dl"]
-        if min(rwl_to_sae, rbl_fall, wl_to_sae) <= 0 or min(split, array_dl, canary_dl) <= 0:
+        if min(rbl_fall, trip_to_sae, trip_to_close, row_open) <= 0 or min(split, array_dl, canary_dl) <= 0:
             raise BenchError(f"chain code {code}: events out of order or no split")
         keys[f"rwl_to_sae_ns_{code}"] = rwl_to_sae
+        keys[f"rwl_to_close_ns_{code}"] = rwl_to_close
         keys[f"rbl_slew_v_per_ns_{code}"] = (read["vdd"] - trip) / rbl_fall
-        keys[f"bl_slew_mv_per_ns_{code}"] = 1000 * split / wl_to_sae
+        keys[f"bl_slew_mv_per_ns_{code}"] = 1000 * split / row_open
         keys[f"dl_share_{code}"] = array_dl / split
         keys[f"canary_ratio_{code}"] = canary_dl / array_dl
     return keys
@@ -240,7 +245,8 @@ def sae_to_q(values):
 #  Parameter file
 # -----------------------------------------------------------------------------
 KEY_ORDER = ["vdd_v", "temp_c", "clk_to_rwl_ns", "rwl_to_wl_ns"] + [
-    f"{key}_{code}" for key in ("rwl_to_sae_ns", "rbl_slew_v_per_ns", "bl_slew_mv_per_ns", "dl_share", "canary_ratio")
+    f"{key}_{code}"
+    for key in ("rwl_to_sae_ns", "rwl_to_close_ns", "rbl_slew_v_per_ns", "bl_slew_mv_per_ns", "dl_share", "canary_ratio")
     for code in range(CODES)] + [
     "canary_skew_mv", "sae_to_q_ns",
     "sense_offset_mean_mv", "sense_offset_sigma_mv", "canary_offset_sigma_mv"]
@@ -546,7 +552,8 @@ def main():
             raise BenchError(f"read path: {read['errors']} bits read wrong, so its access time is not a read's")
 
     # figures
-    window = params[f"rwl_to_sae_ns_{code}"] - params["rwl_to_wl_ns"]
+    row_end = min(params[f"rwl_to_close_ns_{code}"], params[f"rwl_to_sae_ns_{code}"])
+    window = row_end - params["rwl_to_wl_ns"]
     figures = {"access_model_ns": access_model}
     if read:
         figures |= {
@@ -562,6 +569,7 @@ def main():
         "chain_split_mv": 1000 * (reads[code]["blb"] - reads[code]["bl"]),
         "clk_to_rwl_ns": params["clk_to_rwl_ns"],
         "rwl_to_sae_code_ns": params[f"rwl_to_sae_ns_{code}"],
+        "rwl_to_close_code_ns": params[f"rwl_to_close_ns_{code}"],
         "sae_to_q_ns": params["sae_to_q_ns"],
     }
     if read:

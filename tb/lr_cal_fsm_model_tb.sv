@@ -71,13 +71,14 @@ module lr_cal_fsm_model_tb;
   real dl_share          [0:15];
   real canary_ratio      [0:15];
   real rwl_to_sae_ns     [0:15];
+  real rwl_to_close_ns   [0:15];
   real bl_slew_mv_per_ns [0:15];
   real canary_mv         [0:15];
 
   task automatic read_parameters(string file);
     int                      handle, code, found_scalars;
-    int                      found_codes [0:3];
-    real                     value;
+    int                      found_codes [0:4];
+    real                     value, row_end;
     logic [8*LINE_BYTES-1:0] line;
     logic [8*48-1:0]         key;
     bit                      clear;
@@ -87,7 +88,7 @@ module lr_cal_fsm_model_tb;
       $fatal(1, "cannot open parameter file %0s", file);
 
     found_scalars  = 0;
-    for (int k = 0; k < 4; k++)
+    for (int k = 0; k < 5; k++)
       found_codes[k] = 0;
     while ($fgets(line, handle) > 0) begin
       key = "";
@@ -103,6 +104,9 @@ module lr_cal_fsm_model_tb;
       end else if ($sscanf(line, "canary_ratio_%d %f", code, value) == 2 && code >= 0 && code < 16) begin
         canary_ratio[code] = value;
         found_codes[3]++;
+      end else if ($sscanf(line, "rwl_to_close_ns_%d %f", code, value) == 2 && code >= 0 && code < 16) begin
+        rwl_to_close_ns[code] = value;
+        found_codes[4]++;
       end else if ($sscanf(line, "%s %f", key, value) == 2) begin
         case (key)
           "rwl_to_wl_ns":   begin rwl_to_wl_ns   = value; found_scalars++; end
@@ -116,14 +120,15 @@ module lr_cal_fsm_model_tb;
     $fclose(handle);
     check("parameter file gives every key the bench uses",
           found_scalars == 4 && found_codes[0] == 16 && found_codes[1] == 16 && found_codes[2] == 16 &&
-          found_codes[3] == 16,
-          $sformatf("%0d of 4 keys, %0d, %0d, %0d and %0d of 16 codes", found_scalars, found_codes[0],
-                    found_codes[1], found_codes[2], found_codes[3]));
+          found_codes[3] == 16 && found_codes[4] == 16,
+          $sformatf("%0d of 4 keys, %0d, %0d, %0d, %0d and %0d of 16 codes", found_scalars, found_codes[0],
+                    found_codes[1], found_codes[2], found_codes[3], found_codes[4]));
 
-    // Canary split per code
+    // Canary split per code, grown until the row closes or SAE rises
     clear = 1'b1;
     for (int c = 0; c < 16; c++) begin
-      canary_mv[c] = canary_ratio[c] * dl_share[c] * bl_slew_mv_per_ns[c] * (rwl_to_sae_ns[c] - rwl_to_wl_ns);
+      row_end      = (rwl_to_close_ns[c] < rwl_to_sae_ns[c]) ? rwl_to_close_ns[c] : rwl_to_sae_ns[c];
+      canary_mv[c] = canary_ratio[c] * dl_share[c] * bl_slew_mv_per_ns[c] * (row_end - rwl_to_wl_ns);
       if (canary_mv[c] - canary_skew_mv < CLEAR_MARGIN_MV && canary_skew_mv - canary_mv[c] < CLEAR_MARGIN_MV)
         clear = 1'b0;
     end

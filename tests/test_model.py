@@ -36,7 +36,7 @@ def edited(tmp_path, change):
 def test_known_answer(binary):
     result, found = run(binary, CASES / "known.txt")
     assert result.returncode == 0, result.stdout
-    # canary split 100 mV/ns * window passes 47 mV first at code 6; guard 7
+    # canary split 100 mV/ns * (close - wordline) passes 47 mV first at code 6; guard 7
     assert found["held_code"] == "7"
     assert found["cal_fail"] == "0"
     assert found["q"] == "0110"
@@ -50,6 +50,16 @@ def test_skew_moves_code(binary, tmp_path):
     # first pass at code 8 (60 mV against 57)
     assert found["held_code"] == "9"
     assert float(found["access_ns"]) == pytest.approx(0.8 + 0.75 + 0.4, abs=0.002)
+
+
+def test_close_after_sae_leaves_the_split_to_sae(binary, tmp_path):
+    # every row closes after SAE, so the split grows until SAE: first pass at
+    # code 5 (50 mV against 47), guard 6
+    params = edited(tmp_path, lambda t: re.sub(r"(?m)^(rwl_to_close_ns_\d+\s+)\S+$", r"\g<1>2.0", t))
+    result, found = run(binary, params)
+    assert result.returncode == 0, result.stdout
+    assert found["held_code"] == "6"
+    assert float(found["access_ns"]) == pytest.approx(0.8 + 0.60 + 0.4, abs=0.002)
 
 
 def test_no_passing_code(binary, tmp_path):
@@ -74,6 +84,8 @@ def test_read_below_offset_is_wrong(binary, tmp_path):
     lambda t: t.replace("dl_share_4               0.5\n", ""),
     lambda t: t.replace("sae_to_q_ns              0.4\n", ""),
     lambda t: t.replace("rwl_to_sae_ns_9          0.75\n", ""),
+    lambda t: t.replace("rwl_to_close_ns_4        0.45\n", ""),
+    lambda t: t.replace("rwl_to_close_ns_3        0.40", "rwl_to_close_ns_3        0.02"),
     lambda t: t + "wordline_boost_mv 20\n",
     lambda t: t.replace("rwl_to_sae_ns_3          0.45", "rwl_to_sae_ns_3          0.05"),
     lambda t: "",

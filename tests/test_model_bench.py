@@ -18,16 +18,21 @@ from model_bench import BenchError
 # -----------------------------------------------------------------------------
 #  Chain deck output
 # -----------------------------------------------------------------------------
-def chain_line(code, t_sae_ns=1.2, canary_q=1.2):
-    # vdd, RWL at 0.85 ns, WL at 0.84 ns, trip at 1.0 ns, then the lines at SAE
-    fields = [1.2, 0.85e-9, 0.84e-9, 1.0e-9, t_sae_ns * 1e-9,
+def chain_line(code, t_sae_ns=1.2, canary_q=1.2, t_close_ns=None):
+    # vdd, RWL at 0.85 ns, WL at 0.84 ns, trip at 1.0 ns, SAE, the row closing
+    # 10 ps before SAE, then the lines at SAE
+    t_close_ns = t_sae_ns - 0.01 if t_close_ns is None else t_close_ns
+    fields = [1.2, 0.85e-9, 0.84e-9, 1.0e-9, t_sae_ns * 1e-9, t_close_ns * 1e-9,
               0.8, 1.2, 0.95, 1.23, 1.0, 1.2, 1.1, 1.22, canary_q, 0.0]
     return f"read {code} " + " ".join(f"{value:g}" for value in fields)
 
 
-def chain_text(codes=16, first_pass=5):
+def chain_text(codes=16, first_pass=5, close_after_sae=False):
     lines = ["Circuit: chain", "trip_point 0.7"]
-    lines += [chain_line(code, 1.2 + 0.01 * code, 0.0 if code >= first_pass else 1.2) for code in range(codes)]
+    for code in range(codes):
+        t_sae = 1.2 + 0.01 * code
+        lines.append(chain_line(code, t_sae, 0.0 if code >= first_pass else 1.2,
+                                t_sae + 0.05 if close_after_sae else None))
     return "\n".join(lines + ["done"])
 
 
@@ -36,19 +41,28 @@ def test_chain_known_answer():
     assert trip == pytest.approx(0.7)
     keys = bench.chain_parameters(trip, reads)
 
-    # RWL to SAE, 0.35 ns at code 0 and 0.5 ns at code 15
+    # RWL to SAE, 0.35 ns at code 0 and 0.5 ns at code 15, and the close 10 ps earlier
     assert keys["rwl_to_sae_ns_0"] == pytest.approx(0.35)
     assert keys["rwl_to_sae_ns_15"] == pytest.approx(0.5)
+    assert keys["rwl_to_close_ns_15"] == pytest.approx(0.49)
     # (1.2 - 0.7) V over the 0.15 ns from RWL to the trip
     assert keys["rbl_slew_v_per_ns_3"] == pytest.approx(0.5 / 0.15)
-    # 400 mV over the 0.36 ns from the wordline to SAE at code 0
-    assert keys["bl_slew_mv_per_ns_0"] == pytest.approx(400 / 0.36)
+    # 400 mV over the 0.35 ns from the wordline to its close at code 0
+    assert keys["bl_slew_mv_per_ns_0"] == pytest.approx(400 / 0.35)
     # data-line split 280 mV on a bitline split of 400 mV
     assert [keys[f"dl_share_{code}"] for code in range(16)] == pytest.approx([0.7] * 16)
     # canary 120 mV against the array's 280 mV on the data lines
     assert keys["canary_ratio_7"] == pytest.approx(120 / 280)
     assert bench.first_pass(reads, 1.2) == 5
     assert bench.guard_code(5) == 6
+
+
+def test_chain_close_after_sae_ends_the_slew_at_sae():
+    trip, reads = bench.parse_chain(chain_text(close_after_sae=True))
+    keys = bench.chain_parameters(trip, reads)
+    # 400 mV over the 0.36 ns from the wordline to SAE at code 0
+    assert keys["bl_slew_mv_per_ns_0"] == pytest.approx(400 / 0.36)
+    assert keys["rwl_to_close_ns_0"] == pytest.approx(0.40)
 
 
 def test_guard_code_limits():
@@ -91,8 +105,10 @@ def test_chain_second_trip_fails():
         bench.parse_chain(chain_text().replace("trip_point 0.7", "trip_point 0.7\ntrip_point 0.6"))
 
 
-def test_chain_events_out_of_order_fail():
-    text = chain_text().replace(chain_line(2, 1.22, 1.2), chain_line(2, 0.8, 1.2))
+@pytest.mark.parametrize("t_sae_ns, t_close_ns", [(0.8, 0.79), (1.22, 0.95)])
+def test_chain_events_out_of_order_fail(t_sae_ns, t_close_ns):
+    # SAE before RWL, or the row closing before the trip
+    text = chain_text().replace(chain_line(2, 1.22, 1.2), chain_line(2, t_sae_ns, 1.2, t_close_ns))
     trip, reads = bench.parse_chain(text)
     with pytest.raises(BenchError, match="code 2"):
         bench.chain_parameters(trip, reads)

@@ -143,7 +143,7 @@ xtrip  rbl_dc 0 trip_dc vddm 0  lr_trip_latch
 * Both output latches start on a failed read
 .ic v(xk.xlat.x)={vdd} v(xk.xlat.xb)=0 v(xlat.x)={vdd} v(xlat.xb)=0
 
-.save v(vddm) v(rwl) v(wl0) v(trip) v(sae) v(xtc.rbl) v(bl0) v(blb0) v(dl) v(dlb) v(trip_dc)
+.save v(vddm) v(rwl) v(wl0) v(sae) v(xtc.rbl) v(bl0) v(blb0) v(dl) v(dlb) v(trip_dc)
 .save v(so) v(sob) v(q) v(xk.bl) v(xk.blb) v(xk.dl) v(xk.dlb) v(xk.so) v(xk.sob) v(canary_q)
 
 * -----------------------------------------------------------------------------
@@ -184,10 +184,12 @@ repeat 32
   let tsae = -1
   let twl = -1
   let trbl = -1
+  let tclose = -1
   meas tran trwl when v(rwl)=$&half rise=1
   meas tran twl when v(wl0)=$&half rise=1
   meas tran tsae when v(sae)=$&half rise=1
   meas tran trbl when v(xtc.rbl)=$vtrip fall=1
+  meas tran tclose when v(wl0)=$&half fall=1
   if trwl < 0
     set bad = 1
     break
@@ -201,6 +203,10 @@ repeat 32
     break
   end
   if tsae < trbl
+    set bad = 1
+    break
+  end
+  if tclose < trbl
     set bad = 1
     break
   end
@@ -275,7 +281,7 @@ repeat 32
     set bad = 1
     break
   end
-  echo "read $code $&vsup $&trwl $&twl $&trbl $&tsae $&abl $&abb $&adl $&adb $&kbl $&kbb $&kdl $&kdb $&kq $&aq"
+  echo "read $code $&vsup $&trwl $&twl $&trbl $&tsae $&tclose $&abl $&abb $&adl $&adb $&kbl $&kbb $&kdl $&kdb $&kq $&aq"
 
   if $code = 15
     break
@@ -303,7 +309,7 @@ repeat 32
 end
 
 if $bad = 1
-  echo "ERROR: a read found no RWL, wordline, trip or SAE edge, or a latch did not follow its amplifier"
+  echo "ERROR: a read found no RWL, wordline, trip, SAE or close edge, or a latch did not follow its amplifier"
   quit 1
 end
 if $code < 15
