@@ -3,7 +3,9 @@
 # =============================================================================
 
 import math
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -329,3 +331,46 @@ def test_templates_fill_completely():
             bench.fill(name)
     deck = bench.fill("offset.sp", header="h.spice", netlist="c.spice", root="/r")
     assert ".include h.spice" in deck and ".include c.spice" in deck
+
+
+# -----------------------------------------------------------------------------
+#  Cell lists
+# -----------------------------------------------------------------------------
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "cparasitic"}
+
+
+def spice_lines(path):
+    """Lines of a deck with continuation lines joined."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def instantiated(path):
+    cells = set()
+    for line in spice_lines(path):
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "xX":
+            cells.add(words[-1].lower())
+    return cells
+
+
+def test_cell_list_matches_signoff():
+    config = tomllib.loads((ROOT / "signoff" / "lucidread.toml").read_text())
+    [model] = [entry for entry in config["bench"] if entry["name"] == "model"]
+    assert sorted(model["cell"]) == sorted(bench.CELLS)
+
+
+def test_cell_list_holds_every_cell_the_decks_use():
+    levels = ["lr_control.sp", "lr_row_decoder.sp", "lr_array.sp", "lr_timing_core.sp"]
+    defined = set()
+    for name in levels:
+        defined |= {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", (ROOT / "netlist" / name).read_text())}
+    used = set()
+    for path in [*bench.DECKS.glob("*.sp"), *(ROOT / "netlist" / name for name in levels)]:
+        used |= instantiated(path)
+    assert used - defined - KIT_DEVICES == set(bench.CELLS) - {"lr_timing_core"}
