@@ -3,7 +3,9 @@
 # =============================================================================
 
 import math
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -18,16 +20,21 @@ from model_bench import BenchError
 # -----------------------------------------------------------------------------
 #  Chain deck output
 # -----------------------------------------------------------------------------
-def chain_line(code, t_sae_ns=1.2, canary_q=1.2):
-    # vdd, RWL at 0.85 ns, WL at 0.84 ns, trip at 1.0 ns, then the lines at SAE
-    fields = [1.2, 0.85e-9, 0.84e-9, 1.0e-9, t_sae_ns * 1e-9,
+def chain_line(code, t_sae_ns=1.2, canary_q=1.2, t_close_ns=None):
+    # vdd, RWL at 0.85 ns, WL at 0.84 ns, trip at 1.0 ns, SAE, the row closing
+    # 10 ps before SAE, then the lines at SAE
+    t_close_ns = t_sae_ns - 0.01 if t_close_ns is None else t_close_ns
+    fields = [1.2, 0.85e-9, 0.84e-9, 1.0e-9, t_sae_ns * 1e-9, t_close_ns * 1e-9,
               0.8, 1.2, 0.95, 1.23, 1.0, 1.2, 1.1, 1.22, canary_q, 0.0]
     return f"read {code} " + " ".join(f"{value:g}" for value in fields)
 
 
-def chain_text(codes=16, first_pass=5):
-    lines = ["Circuit: chain", "trip 0.7"]
-    lines += [chain_line(code, 1.2 + 0.01 * code, 0.0 if code >= first_pass else 1.2) for code in range(codes)]
+def chain_text(codes=16, first_pass=5, close_after_sae=False):
+    lines = ["Circuit: chain", "trip_point 0.7"]
+    for code in range(codes):
+        t_sae = 1.2 + 0.01 * code
+        lines.append(chain_line(code, t_sae, 0.0 if code >= first_pass else 1.2,
+                                t_sae + 0.05 if close_after_sae else None))
     return "\n".join(lines + ["done"])
 
 
@@ -36,19 +43,28 @@ def test_chain_known_answer():
     assert trip == pytest.approx(0.7)
     keys = bench.chain_parameters(trip, reads)
 
-    # RWL to SAE, 0.35 ns at code 0 and 0.5 ns at code 15
+    # RWL to SAE, 0.35 ns at code 0 and 0.5 ns at code 15, and the close 10 ps earlier
     assert keys["rwl_to_sae_ns_0"] == pytest.approx(0.35)
     assert keys["rwl_to_sae_ns_15"] == pytest.approx(0.5)
+    assert keys["rwl_to_close_ns_15"] == pytest.approx(0.49)
     # (1.2 - 0.7) V over the 0.15 ns from RWL to the trip
     assert keys["rbl_slew_v_per_ns_3"] == pytest.approx(0.5 / 0.15)
-    # 400 mV over the 0.36 ns from the wordline to SAE at code 0
-    assert keys["bl_slew_mv_per_ns_0"] == pytest.approx(400 / 0.36)
+    # 400 mV over the 0.35 ns from the wordline to its close at code 0
+    assert keys["bl_slew_mv_per_ns_0"] == pytest.approx(400 / 0.35)
     # data-line split 280 mV on a bitline split of 400 mV
     assert [keys[f"dl_share_{code}"] for code in range(16)] == pytest.approx([0.7] * 16)
     # canary 120 mV against the array's 280 mV on the data lines
     assert keys["canary_ratio_7"] == pytest.approx(120 / 280)
     assert bench.first_pass(reads, 1.2) == 5
     assert bench.guard_code(5) == 6
+
+
+def test_chain_close_after_sae_ends_the_slew_at_sae():
+    trip, reads = bench.parse_chain(chain_text(close_after_sae=True))
+    keys = bench.chain_parameters(trip, reads)
+    # 400 mV over the 0.36 ns from the wordline to SAE at code 0
+    assert keys["bl_slew_mv_per_ns_0"] == pytest.approx(400 / 0.36)
+    assert keys["rwl_to_close_ns_0"] == pytest.approx(0.40)
 
 
 def test_guard_code_limits():
@@ -76,11 +92,25 @@ def test_chain_short_line_fails():
 
 def test_chain_without_trip_fails():
     with pytest.raises(BenchError, match="trip"):
-        bench.parse_chain(chain_text().replace("trip 0.7", ""))
+        bench.parse_chain(chain_text().replace("trip_point 0.7", ""))
 
 
-def test_chain_events_out_of_order_fail():
-    text = chain_text().replace(chain_line(2, 1.22, 1.2), chain_line(2, 0.8, 1.2))
+def test_chain_takes_no_node_voltage_for_the_trip():
+    # the operating point lists the net trip at 0 V before each read
+    text = chain_text().replace("read 3 ", "trip                               4.25577e-07\nread 3 ")
+    trip, _ = bench.parse_chain(text)
+    assert trip == pytest.approx(0.7)
+
+
+def test_chain_second_trip_fails():
+    with pytest.raises(BenchError, match="more than one"):
+        bench.parse_chain(chain_text().replace("trip_point 0.7", "trip_point 0.7\ntrip_point 0.6"))
+
+
+@pytest.mark.parametrize("t_sae_ns, t_close_ns", [(0.8, 0.79), (1.22, 0.95)])
+def test_chain_events_out_of_order_fail(t_sae_ns, t_close_ns):
+    # SAE before RWL, or the row closing before the trip
+    text = chain_text().replace(chain_line(2, 1.22, 1.2), chain_line(2, t_sae_ns, 1.2, t_close_ns))
     trip, reads = bench.parse_chain(text)
     with pytest.raises(BenchError, match="code 2"):
         bench.chain_parameters(trip, reads)
@@ -301,3 +331,46 @@ def test_templates_fill_completely():
             bench.fill(name)
     deck = bench.fill("offset.sp", header="h.spice", netlist="c.spice", root="/r")
     assert ".include h.spice" in deck and ".include c.spice" in deck
+
+
+# -----------------------------------------------------------------------------
+#  Cell lists
+# -----------------------------------------------------------------------------
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "cparasitic"}
+
+
+def spice_lines(path):
+    """Lines of a deck with continuation lines joined."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def instantiated(path):
+    cells = set()
+    for line in spice_lines(path):
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "xX":
+            cells.add(words[-1].lower())
+    return cells
+
+
+def test_cell_list_matches_signoff():
+    config = tomllib.loads((ROOT / "signoff" / "lucidread.toml").read_text())
+    [model] = [entry for entry in config["bench"] if entry["name"] == "model"]
+    assert sorted(model["cell"]) == sorted(bench.CELLS)
+
+
+def test_cell_list_holds_every_cell_the_decks_use():
+    levels = ["lr_control.sp", "lr_row_decoder.sp", "lr_array.sp", "lr_timing_core.sp"]
+    defined = set()
+    for name in levels:
+        defined |= {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", (ROOT / "netlist" / name).read_text())}
+    used = set()
+    for path in [*bench.DECKS.glob("*.sp"), *(ROOT / "netlist" / name for name in levels)]:
+        used |= instantiated(path)
+    assert used - defined - KIT_DEVICES == set(bench.CELLS) - {"lr_timing_core"}
