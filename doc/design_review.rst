@@ -233,6 +233,78 @@ figure stands in ``signoff/pending``.
      - The cell budget assumed that leakage scales with width.
      - Cells 0.70 uA; periphery re-budgeted to 0.27 uA.
      - Row ``standby_leakage`` at ff_hot; ``doc/power.rst``.
+   * - R27
+     - high
+     - The rule script passed two wide lines close together, since its
+       spacing check ran between a layer and its own wide part.
+     - A space check over the whole layer, kept where either edge runs
+       along a wide part.
+     - ``tests/test_rule_check.py``: two wide lines on Metal1, Metal2 and
+       TopMetal2 and the 10.5 um Metal1 pair, each failing below the rule
+       and passing at it; ``rule_check`` bench on the drawn core.
+   * - R28
+     - high
+     - The timer's fixed part (trip gate and SAE chain, 146 ps at tt) left
+       the replica only 57 % of RWL to SAE, and SAE carried the wordline
+       reset.
+     - A trip latch with two branches: the read close at the four row
+       selects and the dummy select, and a separate SAE chain into the five
+       amplifiers. The close takes 233 ps at tt on the schematic, against
+       the 60 ps asked, because it is four stages into fan-outs of five and
+       four in a kit whose fan-out-of-four inverter takes 85 ps
+       (``doc/failures.rst``).
+     - ``timing_core`` bench: rows ``timing_core_trip_to_wl``,
+       ``timing_core_trip_to_sae``, ``timing_core_rbl_share`` and
+       ``timing_core_step`` (pending with their figures), and
+       ``timing_core_range``.
+   * - R29
+     - high
+     - The canary skew came from unequal isolation PMOS, which loaded the
+       canary's data line (k 0.54 against 0.69), and held the array at 360
+       to 510 mV.
+     - Equal isolation on both sides, and a skew leg on SNB that SAE
+       enables and SN turns off, so the data line is loaded as the array's.
+     - ``canary_column`` prints ``array_k``, ``canary_k`` and ``ratio_r``;
+       rows ``cal_chain`` (30 samples) and ``bitline_split_window``.
+   * - R30
+     - medium
+     - Precharge started before a written wordline was off, and RWL stalled
+       at mid-rail, because the row select ran from the collapsing WLEN
+       rail and PCH_N followed WLEN four stages ahead of the wordline.
+     - The row selects take WLEN itself, and PCH_N is the OR of ACT, WLEN
+       and RWL, so precharge waits for the replica row.
+     - ``access_end`` bench: row ``precharge_overlap`` at every corner.
+   * - R34
+     - medium
+     - Read energy missed its limit, most of it in the unselected columns'
+       swing and in RBL running to ground.
+     - The row closes from the trip, RBL's units and load are halved
+       together, and SAE drives only the amplifiers.
+     - Row ``read_energy`` at tt (pending); ``make power`` breakdown in
+       ``doc/power.rst``.
+   * - R35
+     - high
+     - With the row closed before SAE, k rises to about 0.9, so a skew set
+       for the old k leaves the worst sample under 120 mV.
+     - The skew is set from the rule with k measured at SAE, and the canary
+       amplifier gets its own offset row.
+     - Rows ``canary_offset`` (30 samples at tt) and ``cal_chain``;
+       ``canary_column`` prints both shares.
+   * - R36
+     - high
+     - The energy budget booked the wordline reset's gate as a saving while
+       it moved onto the trip branch, and left out the footer.
+     - The reset drives the four row selects and the dummy select, not 20
+       drivers and headers.
+     - Row ``read_energy`` at tt; ``make power`` breakdown.
+   * - R37
+     - high
+     - Precharge lifted RBL back past the trip, so the row could reopen and
+       SAE fire twice.
+     - The trip sets a latch that clears only with PCH_N low and RBL
+       restored; precharge waits for WLEN, the row select and RWL.
+     - ``access_end`` bench (row ``timing_core_reopen`` at every corner)
+       and the ``timing_core`` bench's ``reopen_count`` at every code.
 
 2. Planted faults
 =================

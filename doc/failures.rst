@@ -263,10 +263,14 @@ figures come from its synthesis and stock-flow runs.
      - RWL rises again for about 80 ps after WLEN falls at those points
        (seen in the control and decoder run at tt, 1.32 V, 105 C), and the
        measure counted RWL edges from the start of the run.
-     - Each read is measured from its own clock edge. The RWL pulse itself
-       is left as it is: it comes after SAE, while RBL is being
-       precharged, so it costs a little charge and no timing. It was not
-       looked at in the macro bench.
+     - Each read is measured from its own clock edge. Read again on the
+       waveform, the edge is a stall rather than a pulse: RWL hangs at 0.65
+       to 0.67 V for about 80 ps on its way down, because the dummy select
+       was driven from the collapsing WLEN rail and its pull-down came on
+       late. The row selects and the dummy select now take WLEN itself, so
+       they close ahead of the rail, and ``access_end`` checks at every
+       corner that precharge starts only once the wordline and RWL are
+       below 0.1 V.
    * - The ``model`` bench's chain run read 15 codes of 16 at ff, 1.08 V,
        -40 C.
      - Reads near the canary's threshold are run again with 1 ns more, and
@@ -294,3 +298,44 @@ figures come from its synthesis and stock-flow runs.
        and each has a passing case at the rule's space. On the drawn core
        the script now measures two 0.4 um Metal2 lines 0.30 um apart over
        76 um, against 0.24 um, and finds no violation.
+   * - The row closed 336 ps after the trip at tt (``timing_core``
+       schematic run, code 7), against 60 ps. The trip latch took 121 ps
+       to TRIP at half-rail, the read close 85 ps to OPEN, the row select
+       72 ps and the wordline driver 60 ps.
+     - Every stage after the trip carried minimum-size devices into a
+       large fan-out: TRIP drives the read close and the SAE chain, OPEN
+       the five selects (17.5 um of gate and 4.5 fF), each select four
+       drivers (10 um), each driver 17 cells' pass gates.
+     - Attempt 1. Read close 3 um over 8 um, select pull-up 4 um, driver
+       pull-down 2 um, trip gate 3 um: 236 ps. Attempt 2. A light trip
+       gate (the read close and the SAE input only) and a stronger hold
+       loop (1 to 1.5 um): 233 to 240 ps, and the hold loop fires only
+       once TRIP is past half-rail. Attempt 3. An NMOS on RBL from TRIP
+       that speeds RBL once the trip begins: 239 to 250 ps, since it loads
+       both RBL and TRIP before it helps. The kept sizing gives 233 ps. An
+       inverter with a fan-out of four takes 85 ps in this kit at tt, and
+       the trip gate still lags RBL's crossing by 66 ps with its load cut to
+       a third, because RBL falls at only about 3.7 V/ns there. Four stages with fan-outs of
+       five and four cannot close in 60 ps, so
+       ``timing_core_trip_to_wl`` stays open with this figure.
+   * - With the row closed about 233 ps after the trip, the canary passes
+       at code 0 in the model's chain run at tt, so the held code is 1 with
+       568 mV of split.
+     - The timer's fixed part is the close chain. The bitlines fall at
+       about 1.45 mV/ps, so a 200 mV split needs about 140 ps of open
+       wordline, which is less than the chain alone.
+     - None within this circuit. A larger skew would move the first pass
+       up only by raising the split further. ``cal_code``,
+       ``bitline_split_window`` and ``read_energy`` rest on the close chain
+       and are listed with it in ``signoff/pending``.
+   * - The smallest code step fell to 1.64 % at tt (code 0 to 1, ``timing_core``
+       schematic run), against 2 %.
+     - The step is a share of the whole RWL-to-close time, and the close
+       chain adds a fixed 233 ps to an RBL phase whose code 0 to 1 step is
+       only 6 ps.
+     - A 7.2 um MIM on RBL gave 2.04 % and a 7.5 um one 2.08 %, since the
+       slower ramp also slows the trip gate, and three pass gates in series
+       per unit gave 1.59 %. The 5.2 um MIM is kept, because the larger
+       ones add RBL charge to every read for a step that is met at tt only,
+       and the row stays open.
+
