@@ -54,9 +54,9 @@ xb_wdenc wden_c s_low  vddb 0  sg13g2_buf_1
 * -----------------------------------------------------------------------------
 *  Decoder, timing core, canary column
 * -----------------------------------------------------------------------------
-xdec  a2 a3 a4 a5 wlen sae rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
+xdec  a2 a3 a4 a5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 +     wl12 wl13 wl14 wl15 rwl vddm 0  lr_row_decoder
-xtc   rwl rm0 rm1 rm2 rm3 pch_n sae vddm 0  lr_timing_core
+xtc   rwl rm0 rm1 rm2 rm3 pch_n sae trip vddm 0  lr_timing_core
 xk    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 +     pch_n wden_c sae rd canary_q vddm 0  lr_canary_column
 

@@ -57,9 +57,9 @@ xb_wdenc wden_c s_low  vddb 0  sg13g2_buf_1
 * -----------------------------------------------------------------------------
 *  Decoder, timing core, one column group and the canary column
 * -----------------------------------------------------------------------------
-xdec  a2 a3 a4 a5 wlen sae rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
+xdec  a2 a3 a4 a5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 +     wl12 wl13 wl14 wl15 rwl vddm 0  lr_row_decoder
-xtc   rwl rm0 rm1 rm2 rm3 pch_n sae vddm 0  lr_timing_core
+xtc   rwl rm0 rm1 rm2 rm3 pch_n sae trip vddm 0  lr_timing_core
 xg    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 +     pch_n sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
 +     d wden sae rd q vddm 0  lr_column_group
@@ -193,8 +193,8 @@ let array_dl_split_mv = 1000 * (adb - adl)
 let canary_bl_split_mv = 1000 * (kbb - kbl)
 let canary_dl_split_mv = 1000 * (kdb - kdl)
 let ratio_r = canary_bl_split_mv / array_bl_split_mv
-let share_k = array_dl_split_mv / array_bl_split_mv
-let canary_share_k = canary_dl_split_mv / canary_bl_split_mv
+let array_k = array_dl_split_mv / array_bl_split_mv
+let canary_k = canary_dl_split_mv / canary_bl_split_mv
 let wl_to_sae_ps = 1e12 * (tsae - twl)
 
 * canary result once latched: low is the stored 0
@@ -240,7 +240,7 @@ if $bad = 1
   quit 1
 end
 print wl_to_sae_ps array_bl_split_mv array_dl_split_mv canary_bl_split_mv canary_dl_split_mv
-print ratio_r share_k canary_share_k canary_pass canary_latch_error
+print ratio_r array_k canary_k canary_pass canary_latch_error
 .endc
 
 .end

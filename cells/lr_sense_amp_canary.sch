@@ -13,26 +13,26 @@ C {opin.sym} -300 -210 0 0 {name=p4 lab=SO}
 C {opin.sym} -300 -180 0 0 {name=p5 lab=SOB}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=VSS}
-T {DL-side isolation 2.5x the array's: its turn-off charge lifts SN, skewing the latch against a read of 0} -40 -75 0 0 0.2 0.2 {}
-C {lr_pfet.sym} 0 0 0 0 {name=MPIL w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_pmos spiceprefix=X}
+T {isolation, open in reset so SN follows DL; off at SAE} -40 -75 0 0 0.2 0.2 {}
+C {lr_pfet.sym} 0 0 0 0 {name=MPIL w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=SN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=DL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {DLB-side isolation at minimum width: less charge and load on SNB adds skew without loading the moving DL, so the canary data line keeps more of its bitline split; first pass at code 3 at ss_cold, one above the least} 160 -75 0 0 0.2 0.2 {}
-C {lr_pfet.sym} 200 0 0 0 {name=MPILB w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X}
+T {same as MPIL} 160 -75 0 0 0.2 0.2 {}
+C {lr_pfet.sym} 200 0 0 0 {name=MPILB w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l5 lab=SNB}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=SAE}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=DLB}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-T {latch pair; same as lr_sense_amp} 360 -75 0 0 0.2 0.2 {}
-C {lr_nfet.sym} 400 0 0 0 {name=MNL w=1.2u l=0.26u as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_nmos spiceprefix=X}
+T {latch pair; area for 3 sigma offset under 20 mV} 360 -75 0 0 0.2 0.2 {}
+C {lr_nfet.sym} 400 0 0 0 {name=MNL w=2.4u l=0.78u as=0.816p ad=0.816p ps=5.48u pd=5.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=SN}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=SNB}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
 T {same as MNL} 560 -75 0 0 0.2 0.2 {}
-C {lr_nfet.sym} 600 0 0 0 {name=MNLB w=1.2u l=0.26u as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_nmos spiceprefix=X}
+C {lr_nfet.sym} 600 0 0 0 {name=MNLB w=2.4u l=0.78u as=0.816p ad=0.816p ps=5.48u pd=5.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=SNB}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=SN}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
@@ -115,3 +115,27 @@ C {lab_pin.sym} 20 770 0 0 {name=l65 lab=SOB}
 C {lab_pin.sym} -20 800 0 0 {name=l66 lab=SAE_N}
 C {lab_pin.sym} 20 830 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 800 0 0 {name=l68 lab=VSS}
+T {skew leg; width sets s = 106 mV at tt, rule 84 mV} 160 725 0 0 0.2 0.2 {}
+C {lr_nfet.sym} 200 800 0 0 {name=MNKE w=0.2u l=0.78u as=0.034p ad=0.068p ps=0.74u pd=1.08u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 770 0 0 {name=l69 lab=SNB}
+C {lab_pin.sym} 180 800 0 0 {name=l70 lab=SAE}
+C {lab_pin.sym} 220 830 0 0 {name=l71 lab=SKEW}
+C {lab_pin.sym} 220 800 0 0 {name=l72 lab=VSS}
+T {skew leg switch, off once SOB rises, so a read of 0 draws no static current} 360 725 0 0 0.2 0.2 {}
+C {lr_nfet.sym} 400 800 0 0 {name=MNKS w=1u l=0.13u as=0.34p ad=0.17p ps=2.68u pd=2.34u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 770 0 0 {name=l73 lab=SKEW}
+C {lab_pin.sym} 380 800 0 0 {name=l74 lab=SOB_N}
+C {lab_pin.sym} 420 830 0 0 {name=l75 lab=TAIL}
+C {lab_pin.sym} 420 800 0 0 {name=l76 lab=VSS}
+T {SOB inverter for the leg switch} 560 725 0 0 0.2 0.2 {}
+C {lr_pfet.sym} 600 800 0 0 {name=MPSO w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 830 0 0 {name=l77 lab=SOB_N}
+C {lab_pin.sym} 580 800 0 0 {name=l78 lab=SOB}
+C {lab_pin.sym} 620 770 0 0 {name=l79 lab=VDD}
+C {lab_pin.sym} 620 800 0 0 {name=l80 lab=VDD}
+T {SOB inverter for the leg switch} -40 925 0 0 0.2 0.2 {}
+C {lr_nfet.sym} 0 1000 0 0 {name=MNSO w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l81 lab=SOB_N}
+C {lab_pin.sym} -20 1000 0 0 {name=l82 lab=SOB}
+C {lab_pin.sym} 20 1030 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 20 1000 0 0 {name=l84 lab=VSS}

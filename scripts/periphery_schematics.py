@@ -36,23 +36,32 @@ def grid(devices, per_row=4):
 
 ROOT = str(Path(__file__).resolve().parent.parent / "cells") + "/"
 P = dict(SA_ISO_W=0.6, SA_N_W=1.2, SA_N_L=0.26, SA_P_W=0.6, SA_P_L=0.26, SA_TAIL_W=2.0,
-         CAN_N1_W=1.2, CAN_N1_L=0.26, CAN_N2_W=1.2, CAN_N2_L=0.26, CAN_P1_W=0.6, CAN_P2_W=0.6, LAT_STACK_W=1.0, LAT_KP_W=0.4, CAN_ISO1_W=1.5, CAN_ISO2_W=0.15)
+         CAN_N_W=2.4, CAN_N_L=0.78, CAN_P_W=0.6, CAN_P_L=0.26, CAN_TAIL_W=2.0,
+         CAN_SWITCH_W=1.0, CAN_SKEW_W=0.2,
+         LAT_STACK_W=1.0, LAT_KP_W=0.4)
 
-def amplifier(name, title, n1w, n1l, n2w, n2l, p1w, p2w, note1, note2, iso1=None, iso2=None,
-              iso_note="isolation, open in reset so SN follows DL; off at SAE", iso2_note="same as MPIL"):
-    iso1 = iso1 or P["SA_ISO_W"]
-    iso2 = iso2 or P["SA_ISO_W"]
+
+# The skew leg pulls SNB into the latch tail, so nothing but the latch itself
+# hangs on SN and the canary data line is loaded as the array's. Its width
+# sets s, the mean of canary_offset: 106 mV at tt against the rule's
+# o + 120 mV x (r k)max / 0.9 = 84 mV, with o at its 20 mV limit and
+# r k = 0.48 (ff_hot, canary_column at code 7).
+SKEW_NOTE = "skew leg; width sets s = 106 mV at tt, rule 84 mV"
+
+
+def amplifier(name, title, n_w, n_l, p_w, p_l, tail_w, n_note, extra=()):
     write(ROOT + name + ".sch", title,
           [("i", "DL"), ("i", "DLB"), ("i", "SAE"), ("o", "SO"), ("o", "SOB"), ("io", "VDD"), ("io", "VSS")],
           grid([
-              ("p", "MPIL", "SN", "SAE", "DL", "VDD", iso1, 0.13, iso_note),
-              ("p", "MPILB", "SNB", "SAE", "DLB", "VDD", iso2, 0.13, iso2_note),
-              ("n", "MNL", "SN", "SNB", "TAIL", "VSS", n1w, n1l, note1),
-              ("n", "MNLB", "SNB", "SN", "TAIL", "VSS", n2w, n2l, note2),
-              ("p", "MPL", "SN", "SNB", "VDD", "VDD", p1w, P["SA_P_L"],
+              ("p", "MPIL", "SN", "SAE", "DL", "VDD", P["SA_ISO_W"], 0.13,
+               "isolation, open in reset so SN follows DL; off at SAE"),
+              ("p", "MPILB", "SNB", "SAE", "DLB", "VDD", P["SA_ISO_W"], 0.13, "same as MPIL"),
+              ("n", "MNL", "SN", "SNB", "TAIL", "VSS", n_w, n_l, n_note),
+              ("n", "MNLB", "SNB", "SN", "TAIL", "VSS", n_w, n_l, "same as MNL"),
+              ("p", "MPL", "SN", "SNB", "VDD", "VDD", p_w, p_l,
                "latch load; long L for matching"),
-              ("p", "MPLB", "SNB", "SN", "VDD", "VDD", p2w, P["SA_P_L"], "same as MPL"),
-              ("n", "MNT", "TAIL", "SAE", "VSS", "VSS", P["SA_TAIL_W"], 0.13,
+              ("p", "MPLB", "SNB", "SN", "VDD", "VDD", p_w, p_l, "same as MPL"),
+              ("n", "MNT", "TAIL", "SAE", "VSS", "VSS", tail_w, 0.13,
                "tail; sets resolution time near 100 ps at tt"),
               ("p", "MPSI", "SAE_N", "SAE", "VDD", "VDD", 0.3, 0.13, "local SAE inverter"),
               ("n", "MNSI", "SAE_N", "SAE", "VSS", "VSS", 0.2, 0.13, "local SAE inverter"),
@@ -67,6 +76,7 @@ def amplifier(name, title, n1w, n1l, n2w, n2l, p1w, p2w, note1, note2, iso1=None
               ("p", "MPOB2", "SOB", "SN", "SOB1", "VDD", 0.8, 0.13, "same as MPO2", ("s",)),
               ("n", "MNOB1", "SOB", "SN", "VSS", "VSS", 0.6, 0.13, "same as MNO1"),
               ("n", "MNOB2", "SOB", "SAE_N", "VSS", "VSS", 0.3, 0.13, "same as MNO2"),
+              *extra,
           ]))
 
 
@@ -119,15 +129,17 @@ def main():
           ]))
 
     amplifier("lr_sense_amp", "lr_sense_amp.sch  latch sense amplifier",
-              P["SA_N_W"], P["SA_N_L"], P["SA_N_W"], P["SA_N_L"], P["SA_P_W"], P["SA_P_W"],
-              "latch pair; area for 3 sigma offset under 40 mV", "same as MNL")
+              P["SA_N_W"], P["SA_N_L"], P["SA_P_W"], P["SA_P_L"], P["SA_TAIL_W"],
+              "latch pair; area for 3 sigma offset under 40 mV")
     amplifier("lr_sense_amp_canary", "lr_sense_amp_canary.sch  skewed latch sense amplifier",
-              P["CAN_N1_W"], P["CAN_N1_L"], P["CAN_N2_W"], P["CAN_N2_L"], P["CAN_P1_W"], P["CAN_P2_W"],
-              "latch pair; same as lr_sense_amp",
-              "same as MNL", P["CAN_ISO1_W"], P["CAN_ISO2_W"],
-              "DL-side isolation 2.5x the array's: its turn-off charge lifts SN, skewing the latch against a read of 0",
-              "DLB-side isolation at minimum width: less charge and load on SNB adds skew without loading the moving DL, "
-              "so the canary data line keeps more of its bitline split; first pass at code 3 at ss_cold, one above the least")
+              P["CAN_N_W"], P["CAN_N_L"], P["CAN_P_W"], P["CAN_P_L"], P["CAN_TAIL_W"],
+              "latch pair; area for 3 sigma offset under 20 mV",
+              [("n", "MNKE", "SNB", "SAE", "SKEW", "VSS", P["CAN_SKEW_W"], P["CAN_N_L"],
+                SKEW_NOTE, ("s",)),
+               ("n", "MNKS", "SKEW", "SOB_N", "TAIL", "VSS", P["CAN_SWITCH_W"], 0.13,
+                "skew leg switch, off once SOB rises, so a read of 0 draws no static current", ("d",)),
+               ("p", "MPSO", "SOB_N", "SOB", "VDD", "VDD", 0.3, 0.13, "SOB inverter for the leg switch"),
+               ("n", "MNSO", "SOB_N", "SOB", "VSS", "VSS", 0.2, 0.13, "SOB inverter for the leg switch")])
 
     # output latch
     write(ROOT + "lr_dout_latch.sch", "lr_dout_latch.sch  read data output latch",
