@@ -294,3 +294,24 @@ figures come from its synthesis and stock-flow runs.
        and each has a passing case at the rule's space. On the drawn core
        the script now measures two 0.4 um Metal2 lines 0.30 um apart over
        76 um, against 0.24 um, and finds no violation.
+   * - The first skewed canary amplifier with a long-L latch missed its
+       offset row (sigma 7.27 mV against 6.7 mV, ``canary_offset`` at tt,
+       30 samples) and loaded the canary's data line.
+     - The skew leg pulled SNB to VSS through a device gated by SN and a
+       current source gated by SAE. Its current was set apart from the
+       latch tail, so the tail's and the leg's own mismatch moved the
+       skew by 4.5 and 5.9 mV (sigma) on a skew of 112 mV. The gate on SN
+       added 1.2 fF to the DL side (11.8 fF against the array amplifier's
+       7.4 fF, small-signal at tt with SAE low).
+     - The leg now pulls SNB into the latch tail through a device at the
+       latch's L, gated by SAE, and a switch that an inverter of SOB turns
+       off once a 0 is read, so no static current flows. The tail's
+       mismatch then cancels (0.6 mV). Nothing of the leg is on SN: the
+       DL side measures 11.3 fF, of which the leg adds 0.05 fF. Sigma is
+       5.5 mV and the skew 106 mV (``canary_offset``, tt, 30 samples).
+   * - ``cal_chain`` and ``canary_column`` stopped on the port count of the
+       timing core and the decoder.
+     - Both decks still fed SAE to the decoder's read close and left out
+       TRIP when the trip latch came in.
+     - The decoder takes TRIP and the core drives both SAE and TRIP, as in
+       ``netlist/lucidread.sp``.
