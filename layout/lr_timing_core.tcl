@@ -8,6 +8,7 @@
 set root  [pwd]
 set build $root/build/layout
 set cells $root/build/cells
+set core  $root/netlist/lr_timing_core.sp
 
 # -----------------------------------------------------------------------------
 #  Schematic readers
@@ -39,12 +40,43 @@ proc size {line key} {
     return [expr {$unit eq "n" ? $value / 1000.0 : $value + 0.0}]
 }
 
-# Devices of a leaf cell as {name drain gate source width length}
+# Devices of a leaf cell as {name drain gate source width length type}
 proc devices {path} {
     set result {}
     foreach line [spice_lines $path] {
-        lassign $line name drain gate source
-        lappend result [list $name $drain $gate $source [size $line w] [size $line l]]
+        lassign $line name drain gate source bulk model
+        set type [expr {[string match -nocase *pmos* $model] ? "p" : "n"}]
+        lappend result [list $name $drain $gate $source [size $line w] [size $line l] $type]
+    }
+    return $result
+}
+
+# Devices of one instance of the core, on the core's nets. Nets inside the
+# leaf cell take the instance name in front.
+proc instance_devices {instance} {
+    global cells core
+    foreach line [spice_lines $core] {
+        if {[lindex $line 0] eq $instance} { set found $line }
+    }
+    if {![info exists found]} {
+        puts stderr "lr_timing_core.tcl: no $instance in $core"
+        exit 1
+    }
+    set cell [lindex $found end]
+    set path $cells/$cell.spice
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" [read_file $path] -> ports]} {
+        puts stderr "lr_timing_core.tcl: no subcircuit $cell in $path"
+        exit 1
+    }
+    foreach port $ports net [lrange $found 1 end-1] { set map($port) $net }
+    set result {}
+    foreach device [devices $path] {
+        foreach index {1 2 3} {
+            set net [lindex $device $index]
+            lset device $index [expr {[info exists map($net)] ? $map($net) : "$instance/$net"}]
+        }
+        lset device 0 $instance/[lindex $device 0]
+        lappend result $device
     }
     return $result
 }
@@ -69,55 +101,41 @@ foreach device [devices $cells/lr_rm_unit.spice] {
 set unit_pass_gates [llength $unit_pass_w]
 set unit_pass_w     [lindex $unit_pass_w 0]
 
-# Units on VDD (always on), EN0, EN1, EN2 and EN3, and the replica cells
+# Units on VDD (always on), EN0, EN1, EN2 and EN3, replica cells, enable
+# inverters, and the instances of the logic row
 set unit_counts     {0 0 0 0 0}
 set replica_cells   0
-set precharge_count 0
-foreach line [spice_lines $root/netlist/lr_timing_core.sp] {
-    if {[lindex $line end] eq "lr_rm_unit"} {
+set enable_names    {}
+set logic_names     {}
+foreach line [spice_lines $core] {
+    set cell [lindex $line end]
+    if {$cell eq "lr_rm_unit"} {
         set index [lsearch {VDD EN0 EN1 EN2 EN3} [lindex $line 3]]
         lset unit_counts $index [expr {[lindex $unit_counts $index] + 1}]
     }
-    if {[lindex $line end] eq "lr_replica_cell"} { incr replica_cells }
-    if {[lindex $line end] eq "lr_precharge"} { incr precharge_count }
+    if {$cell eq "lr_replica_cell"} { incr replica_cells }
+    if {$cell eq "lr_inv"} { lappend enable_names [lindex $line 0] }
+    if {$cell in {lr_replica_precharge lr_trip_latch lr_sae_driver}} {
+        lappend logic_names [lindex $line 0]
+    }
     if {[lsearch $line cap_cmim] >= 0} {
         set load_cap_w [size $line w]
         set load_cap_l [size $line l]
     }
 }
 
-# RBL precharge pair and equaliser
-foreach device [devices $cells/lr_precharge.spice] {
-    lassign $device name drain gate source width
-    if {$source eq "VDD"} { set precharge_w $width } else { set equaliser_w $width }
-}
+# Replica load cell: one pass gate
+lassign [lindex [devices $cells/lr_replica_cell.spice] 0] name drain gate source pass_w pass_l
 
-# SAE driver stages {PMOS w, NMOS w, l}, in the order of the netlist
-set sae_stages {}
-set outputs {}
-foreach device [devices $cells/lr_sae_driver.spice] {
-    lassign $device name drain gate source width length
-    set index [lsearch $outputs $drain]
-    if {$index < 0} {
-        lappend outputs $drain
-        lappend sae_stages [list 0 0 $length]
-        set index end
-    }
-    lset sae_stages $index [expr {$source eq "VDD" ? 0 : 1}] $width
+# Logic row: precharge, trip latch and SAE driver, in the order of the
+# netlist, so RBL's devices stand next to the column
+set logic_devices {}
+foreach instance $logic_names {
+    lappend logic_devices {*}[instance_devices $instance]
 }
-
-# Enable inverters are sg13g2_inv_1
-set enable_inverter {1.12 0.74 0.13}
-
-# The replica cell is drawn by hand at these sizes, so a change stops here
-set cell_drawn {0.2 0.13 0.15 0.5 0.32 0.13 0.15 0.5 0.32 0.13 0.2 0.13}
-set cell_sizes {}
-foreach device [devices $cells/lr_replica_cell.spice] {
-    lappend cell_sizes {*}[lrange $device 4 5]
-}
-if {$cell_sizes != $cell_drawn} {
-    puts stderr "lr_timing_core.tcl: lr_replica_cell is {$cell_sizes}, drawn as {$cell_drawn}"
-    exit 1
+set enable_devices {}
+foreach instance $enable_names {
+    lappend enable_devices {*}[instance_devices $instance]
 }
 
 # -----------------------------------------------------------------------------
@@ -126,7 +144,8 @@ if {$cell_sizes != $cell_drawn} {
 set column_pitch       2.40
 set cell_height        3.85
 set unit_pitch         1.10
-# Widest finger in an inverter row
+set track_pitch        0.48
+# Widest finger in a device row
 set finger_max_n       0.70
 set finger_max_p       2.00
 
@@ -272,19 +291,169 @@ proc fingers {width widest} {
     return $count
 }
 
-# Width of an inverter of the given sizes
-proc inverter_width {pmos_w nmos_w length} {
-    global finger_max_n finger_max_p
-    set count [expr {max([fingers $nmos_w $finger_max_n], [fingers $pmos_w $finger_max_p])}]
-    return [expr {0.30 + (0.44 + $length) * $count}]
-}
-
 # Contact region that carries more than one cut along its width
 proc contact_column {type x centre width} {
     set height [expr {max(0.16, $width - 0.14)}]
     rect $type [expr {$x - 0.08}] [expr {$centre - $height / 2.0}] \
         [expr {$x + 0.08}] [expr {$centre + $height / 2.0}]
     return [list [expr {$centre - $height / 2.0}] [expr {$centre + $height / 2.0}]]
+}
+
+proc span {type x0 y0 x1 y1} {
+    rect $type [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+}
+
+# =============================================================================
+#  Device rows
+# =============================================================================
+# NMOS and PMOS of a row stand side by side in x, never over each other, so
+# every terminal leaves on a Metal2 column of its own to a Metal3 track of
+# its net. NMOS sit on the VSS rail at the bottom and PMOS hang from the VDD
+# rail at the top. A device's fingers are joined by a poly bar on the inner
+# side, with the gate contact at its left end; the inner terminal's contacts
+# meet on a Metal1 bar on the inner side, the outer terminal's on the rail
+# or on a bar on the outer side.
+proc row_geometry {y devices} {
+    global row_y n_edge p_edge rail_y well_y finger_max_n finger_max_p
+    set half(n) 0.15
+    set half(p) 0.15
+    foreach device $devices {
+        lassign $device name drain gate source width length type
+        set widest [expr {$type eq "n" ? $finger_max_n : $finger_max_p}]
+        set finger [expr {$width / [fingers $width $widest]}]
+        set half($type) [expr {max($half($type), $finger / 2.0)}]
+    }
+    set row_y  $y
+    set n_edge [expr {$y + 0.92}]
+    set well_y [expr {$n_edge + 2.0 * $half(n) + 0.31}]
+    set p_edge [expr {$well_y + 0.31 + 2.0 * $half(p)}]
+    set rail_y [expr {$p_edge + 0.62}]
+    return [expr {$rail_y + 0.30}]
+}
+
+# Draws one device with its left side at x and returns its right side
+proc row_device {x device} {
+    global row_y n_edge p_edge rail_y finger_max_n finger_max_p stubs
+    lassign $device name drain gate source width length type
+    if {$type eq "n"} {
+        lassign [list -1 $n_edge VSS [expr {$row_y + 0.30}] ndiff ndc $finger_max_n] \
+            outward edge rail rail_edge diffusion contact widest
+    } else {
+        lassign [list 1 $p_edge VDD $rail_y pdiff pdc $finger_max_p] \
+            outward edge rail rail_edge diffusion contact widest
+    }
+    if {$drain eq $rail} {
+        lassign [list $drain $source] outer inner
+    } else {
+        lassign [list $source $drain] outer inner
+    }
+    set routed [expr {$outer ne $rail}]
+
+    set count  [fingers $width $widest]
+    set finger [expr {$width / $count}]
+    set half   [expr {max($finger, 0.30) / 2.0}]
+    set centre [expr {$edge - $outward * $half}]
+    set gate_x [expr {$x + 0.15}]
+    set items  [list c]
+    for {set k 0} {$k < $count} {incr k} { lappend items [list g $finger $length] c }
+    lassign [strip h $diffusion $contact [expr {$gate_x + 0.23}] $centre $items] contacts gates end
+    set inner_x [expr {$end + 0.30}]
+    set outer_x [expr {$end + 0.75}]
+
+    # Offsets from the strip's centre, outward positive
+    foreach {key offset} {bar_near 0.20 bar_middle 0.28 bar_far 0.36 poly_near 0.18 poly_far 0.31 \
+                          pad 0.245 via 0.645} {
+        set out($key) [expr {$centre + $outward * ($half + $offset)}]
+        set in($key)  [expr {$centre - $outward * ($half + $offset)}]
+    }
+
+    # Contacts to the bars, or to the rail
+    foreach cx $contacts k [lsearch -all $contacts *] {
+        lassign [contact_column $contact $cx $centre $finger] low high
+        if {$k % 2} {
+            set far $in(bar_far)
+        } else {
+            set far [expr {$routed ? $out(bar_far) : $rail_edge}]
+        }
+        span m1 [expr {$cx - 0.08}] [expr {min($low - 0.05, $far)}] [expr {$cx + 0.08}] [expr {max($high + 0.05, $far)}]
+    }
+    span m1 [expr {[lindex $contacts 1] - 0.08}] $in(bar_near) [expr {$inner_x + 0.105}] $in(bar_far)
+    via 1 $inner_x $in(bar_middle) h v
+    lappend stubs [list $inner $inner_x $in(bar_middle)]
+    set right [expr {$inner_x + 0.105}]
+    if {$routed} {
+        span m1 [expr {[lindex $contacts 0] - 0.08}] $out(bar_near) [expr {$outer_x + 0.105}] $out(bar_far)
+        via 1 $outer_x $out(bar_middle) h v
+        lappend stubs [list $outer $outer_x $out(bar_middle)]
+        set right [expr {$outer_x + 0.105}]
+    }
+
+    # Fingers joined by the poly bar, gate contact at its left end
+    foreach finger_span $gates {
+        span poly [lindex $finger_span 0] $centre [lindex $finger_span 1] $in(poly_far)
+    }
+    span poly [expr {$gate_x - 0.15}] $in(poly_near) [lindex $gates end 1] $in(poly_far)
+    span poly [expr {$gate_x - 0.15}] [expr {$in(pad) - 0.15}] [expr {$gate_x + 0.15}] [expr {$in(pad) + 0.15}]
+    span pc [expr {$gate_x - 0.08}] [expr {$in(pad) - 0.08}] [expr {$gate_x + 0.08}] [expr {$in(pad) + 0.08}]
+    span m1 [expr {$gate_x - 0.105}] [expr {$in(pad) + $outward * 0.13}] [expr {$gate_x + 0.105}] $in(via)
+    via 1 $gate_x $in(via)
+    lappend stubs [list $gate $gate_x $in(via)]
+    return $right
+}
+
+# Devices from x in the order given; returns the row's right end
+proc row_devices {x devices} {
+    foreach device $devices {
+        set x [expr {[row_device $x $device] + 0.20}]
+    }
+    return $x
+}
+
+# Rails with their ties, and the N-well, from x0 to x1
+proc row_rails {x0 x1} {
+    global row_y rail_y well_y
+    rect m1 $x0 $row_y $x1 [expr {$row_y + 0.30}]
+    rect m1 $x0 $rail_y $x1 [expr {$rail_y + 0.30}]
+    rect psd [expr {$x0 + 0.1}] $row_y [expr {$x1 - 0.1}] [expr {$row_y + 0.30}]
+    rect psc [expr {$x0 + 0.2}] [expr {$row_y + 0.07}] [expr {$x1 - 0.2}] [expr {$row_y + 0.23}]
+    rect nsd [expr {$x0 + 0.1}] $rail_y [expr {$x1 - 0.1}] [expr {$rail_y + 0.30}]
+    rect nsc [expr {$x0 + 0.2}] [expr {$rail_y + 0.07}] [expr {$x1 - 0.2}] [expr {$rail_y + 0.23}]
+    rect nwell [expr {$x0 - 0.2}] $well_y [expr {$x1 + 0.2}] [expr {$rail_y + 0.61}]
+}
+
+# Metal3 tracks from y up, one a net in the order given, and each stub's
+# Metal2 column to its track. Ends lists {net x} points that a track must
+# reach besides its stubs. Fills track_y, track_low and track_high.
+proc row_tracks {y nets ends} {
+    global stubs track_pitch track_y track_low track_high
+    foreach net $nets k [lsearch -all $nets *] {
+        set track_y($net) [expr {$y + $k * $track_pitch}]
+        set track_low($net) 1e9
+        set track_high($net) -1e9
+    }
+    foreach point [concat $stubs $ends] {
+        lassign $point net x
+        if {![info exists track_y($net)]} {
+            puts stderr "lr_timing_core.tcl: no track for $net"
+            exit 1
+        }
+        set track_low($net) [expr {min($track_low($net), $x)}]
+        set track_high($net) [expr {max($track_high($net), $x)}]
+    }
+    # Short columns are lengthened to Metal2's minimum area
+    foreach stub $stubs {
+        lassign $stub net x from
+        set low  [expr {min($from, $track_y($net))}]
+        set high [expr {max($from, $track_y($net))}]
+        set short [expr {max(0.0, 0.70 - ($high - $low)) / 2.0}]
+        span m2 [expr {$x - 0.105}] [expr {$low - $short}] [expr {$x + 0.105}] [expr {$high + $short}]
+        via 2 $x $track_y($net) v h
+    }
+    foreach net $nets {
+        rect m3 [expr {$track_low($net) - 0.15}] [expr {$track_y($net) - 0.105}] \
+            [expr {$track_high($net) + 0.15}] [expr {$track_y($net) + 0.105}]
+    }
+    set stubs {}
 }
 
 # -----------------------------------------------------------------------------
@@ -295,10 +464,10 @@ proc contact_column {type x centre width} {
 file mkdir $build
 set output [open $build/lr_timing_core.spice w]
 puts $output "* lr_timing_core for LVS, from netlist/lr_timing_core.sp and build/cells"
-foreach line [split [read_file $root/netlist/lr_timing_core.sp] "\n"] {
+foreach line [split [read_file $core] "\n"] {
     if {![regexp -nocase {^\s*x\S+\s.*\mcparasitic\M} $line]} { puts $output $line }
 }
-foreach cell {lr_precharge lr_replica_cell lr_rm_unit lr_sae_driver} {
+foreach cell {lr_replica_precharge lr_replica_cell lr_rm_unit lr_inv lr_trip_latch lr_sae_driver} {
     puts $output [read_file $cells/$cell.spice]
 }
 close $output
@@ -310,6 +479,7 @@ drc off
 load lr_timing_core -force
 select top cell
 erase
+set stubs {}
 
 # -----------------------------------------------------------------------------
 #  Floorplan
@@ -318,20 +488,36 @@ set unit_total   [expr {[tcl::mathop::+ {*}$unit_counts] + 2}]
 set bank_x       3.0
 set bank_y       10.0
 set bank_end     [expr {$bank_x + $unit_total * $unit_pitch}]
-set sae_width    1.0
-foreach stage $sae_stages {
-    set sae_width [expr {$sae_width + [inverter_width {*}$stage] + 0.6}]
-}
-set column_x     [expr {max($bank_end + 0.5, 1.6 + $sae_width)}]
+set column_x     [expr {$bank_end + 0.5}]
 set unit_length  [expr {0.74 + $unit_pull_l + $unit_pass_gates * ($unit_pass_l + 0.44)}]
 set rbl_y        [expr {$bank_y + $unit_length - 0.15}]
 set rwl_line     [expr {$rbl_y + 0.33}]
 set column_y     [expr {$rwl_line + 0.7}]
 set column_top   [expr {$column_y + $replica_cells * $cell_height}]
-set enable_row_y [expr {$bank_y - 7.5}]
 set vss_strap    [list [expr {$column_x + $column_pitch + 0.2}] [expr {$column_x + $column_pitch + 0.6}]]
 set vdd_strap    [list [expr {$column_x + $column_pitch + 0.9}] [expr {$column_x + $column_pitch + 1.3}]]
 set rbl_bus      [list [expr {$rbl_y - 0.10}] [expr {$rbl_y + 0.10}]]
+set rbl_x        [expr {$column_x + 0.47}]
+
+# Enable row under the EN buses, its outputs up to the buses left of the bank
+set enable_x     0.5
+foreach name {EN0 EN1 EN2 EN3} k {0 1 2 3} {
+    set link_x($name) [expr {$enable_x + 0.30 + 0.50 * $k}]
+}
+set enable_nets  {RM0 RM1 RM2 RM3 EN0 EN1 EN2 EN3}
+set enable_top   [row_geometry 0 $enable_devices]
+set enable_top   [expr {max($enable_top, 0.50 + [llength $enable_nets] * $track_pitch)}]
+set enable_row_y [expr {$bank_y - 2.97 - 0.60 - $enable_top}]
+
+# Logic row right of the supply straps, RBL's track across them to the column
+set logic_x      [expr {[lindex $vdd_strap 1] + 0.60}]
+set logic_row_y  [expr {$column_y + 2.0}]
+set logic_nets   [list RBL PCH_N TRIP]
+foreach device $logic_devices {
+    foreach net [lrange $device 1 3] {
+        if {$net ni $logic_nets && $net ni {VDD VSS}} { lappend logic_nets $net }
+    }
+}
 
 # =============================================================================
 #  Pull-down bank
@@ -361,8 +547,12 @@ set bus_names {VDD EN0 EN1 EN2 EN3}
 foreach name $bus_names k {0 1 2 3 4} {
     set top [expr {$bank_y - 0.50 - 0.44 * $k}]
     set bus_y($name) [expr {$top - 0.105}]
-    set right [expr {$name eq "VDD" ? [lindex $vdd_strap 1] : $bank_end}]
-    rect m3 [expr {$bank_x}] [expr {$top - 0.21}] $right $top
+    if {$name eq "VDD"} {
+        rect m3 $bank_x [expr {$top - 0.21}] [lindex $vdd_strap 1] $top
+    } else {
+        rect m3 [expr {$link_x($name) - 0.15}] [expr {$top - 0.21}] $bank_end $top
+        label $name c m3
+    }
 }
 
 set rwl_gates {}
@@ -442,288 +632,91 @@ rect m2 2.0 [lindex $rbl_bus 0] [expr {$column_x + 0.57}] [lindex $rbl_bus 1]
 # =============================================================================
 #  Replica column
 # =============================================================================
-# Cells are 2.40 um wide. Two NMOS rows hold the pass gates (branches below,
-# wordline tied to VSS) and the pull-downs; the pull-ups sit in an N-well row
-# above. RBL and RBLB run on Metal2.
+# Cells are 2.40 um wide. Each holds the array's pass gate alone, both ends
+# on RBL and its wordline tied to VSS, over a VSS rail with its tie.
 proc replica_cell {x y} {
-    global vss_strap vdd_strap column_pitch
+    global vss_strap pass_w pass_l rbl_x
     set a [expr {$x + 0.105}]
 
-    # Pull-down row: Q, gate L, VSS, gate R, QB
-    rect ndiff [expr {$a + 0.215}] [expr {$y + 1.36}] [expr {$a + 1.965}] [expr {$y + 1.68}]
-    foreach cx {0.365 1.09 1.815} {
-        rect ndc [expr {$a + $cx - 0.08}] [expr {$y + 1.44}] [expr {$a + $cx + 0.08}] [expr {$y + 1.60}]
+    # Pass gate under RBL
+    lassign [strip v ndiff ndc [expr {$y + 0.50}] $rbl_x [list c [list g $pass_w $pass_l] c]] contacts gates
+    foreach centre $contacts {
+        rect m1 [expr {$rbl_x - 0.16}] [expr {$centre - 0.15}] [expr {$rbl_x + 0.16}] [expr {$centre + 0.15}]
+        via 1 $rbl_x $centre
     }
 
-    # Pass-gate branches and their contacts on RBL and RBLB
-    foreach cx {0.365 1.815} {
-        rect ndiff [expr {$a + $cx - 0.10}] [expr {$y + 0.80}] [expr {$a + $cx + 0.10}] [expr {$y + 1.36}]
-        rect ndiff [expr {$a + $cx - 0.15}] [expr {$y + 0.50}] [expr {$a + $cx + 0.15}] [expr {$y + 0.80}]
-        rect ndc [expr {$a + $cx - 0.08}] [expr {$y + 0.57}] [expr {$a + $cx + 0.08}] [expr {$y + 0.73}]
-        rect m1 [expr {$a + $cx - 0.15}] [expr {$y + 0.48}] [expr {$a + $cx + 0.15}] [expr {$y + 0.80}]
-        via 1 [expr {$a + $cx}] [expr {$y + 0.65}]
-    }
+    # Wordline across the cell, tied to the rail in the middle
+    lassign [lindex $gates 0] low high
+    set middle [expr {($low + $high) / 2.0}]
+    rect poly [expr {$a + 0.085}] $low [expr {$a + 2.095}] $high
+    rect poly [expr {$a + 0.94}] [expr {$middle - 0.15}] [expr {$a + 1.24}] [expr {$middle + 0.15}]
+    rect pc [expr {$a + 1.01}] [expr {$middle - 0.08}] [expr {$a + 1.17}] [expr {$middle + 0.08}]
+    rect m1 [expr {$a + 1.01}] $y [expr {$a + 1.17}] [expr {$middle + 0.13}]
 
-    # Wordline, tied to VSS in the middle
-    rect poly [expr {$a + 0.085}] [expr {$y + 0.87}] [expr {$a + 2.095}] [expr {$y + 1.00}]
-    rect poly [expr {$a + 0.94}] [expr {$y + 0.785}] [expr {$a + 1.24}] [expr {$y + 1.085}]
-    rect pc [expr {$a + 1.01}] [expr {$y + 0.855}] [expr {$a + 1.17}] [expr {$y + 1.015}]
-
-    # Pull-up row in the N-well: Q, gate L, VDD, gate R, QB
-    foreach piece {{0 0.30 0.15} {0.30 0.94 0.075} {0.94 1.24 0.15} {1.24 1.88 0.075} {1.88 2.18 0.15}} {
-        lassign $piece from to half
-        rect pdiff [expr {$a + $from}] [expr {$y + 2.63 - $half}] [expr {$a + $to}] [expr {$y + 2.63 + $half}]
-    }
-    foreach cx {0.15 1.09 2.03} {
-        rect pdc [expr {$a + $cx - 0.08}] [expr {$y + 2.55}] [expr {$a + $cx + 0.08}] [expr {$y + 2.71}]
-    }
-    rect nwell [expr {$x - 0.3}] [expr {$y + 2.17}] [expr {$x + $column_pitch + 0.3}] [expr {$y + 3.60}]
-
-    # Inverter gates: narrow over the pull-down, wide over the pull-up
-    foreach {narrow wide} {0.555 0.37 1.495 1.31} {
-        rect poly [expr {$a + $narrow}] [expr {$y + 1.18}] [expr {$a + $narrow + 0.13}] [expr {$y + 2.40}]
-        rect poly [expr {$a + $wide}] [expr {$y + 2.375}] [expr {$a + $wide + 0.50}] [expr {$y + 2.885}]
-    }
-    rect poly [expr {$a + 0.47}] [expr {$y + 1.75}] [expr {$a + 0.77}] [expr {$y + 2.05}]
-    rect pc [expr {$a + 0.54}] [expr {$y + 1.82}] [expr {$a + 0.70}] [expr {$y + 1.98}]
-    rect poly [expr {$a + 1.41}] [expr {$y + 2.09}] [expr {$a + 1.71}] [expr {$y + 2.39}]
-    rect pc [expr {$a + 1.48}] [expr {$y + 2.16}] [expr {$a + 1.64}] [expr {$y + 2.32}]
-
-    # Q: both drains, and the right gate through the upper run
-    rect m1 [expr {$a + 0.07}] [expr {$y + 1.44}] [expr {$a + 0.495}] [expr {$y + 1.60}]
-    rect m1 [expr {$a + 0.07}] [expr {$y + 1.44}] [expr {$a + 0.23}] [expr {$y + 2.76}]
-    rect m1 [expr {$a + 0.07}] [expr {$y + 2.16}] [expr {$a + 1.69}] [expr {$y + 2.32}]
-
-    # QB: both drains, and the left gate through the lower run
-    rect m1 [expr {$a + 1.685}] [expr {$y + 1.44}] [expr {$a + 2.11}] [expr {$y + 1.60}]
-    rect m1 [expr {$a + 1.95}] [expr {$y + 1.44}] [expr {$a + 2.11}] [expr {$y + 2.76}]
-    rect m1 [expr {$a + 0.49}] [expr {$y + 1.82}] [expr {$a + 2.11}] [expr {$y + 1.98}]
-
-    # VSS rail with its tie, and the source and wordline contacts on it
+    # VSS rail with its tie
     rect m1 $x $y [lindex $vss_strap 1] [expr {$y + 0.30}]
-    rect m1 [expr {$a + 0.96}] [expr {$y + 1.44}] [expr {$a + 1.22}] [expr {$y + 1.60}]
-    rect m1 [expr {$a + 1.01}] $y [expr {$a + 1.17}] [expr {$y + 1.60}]
     rect psd [expr {$a + 0.69}] $y [expr {$a + 1.49}] [expr {$y + 0.30}]
     rect psc [expr {$a + 1.01}] [expr {$y + 0.07}] [expr {$a + 1.17}] [expr {$y + 0.23}]
     via 1 [expr {([lindex $vss_strap 0] + [lindex $vss_strap 1]) / 2.0}] [expr {$y + 0.15}] h v
-
-    # VDD rail with its N-well tie
-    rect m1 [expr {$a + 1.01}] [expr {$y + 2.50}] [expr {$a + 1.17}] [expr {$y + 3.34}]
-    rect m1 $x [expr {$y + 3.04}] [lindex $vdd_strap 1] [expr {$y + 3.34}]
-    rect nsd [expr {$a + 0.40}] [expr {$y + 3.04}] [expr {$a + 0.84}] [expr {$y + 3.34}]
-    rect nsc [expr {$a + 0.54}] [expr {$y + 3.11}] [expr {$a + 0.70}] [expr {$y + 3.27}]
-    via 1 [expr {([lindex $vdd_strap 0] + [lindex $vdd_strap 1]) / 2.0}] [expr {$y + 3.19}] h v
 }
 
-# The storage nodes are labelled with the schematic's names, because the
-# cells are symmetric and LVS alone can't tell Q from QB for the benches' .ic
 for {set k 0} {$k < $replica_cells} {incr k} {
-    set y [expr {$column_y + $k * $cell_height}]
-    replica_cell $column_x $y
-    set a [expr {$column_x + 0.105}]
-    box values [snapped [expr {$a + 0.07}]] [snapped [expr {$y + 2.16}]] \
-        [snapped [expr {$a + 0.23}]] [snapped [expr {$y + 2.32}]]
-    label xrl${k}_q c m1
-    box values [snapped [expr {$a + 1.95}]] [snapped [expr {$y + 1.82}]] \
-        [snapped [expr {$a + 2.11}]] [snapped [expr {$y + 1.98}]]
-    label xrl${k}_qb c m1
+    replica_cell $column_x [expr {$column_y + $k * $cell_height}]
 }
 
-# -----------------------------------------------------------------------------
-#  RBL precharge
-# -----------------------------------------------------------------------------
-# Each cell has the precharge pair below and the equaliser above, gates
-# joined by a poly bar between them and contacted beside the strips. The
-# cells are stacked above the column.
-set a [expr {$column_x + 0.105}]
-set precharge_pitch [expr {$precharge_w + 0.27 + $equaliser_w + 0.30}]
-set precharge_top   [expr {$column_top + 0.30 + $precharge_count * $precharge_pitch}]
-set pch_x           [expr {$column_x + $column_pitch + 1.5}]
-
-for {set k 0} {$k < $precharge_count} {incr k} {
-    set low_centre  [expr {$column_top + 0.30 + $k * $precharge_pitch + $precharge_w / 2.0}]
-    set high_centre [expr {$low_centre + $precharge_w / 2.0 + 0.27 + $equaliser_w / 2.0}]
-    set bar_low     [expr {$low_centre + $precharge_w / 2.0 + 0.07}]
-    lassign [strip h pdiff pdc [expr {$a + 0.215}] $low_centre \
-        [list c [list g $precharge_w 0.13] {c 0.155 0.155} [list g $precharge_w 0.13] c]] low_contacts low_gates
-    lassign [strip h pdiff pdc [expr {$a + 0.215}] $high_centre \
-        [list {c 0 0.44} [list g $equaliser_w 0.13] {c 0.44 0}]] high_contacts high_gates
-    set bar_right [expr {$a + 2.5}]
-    rect poly [lindex $low_gates 0 0] $bar_low $bar_right [expr {$bar_low + 0.13}]
-    foreach gate $low_gates {
-        rect poly [lindex $gate 0] $low_centre [lindex $gate 1] [expr {$bar_low + 0.13}]
-    }
-    rect poly [lindex $high_gates 0 0] $bar_low [lindex $high_gates 0 1] $high_centre
-    set pch_y [expr {$bar_low + 0.065}]
-    rect poly [expr {$bar_right - 0.30}] [expr {$pch_y - 0.15}] $bar_right [expr {$pch_y + 0.15}]
-    poly_contact [expr {$bar_right - 0.15}] $pch_y
-    rect m1 [expr {$bar_right - 0.15}] [expr {$pch_y - 0.08}] [expr {$pch_x + 0.08}] [expr {$pch_y + 0.08}]
-    if {$k == 0} { set pch_low [expr {$pch_y - 0.08}] }
-
-    # Drains on RBL and RBLB
-    foreach index {0 2} {
-        set x [lindex $low_contacts $index]
-        contact_column pdc $x $low_centre $precharge_w
-        via 1 $x $low_centre
-    }
-    contact_column pdc [lindex $low_contacts 1] $low_centre $precharge_w
-}
-
-# Drains to RBL and RBLB, sources down to the last cell's VDD rail, gates
-# joined on the right
-foreach x [list [expr {$a + 0.365}] [expr {$a + 1.815}]] {
-    rect m1 [expr {$x - 0.1}] [expr {$column_top + 0.25}] [expr {$x + 0.1}] [expr {$precharge_top - 0.17}]
-}
-rect m1 [expr {$a + 1.01}] [expr {$column_top - 0.79}] [expr {$a + 1.17}] [expr {$precharge_top - 0.25}]
-rect m1 [expr {$pch_x - 0.08}] $pch_low [expr {$pch_x + 0.08}] [expr {$pch_y + 0.08}]
-port_label PCH_N m1 [expr {$pch_x - 0.08}] $pch_low [expr {$pch_x + 0.08}] [expr {$pch_low + 0.16}]
-rect nwell [expr {$column_x - 0.3}] [expr {$column_top - 0.5}] [expr {$column_x + $column_pitch + 0.3}] \
-    [expr {$precharge_top + 0.01}]
-
-# RBL down to the bank, RBLB over the column only
-rect m2 [expr {$a + 0.265}] [lindex $rbl_bus 0] [expr {$a + 0.465}] [expr {$precharge_top + 0.2}]
-rect m2 [expr {$a + 1.715}] $column_y [expr {$a + 1.915}] [expr {$precharge_top + 0.2}]
+# RBL from the bank's bus to the top of the column
+rect m2 [expr {$rbl_x - 0.10}] [lindex $rbl_bus 0] [expr {$rbl_x + 0.10}] $column_top
+box values [snapped [expr {$rbl_x - 0.10}]] [snapped $column_y] [snapped [expr {$rbl_x + 0.10}]] \
+    [snapped [expr {$column_y + 0.30}]]
+label RBL c m2
 
 # =============================================================================
-#  Inverter rows: SAE driver and enable inverters
+#  Logic row: RBL precharge, trip latch and SAE driver
 # =============================================================================
-# NMOS below, PMOS in the N-well above, gates across both and joined by a
-# poly bar in the gap, input contact on the left. Wide devices are split
-# into fingers; LVS merges them.
-proc set_row {y} {
-    global row_y n_centre p_centre rail_y bar_y drain_bar finger_max_p
-    set row_y     $y
-    set n_centre  [expr {$y + 0.95}]
-    set p_centre  [expr {$y + 2.10 + $finger_max_p / 2.0}]
-    set rail_y    [expr {$y + 2.43 + $finger_max_p}]
-    set bar_y     [expr {$y + 1.70}]
-    set drain_bar [expr {$y + 1.46}]
+row_geometry $logic_row_y $logic_devices
+set logic_end [row_devices $logic_x $logic_devices]
+row_rails $logic_x $logic_end
+row_tracks [expr {$logic_row_y + 0.50}] $logic_nets [list [list RBL $rbl_x]]
+via 2 $rbl_x $track_y(RBL) v h
+foreach name {PCH_N TRIP SAE} {
+    set y $track_y($name)
+    port_label $name m3 [expr {$track_high($name) - 0.15}] [expr {$y - 0.105}] \
+        [expr {$track_high($name) + 0.15}] [expr {$y + 0.105}]
 }
 
-# Rails with their ties, and the N-well, from x0 to x1
-proc row_rails {x0 x1} {
-    global row_y rail_y p_centre finger_max_p
-    rect m1 $x0 $row_y $x1 [expr {$row_y + 0.30}]
-    rect m1 $x0 $rail_y $x1 [expr {$rail_y + 0.30}]
-    rect psd [expr {$x0 + 0.1}] $row_y [expr {$x1 - 0.1}] [expr {$row_y + 0.30}]
-    rect psc [expr {$x0 + 0.2}] [expr {$row_y + 0.07}] [expr {$x1 - 0.2}] [expr {$row_y + 0.23}]
-    rect nsd [expr {$x0 + 0.1}] $rail_y [expr {$x1 - 0.1}] [expr {$rail_y + 0.30}]
-    rect nsc [expr {$x0 + 0.2}] [expr {$rail_y + 0.07}] [expr {$x1 - 0.2}] [expr {$rail_y + 0.23}]
-    rect nwell [expr {$x0 - 0.2}] [expr {$p_centre - $finger_max_p / 2.0 - 0.31}] \
-        [expr {$x1 + 0.2}] [expr {$rail_y + 0.54}]
+# Rails to the straps
+rect m1 [lindex $vss_strap 0] $row_y $logic_x [expr {$row_y + 0.30}]
+rect m1 [lindex $vdd_strap 0] $rail_y $logic_x [expr {$rail_y + 0.30}]
+via 1 [expr {([lindex $vss_strap 0] + [lindex $vss_strap 1]) / 2.0}] [expr {$row_y + 0.15}] h v
+via 1 [expr {([lindex $vdd_strap 0] + [lindex $vdd_strap 1]) / 2.0}] [expr {$rail_y + 0.15}] h v
+set logic_top [expr {$rail_y + 0.61}]
+
+# =============================================================================
+#  Enable row
+# =============================================================================
+# Own inverters from RM to EN. Each output climbs on Metal2 left of the bank
+# to its bus.
+row_geometry $enable_row_y $enable_devices
+set enable_end [row_devices [expr {$enable_x + 2.30}] $enable_devices]
+row_rails $enable_x $enable_end
+set ends {}
+foreach name {EN0 EN1 EN2 EN3} { lappend ends [list $name $link_x($name)] }
+foreach name {RM0 RM1 RM2 RM3} { lappend ends [list $name [expr {$enable_x + 0.30}]] }
+row_tracks [expr {$enable_row_y + 0.50}] $enable_nets $ends
+foreach name {EN0 EN1 EN2 EN3} {
+    set x $link_x($name)
+    via 2 $x $track_y($name) v h
+    rect m2 [expr {$x - 0.105}] $track_y($name) [expr {$x + 0.105}] $bus_y($name)
+    via 2 $x $bus_y($name) v h
+}
+foreach name {RM0 RM1 RM2 RM3} {
+    set y $track_y($name)
+    port_label $name m3 [expr {$enable_x + 0.15}] [expr {$y - 0.105}] [expr {$enable_x + 0.45}] [expr {$y + 0.105}]
 }
 
-
-
-proc inverter {x pmos_w nmos_w length} {
-    global n_centre p_centre bar_y drain_bar row_y rail_y finger_max_n finger_max_p
-    set n_fingers [fingers $nmos_w $finger_max_n]
-    set p_fingers [fingers $pmos_w $finger_max_p]
-    set wp [expr {$pmos_w / $p_fingers}]
-    set wn [expr {$nmos_w / $n_fingers}]
-    set n_items [list c]
-    set p_items [list c]
-    for {set k 0} {$k < $n_fingers} {incr k} { lappend n_items [list g $wn $length] c }
-    for {set k 0} {$k < $p_fingers} {incr k} { lappend p_items [list g $wp $length] c }
-    lassign [strip h ndiff ndc $x $n_centre $n_items] n_contacts n_gates n_end
-    lassign [strip h pdiff pdc $x $p_centre $p_items] p_contacts p_gates p_end
-    set contacts [expr {[llength $n_contacts] > [llength $p_contacts] ? $n_contacts : $p_contacts}]
-    set gates [expr {[llength $n_gates] > [llength $p_gates] ? $n_gates : $p_gates}]
-    set end [expr {max($n_end, $p_end)}]
-
-    # Fingers through the gap, bar and input contact
-    foreach gate $gates k [lsearch -all $gates *] {
-        set low  [expr {$k < $n_fingers ? $n_centre : $bar_y - 0.065}]
-        set high [expr {$k < $p_fingers ? $p_centre : $bar_y + 0.065}]
-        rect poly [lindex $gate 0] $low [lindex $gate 1] $high
-    }
-    rect poly [expr {$x - 0.40}] [expr {$bar_y - 0.065}] [lindex $gates end 1] [expr {$bar_y + 0.065}]
-    rect poly [expr {$x - 0.40}] [expr {$bar_y - 0.15}] [expr {$x - 0.10}] [expr {$bar_y + 0.15}]
-    poly_contact [expr {$x - 0.25}] $bar_y
-    rect m1 [expr {$x - 0.38}] [expr {$bar_y - 0.2}] [expr {$x - 0.12}] [expr {$bar_y + 0.2}]
-
-    # Sources to the rails, drains joined in the gap
-    set drains {}
-    foreach contact $contacts k [lsearch -all $contacts *] {
-        set on_n [expr {$k <= $n_fingers}]
-        set on_p [expr {$k <= $p_fingers}]
-        set bottom [expr {$drain_bar}]
-        set top [expr {$drain_bar + 0.16}]
-        if {$on_n} {
-            lassign [contact_column ndc $contact $n_centre $wn] n_low n_high
-            set bottom [expr {$n_low - 0.05}]
-        }
-        if {$on_p} {
-            lassign [contact_column pdc $contact $p_centre $wp] p_low p_high
-            set top [expr {$p_high + 0.05}]
-        }
-        if {$k % 2 == 0} {
-            if {$on_n} {
-                rect m1 [expr {$contact - 0.08}] $row_y [expr {$contact + 0.08}] [expr {$n_high + 0.05}]
-            }
-            if {$on_p} {
-                rect m1 [expr {$contact - 0.08}] [expr {$p_low - 0.05}] [expr {$contact + 0.08}] [expr {$rail_y + 0.30}]
-            }
-        } else {
-            rect m1 [expr {$contact - 0.08}] $bottom [expr {$contact + 0.08}] $top
-            lappend drains $contact
-        }
-    }
-    rect m1 [expr {[lindex $drains 0] - 0.08}] $drain_bar [expr {[lindex $drains end] + 0.08}] [expr {$drain_bar + 0.16}]
-    return [list [expr {$x - 0.25}] [lindex $drains end] $end]
-}
-
-# -----------------------------------------------------------------------------
-#  SAE driver
-# -----------------------------------------------------------------------------
-# Beside the replica column, RBL in from the column on Metal2. Its rails
-# reach the straps on Metal3 across the column.
-set_row $column_y
-set x [expr {$column_x - 0.5 - $sae_width}]
-set sae_left [expr {$x - 0.6}]
-set previous {}
-foreach stage $sae_stages {
-    lassign [inverter $x {*}$stage] input output end
-    if {$previous ne ""} {
-        rect m1 [expr {$previous - 0.08}] [expr {$bar_y - 0.08}] [expr {$input + 0.13}] [expr {$bar_y + 0.08}]
-    } else {
-        via 1 $input $bar_y v h
-        rect m2 $input [expr {$bar_y - 0.105}] [expr {$column_x + 0.57}] [expr {$bar_y + 0.105}]
-    }
-    set previous $output
-    set x [expr {$end + 0.6}]
-}
-rect m1 [expr {$previous - 0.08}] [expr {$bar_y - 0.08}] [expr {$previous + 0.4}] [expr {$bar_y + 0.08}]
-port_label SAE m1 [expr {$previous + 0.1}] [expr {$bar_y - 0.08}] [expr {$previous + 0.4}] [expr {$bar_y + 0.08}]
-row_rails $sae_left [expr {$column_x - 0.3}]
-foreach strap [list $vss_strap $vdd_strap] y [list [expr {$row_y + 0.15}] [expr {$rail_y + 0.15}]] {
-    set left [expr {$sae_left + 0.4}]
-    set right [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]
-    via 1 $left $y h h
-    rect m2 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$left + 0.2}] [expr {$y + 0.2}]
-    via 2 $left $y h h
-    rect m3 $left [expr {$y - 0.105}] $right [expr {$y + 0.105}]
-    via 2 $right $y v h
-}
-
-# -----------------------------------------------------------------------------
-#  Enable inverters
-# -----------------------------------------------------------------------------
-# In a row under the bank, outputs up between the units' EN stubs
-set_row $enable_row_y
-set slot 0
-foreach weight {0 1 2 3} {
-    set x [expr {$bank_x + 0.76 + ($slot + 2 * $weight) * $unit_pitch}]
-    lassign [inverter $x {*}$enable_inverter] input output end
-    port_label RM$weight m1 [expr {$input - 0.13}] [expr {$bar_y - 0.08}] [expr {$input + 0.13}] [expr {$bar_y + 0.08}]
-    set up_y [expr {$bar_y - 0.3}]
-    via 1 $output $up_y
-    rect m2 [expr {$output - 0.1}] $up_y [expr {$output + 0.1}] $bus_y(EN$weight)
-    via 2 $output $bus_y(EN$weight) v h
-}
-row_rails 2.8 [expr {$end + 0.6}]
-rect m1 [expr {$end + 0.6}] $row_y [lindex $vss_strap 1] [expr {$row_y + 0.30}]
-rect m1 [expr {$end + 0.6}] $rail_y [lindex $vdd_strap 1] [expr {$rail_y + 0.30}]
+# Rails to the straps
+rect m1 $enable_end $row_y [lindex $vss_strap 1] [expr {$row_y + 0.30}]
+rect m1 $enable_end $rail_y [lindex $vdd_strap 1] [expr {$rail_y + 0.30}]
 foreach strap [list $vss_strap $vdd_strap] y [list [expr {$row_y + 0.15}] [expr {$rail_y + 0.15}]] {
     via 1 [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}] $y h v
 }
@@ -764,12 +757,12 @@ rect m3 [expr {$strap_x - 0.23}] [expr {$ground_y - 0.23}] [expr {$strap_x + 0.2
 # =============================================================================
 #  Supplies
 # =============================================================================
-rect m2 [lindex $vss_strap 0] $enable_row_y [lindex $vss_strap 1] [expr {$precharge_top + 0.2}]
-rect m2 [lindex $vdd_strap 0] $enable_row_y [lindex $vdd_strap 1] [expr {$precharge_top + 0.2}]
+rect m2 [lindex $vss_strap 0] $enable_row_y [lindex $vss_strap 1] [expr {$column_top + 0.2}]
+rect m2 [lindex $vdd_strap 0] $enable_row_y [lindex $vdd_strap 1] [expr {$column_top + 0.2}]
 via 1 [expr {([lindex $vss_strap 0] + [lindex $vss_strap 1]) / 2.0}] [expr {$bank_y - 0.15}] h v
 via 2 [expr {([lindex $vdd_strap 0] + [lindex $vdd_strap 1]) / 2.0}] $bus_y(VDD) v h
-port_label VSS m2 [lindex $vss_strap 0] [expr {$precharge_top - 0.4}] [lindex $vss_strap 1] [expr {$precharge_top + 0.2}]
-port_label VDD m2 [lindex $vdd_strap 0] [expr {$precharge_top - 0.4}] [lindex $vdd_strap 1] [expr {$precharge_top + 0.2}]
+port_label VSS m2 [lindex $vss_strap 0] [expr {$column_top - 0.4}] [lindex $vss_strap 1] [expr {$column_top + 0.2}]
+port_label VDD m2 [lindex $vdd_strap 0] [expr {$column_top - 0.4}] [lindex $vdd_strap 1] [expr {$column_top + 0.2}]
 
 # =============================================================================
 #  Output
