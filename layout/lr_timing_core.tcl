@@ -161,7 +161,10 @@ set gate_overhang      0.18
 # The kit's magicrc sets the units to microns, so box values takes um
 proc snapped {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
 
+# Nothing is painted while a row is being placed
+set placing 0
 proc rect {type x0 y0 x1 y1} {
+    if {$::placing} return
     box values [snapped $x0] [snapped $y0] [snapped $x1] [snapped $y1]
     paint $type
 }
@@ -306,15 +309,16 @@ proc span {type x0 y0 x1 y1} {
 # =============================================================================
 #  Device rows
 # =============================================================================
-# NMOS and PMOS of a row stand side by side in x, never over each other, so
-# every terminal leaves on a Metal2 column of its own to a Metal3 track of
-# its net. NMOS sit on the VSS rail at the bottom and PMOS hang from the VDD
-# rail at the top. A device's fingers are joined by a poly bar on the inner
-# side, with the gate contact at its left end; the inner terminal's contacts
-# meet on a Metal1 bar on the inner side, the outer terminal's on the rail
-# or on a bar on the outer side.
-proc row_geometry {y devices} {
-    global row_y n_edge p_edge rail_y well_y finger_max_n finger_max_p
+# NMOS sit on the VSS rail at the bottom and PMOS hang from the VDD rail at
+# the top. Every terminal leaves on a Metal2 column of its own, 0.45 um from
+# any other in the row, to a Metal3 track of its net, so the tracks can run
+# anywhere between the rails. A device's fingers are joined by a poly bar on
+# the inner side, with the gate contact at its left end; the inner
+# terminal's contacts meet on a Metal1 bar on the inner side, the outer
+# terminal's on the rail or on a bar on the outer side. The gap between the
+# NMOS and the PMOS leaves room for both devices' gate contacts.
+proc row_geometry {y devices tracks} {
+    global row_y n_edge p_edge rail_y well_y finger_max_n finger_max_p track_pitch
     set half(n) 0.15
     set half(p) 0.15
     foreach device $devices {
@@ -325,7 +329,9 @@ proc row_geometry {y devices} {
     }
     set row_y  $y
     set n_edge [expr {$y + 0.92}]
-    set well_y [expr {$n_edge + 2.0 * $half(n) + 0.31}]
+    set gap    [expr {max(1.84, 0.70 + ($tracks - 1) * $track_pitch + 0.45 \
+                      - 0.92 - 2.0 * ($half(n) + $half(p)) - 0.62)}]
+    set well_y [expr {$n_edge + 2.0 * $half(n) + $gap - 0.31}]
     set p_edge [expr {$well_y + 0.31 + 2.0 * $half(p)}]
     set rail_y [expr {$p_edge + 0.62}]
     return [expr {$rail_y + 0.30}]
@@ -401,12 +407,73 @@ proc row_device {x device} {
     return $right
 }
 
-# Devices from x in the order given; returns the row's right end
+# Devices from x in the order given, NMOS after NMOS and PMOS after PMOS.
+# A device moves right until its columns clear those of the other kind.
+# Returns the row's right end.
 proc row_devices {x devices} {
+    global stubs placing
+    set next(n) $x
+    set next(p) $x
+    set taken {}
     foreach device $devices {
-        set x [expr {[row_device $x $device] + 0.20}]
+        set type [lindex $device end]
+        set at $next($type)
+        set placing 1
+        while 1 {
+            set before [llength $stubs]
+            row_device $at $device
+            set columns [lrange $stubs $before end]
+            set stubs [lrange $stubs 0 [expr {$before - 1}]]
+            set clear 1
+            foreach column $columns {
+                foreach other $taken {
+                    if {abs([lindex $column 1] - $other) < 0.45} { set clear 0 }
+                }
+            }
+            if {$clear} break
+            set at [expr {$at + 0.05}]
+        }
+        set placing 0
+        set before [llength $stubs]
+        set next($type) [expr {[row_device $at $device] + 0.20}]
+        foreach column [lrange $stubs $before end] { lappend taken [lindex $column 1] }
     }
-    return $x
+    return [expr {max($next(n), $next(p))}]
+}
+
+# Devices farthest from a net first, so the devices on that net end the row
+proc by_distance {devices start} {
+    set level($start) 0
+    set frontier [list $start]
+    set depth 0
+    while {[llength $frontier]} {
+        incr depth
+        set next {}
+        foreach device $devices {
+            set nets [lrange $device 1 3]
+            set touches 0
+            foreach net $nets {
+                if {$net in $frontier} { set touches 1 }
+            }
+            if {!$touches} continue
+            foreach net $nets {
+                if {![info exists level($net)] && $net ni {VDD VSS}} {
+                    set level($net) $depth
+                    lappend next $net
+                }
+            }
+        }
+        set frontier $next
+    }
+    set ranked {}
+    foreach device $devices {
+        set rank 1000
+        foreach net [lrange $device 1 3] {
+            if {[info exists level($net)]} { set rank [expr {min($rank, $level($net))}] }
+        }
+        lappend ranked [list $rank $device]
+    }
+    return [lmap item [lsort -integer -decreasing -index 0 $ranked] { lindex $item 1 }]
 }
 
 # Rails with their ties, and the N-well, from x0 to x1
@@ -488,16 +555,12 @@ set unit_total   [expr {[tcl::mathop::+ {*}$unit_counts] + 2}]
 set bank_x       3.0
 set bank_y       10.0
 set bank_end     [expr {$bank_x + $unit_total * $unit_pitch}]
-set column_x     [expr {$bank_end + 0.5}]
 set unit_length  [expr {0.74 + $unit_pull_l + $unit_pass_gates * ($unit_pass_l + 0.44)}]
 set rbl_y        [expr {$bank_y + $unit_length - 0.15}]
 set rwl_line     [expr {$rbl_y + 0.33}]
 set column_y     [expr {$rwl_line + 0.7}]
 set column_top   [expr {$column_y + $replica_cells * $cell_height}]
-set vss_strap    [list [expr {$column_x + $column_pitch + 0.2}] [expr {$column_x + $column_pitch + 0.6}]]
-set vdd_strap    [list [expr {$column_x + $column_pitch + 0.9}] [expr {$column_x + $column_pitch + 1.3}]]
 set rbl_bus      [list [expr {$rbl_y - 0.10}] [expr {$rbl_y + 0.10}]]
-set rbl_x        [expr {$column_x + 0.47}]
 
 # Enable row under the EN buses, its outputs up to the buses left of the bank
 set enable_x     0.5
@@ -505,19 +568,28 @@ foreach name {EN0 EN1 EN2 EN3} k {0 1 2 3} {
     set link_x($name) [expr {$enable_x + 0.30 + 0.50 * $k}]
 }
 set enable_nets  {RM0 RM1 RM2 RM3 EN0 EN1 EN2 EN3}
-set enable_top   [row_geometry 0 $enable_devices]
-set enable_top   [expr {max($enable_top, 0.50 + [llength $enable_nets] * $track_pitch)}]
+set enable_top   [row_geometry 0 $enable_devices [llength $enable_nets]]
 set enable_row_y [expr {$bank_y - 2.97 - 0.60 - $enable_top}]
 
-# Logic row right of the supply straps, RBL's track across them to the column
-set logic_x      [expr {[lindex $vdd_strap 1] + 0.60}]
-set logic_row_y  [expr {$column_y + 2.0}]
-set logic_nets   [list RBL PCH_N TRIP]
+# Logic row over the bank, left of the column, with RBL's devices at its
+# right end. Its devices are placed now, since the column follows the row.
+set logic_x       1.0
+set logic_row_y   [expr {$column_y + 0.5}]
+set logic_devices [by_distance $logic_devices RBL]
+set logic_nets    [list RBL PCH_N TRIP]
 foreach device $logic_devices {
     foreach net [lrange $device 1 3] {
         if {$net ni $logic_nets && $net ni {VDD VSS}} { lappend logic_nets $net }
     }
 }
+row_geometry $logic_row_y $logic_devices [llength $logic_nets]
+set logic_end  [row_devices $logic_x $logic_devices]
+set logic_link [expr {$logic_end + 0.30}]
+
+set column_x     [expr {max($bank_end + 0.5, $logic_link + 1.0)}]
+set vss_strap    [list [expr {$column_x + $column_pitch + 0.2}] [expr {$column_x + $column_pitch + 0.6}]]
+set vdd_strap    [list [expr {$column_x + $column_pitch + 0.9}] [expr {$column_x + $column_pitch + 1.3}]]
+set rbl_x        [expr {$column_x + 0.47}]
 
 # =============================================================================
 #  Pull-down bank
@@ -673,10 +745,8 @@ label RBL c m2
 # =============================================================================
 #  Logic row: RBL precharge, trip latch and SAE driver
 # =============================================================================
-row_geometry $logic_row_y $logic_devices
-set logic_end [row_devices $logic_x $logic_devices]
 row_rails $logic_x $logic_end
-row_tracks [expr {$logic_row_y + 0.50}] $logic_nets [list [list RBL $rbl_x]]
+row_tracks [expr {$logic_row_y + 0.70}] $logic_nets [list [list RBL $rbl_x]]
 via 2 $rbl_x $track_y(RBL) v h
 foreach name {PCH_N TRIP SAE} {
     set y $track_y($name)
@@ -684,25 +754,29 @@ foreach name {PCH_N TRIP SAE} {
         [expr {$track_high($name) + 0.15}] [expr {$y + 0.105}]
 }
 
-# Rails to the straps
-rect m1 [lindex $vss_strap 0] $row_y $logic_x [expr {$row_y + 0.30}]
-rect m1 [lindex $vdd_strap 0] $rail_y $logic_x [expr {$rail_y + 0.30}]
-via 1 [expr {([lindex $vss_strap 0] + [lindex $vss_strap 1]) / 2.0}] [expr {$row_y + 0.15}] h v
-via 1 [expr {([lindex $vdd_strap 0] + [lindex $vdd_strap 1]) / 2.0}] [expr {$rail_y + 0.15}] h v
-set logic_top [expr {$rail_y + 0.61}]
+# Rails to the straps on Metal3, across the column
+foreach strap [list $vss_strap $vdd_strap] y [list [expr {$row_y + 0.15}] [expr {$rail_y + 0.15}]] {
+    set x [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]
+    rect m1 $logic_end [expr {$y - 0.15}] [expr {$logic_link + 0.15}] [expr {$y + 0.15}]
+    via 1 $logic_link $y h h
+    rect m2 [expr {$logic_link - 0.2}] [expr {$y - 0.2}] [expr {$logic_link + 0.2}] [expr {$y + 0.2}]
+    via 2 $logic_link $y h h
+    rect m3 $logic_link [expr {$y - 0.105}] $x [expr {$y + 0.105}]
+    via 2 $x $y v h
+}
 
 # =============================================================================
 #  Enable row
 # =============================================================================
 # Own inverters from RM to EN. Each output climbs on Metal2 left of the bank
 # to its bus.
-row_geometry $enable_row_y $enable_devices
+row_geometry $enable_row_y $enable_devices [llength $enable_nets]
 set enable_end [row_devices [expr {$enable_x + 2.30}] $enable_devices]
 row_rails $enable_x $enable_end
 set ends {}
 foreach name {EN0 EN1 EN2 EN3} { lappend ends [list $name $link_x($name)] }
 foreach name {RM0 RM1 RM2 RM3} { lappend ends [list $name [expr {$enable_x + 0.30}]] }
-row_tracks [expr {$enable_row_y + 0.50}] $enable_nets $ends
+row_tracks [expr {$enable_row_y + 0.70}] $enable_nets $ends
 foreach name {EN0 EN1 EN2 EN3} {
     set x $link_x($name)
     via 2 $x $track_y($name) v h
@@ -725,9 +799,9 @@ foreach strap [list $vss_strap $vdd_strap] y [list [expr {$row_y + 0.15}] [expr 
 #  RBL load capacitor
 # =============================================================================
 # Top plate on RBL through a stack at the bus's left end, bottom plate on VSS
-# through Metal4 to the strap.
+# through Metal4 to the logic row's VSS link
 set cap_x 1.5
-set cap_y [expr {$bank_y + 3.0}]
+set cap_y [expr {$logic_row_y - 0.15}]
 rect m5 $cap_x $cap_y [expr {$cap_x + $load_cap_w + 2.1}] [expr {$cap_y + $load_cap_l + 1.2}]
 rect mimcap [expr {$cap_x + 0.6}] [expr {$cap_y + 0.6}] [expr {$cap_x + 0.6 + $load_cap_w}] [expr {$cap_y + 0.6 + $load_cap_l}]
 rect mimcc [expr {$cap_x + 1.0}] [expr {$cap_y + 1.0}] [expr {$cap_x + 0.2 + $load_cap_w}] [expr {$cap_y + 0.2 + $load_cap_l}]
@@ -746,13 +820,11 @@ rect m6 [expr {$stack_x - 0.82}] [expr {$stack_y - 0.82}] [expr {$stack_x + 0.82
 rect m6 [expr {$stack_x - 0.82}] [expr {$cap_y + 0.6}] [expr {$cap_x + 0.6 + $load_cap_w}] [expr {$cap_y + 0.6 + $load_cap_l}]
 
 set ground_x [expr {$cap_x + $load_cap_w + 1.7}]
-set ground_y [expr {$cap_y + 0.3}]
-set strap_x [expr {([lindex $vss_strap 0] + [lindex $vss_strap 1]) / 2.0}]
+set ground_y [expr {$logic_row_y + 0.15}]
+set drop_x   [expr {[lindex $vss_strap 0] - 0.6}]
 via 4 $ground_x $ground_y h h
-rect m4 $ground_x [expr {$ground_y - 0.1}] $strap_x [expr {$ground_y + 0.1}]
-via 3 $strap_x $ground_y h h
-via 2 $strap_x $ground_y v h
-rect m3 [expr {$strap_x - 0.23}] [expr {$ground_y - 0.23}] [expr {$strap_x + 0.23}] [expr {$ground_y + 0.23}]
+rect m4 $ground_x [expr {$ground_y - 0.1}] $drop_x [expr {$ground_y + 0.1}]
+via 3 $drop_x $ground_y h h
 
 # =============================================================================
 #  Supplies
