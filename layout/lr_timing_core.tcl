@@ -407,17 +407,18 @@ proc row_device {x device} {
     return $right
 }
 
-# Devices from x in the order given, NMOS after NMOS and PMOS after PMOS.
-# A device moves right until its columns clear those of the other kind.
-# Returns the row's right end.
-proc row_devices {x devices} {
+# Devices from x in the order given, each starting at or after the one
+# before it and after the last of its own kind. A device moves right until
+# its columns clear those of the other kind. Returns the row's right end.
+proc row_devices {x devices {draw 1}} {
     global stubs placing
     set next(n) $x
     set next(p) $x
     set taken {}
+    set start $x
     foreach device $devices {
         set type [lindex $device end]
-        set at $next($type)
+        set at [expr {max($next($type), $start)}]
         set placing 1
         while 1 {
             set before [llength $stubs]
@@ -433,47 +434,95 @@ proc row_devices {x devices} {
             if {$clear} break
             set at [expr {$at + 0.05}]
         }
-        set placing 0
+        set placing [expr {!$draw}]
+        set start $at
         set before [llength $stubs]
         set next($type) [expr {[row_device $at $device] + 0.20}]
         foreach column [lrange $stubs $before end] { lappend taken [lindex $column 1] }
     }
+    set placing 0
     return [expr {max($next(n), $next(p))}]
 }
 
-# Devices farthest from a net first, so the devices on that net end the row
-proc by_distance {devices start} {
-    set level($start) 0
-    set frontier [list $start]
-    set depth 0
-    while {[llength $frontier]} {
-        incr depth
-        set next {}
-        foreach device $devices {
-            set nets [lrange $device 1 3]
-            set touches 0
-            foreach net $nets {
-                if {$net in $frontier} { set touches 1 }
-            }
-            if {!$touches} continue
-            foreach net $nets {
-                if {![info exists level($net)] && $net ni {VDD VSS}} {
-                    set level($net) $depth
-                    lappend next $net
+# Sum of the nets' spans in a row of devices from x, the start net's
+# reaching the row's end. The nets named in heavy count four times.
+proc row_length {x devices start heavy} {
+    global stubs
+    set end [row_devices $x $devices 0]
+    set spans [dict create $start [list $end $end]]
+    foreach stub $stubs {
+        lassign $stub net column
+        lassign [expr {[dict exists $spans $net] ? [dict get $spans $net] : [list $column $column]}] low high
+        dict set spans $net [list [expr {min($low, $column)}] [expr {max($high, $column)}]]
+    }
+    set stubs {}
+    set total 0.0
+    dict for {net span} $spans {
+        set weight [expr {$net in $heavy ? 4 : 1}]
+        set total [expr {$total + $weight * ([lindex $span 1] - [lindex $span 0])}]
+    }
+    return $total
+}
+
+# Moves single devices to other places in the row while the nets get shorter
+proc row_order {x devices start heavy} {
+    set best [row_length $x $devices $start $heavy]
+    set count [llength $devices]
+    set improved 1
+    while {$improved} {
+        set improved 0
+        for {set from 0} {$from < $count} {incr from} {
+            for {set to 0} {$to < $count} {incr to} {
+                if {$to == $from} continue
+                set device [lindex $devices $from]
+                set trial [linsert [lreplace $devices $from $from] $to $device]
+                set length [row_length $x $trial $start $heavy]
+                if {$length < $best - 1e-6} {
+                    set best $length
+                    set devices $trial
+                    set improved 1
                 }
             }
         }
-        set frontier $next
     }
-    set ranked {}
+    return $devices
+}
+
+# Devices in the order that keeps nets short, with those on the start net
+# at the right end. From the right, each next device is the one that shares
+# the most nets with those already placed and opens the fewest new ones.
+proc by_connection {devices start} {
+    set order {}
+    set rest {}
     foreach device $devices {
-        set rank 1000
-        foreach net [lrange $device 1 3] {
-            if {[info exists level($net)]} { set rank [expr {min($rank, $level($net))}] }
-        }
-        lappend ranked [list $rank $device]
+        if {$start in [lrange $device 1 3]} { lappend order $device } else { lappend rest $device }
     }
-    return [lmap item [lsort -integer -decreasing -index 0 $ranked] { lindex $item 1 }]
+    set placed {}
+    foreach device $order {
+        foreach net [lrange $device 1 3] { dict set placed $net 1 }
+    }
+    while {[llength $rest]} {
+        set best -1
+        set best_score {}
+        foreach device $rest k [lsearch -all $rest *] {
+            set shared 0
+            set opened 0
+            foreach net [lsort -unique [lrange $device 1 3]] {
+                if {$net in {VDD VSS}} continue
+                if {[dict exists $placed $net]} { incr shared } else { incr opened }
+            }
+            if {$best < 0 || $shared > [lindex $best_score 0] ||
+                ($shared == [lindex $best_score 0] && $opened < [lindex $best_score 1])} {
+                set best $k
+                set best_score [list $shared $opened]
+            }
+        }
+        set device [lindex $rest $best]
+        lappend order $device
+        set rest [lreplace $rest $best $best]
+        foreach net [lrange $device 1 3] { dict set placed $net 1 }
+    }
+    return [lreverse $order]
 }
 
 # Rails with their ties, and the N-well, from x0 to x1
@@ -488,25 +537,63 @@ proc row_rails {x0 x1} {
     rect nwell [expr {$x0 - 0.2}] $well_y [expr {$x1 + 0.2}] [expr {$rail_y + 0.61}]
 }
 
-# Metal3 tracks from y up, one a net in the order given, and each stub's
-# Metal2 column to its track. Ends lists {net x} points that a track must
-# reach besides its stubs. Fills track_y, track_low and track_high.
-proc row_tracks {y nets ends} {
-    global stubs track_pitch track_y track_low track_high
-    foreach net $nets k [lsearch -all $nets *] {
-        set track_y($net) [expr {$y + $k * $track_pitch}]
+# Metal3 tracks between the rails, one a net, spread as far apart as the
+# row allows to cut their coupling, in the order of the mean heights of
+# their nets' columns, and each column's Metal2 to its track. Ends lists
+# {net x} points that a track must reach besides its columns. Fills
+# track_y, track_low and track_high.
+proc row_tracks {nets ends} {
+    global stubs track_pitch track_y track_low track_high row_y rail_y
+    set low   [expr {$row_y + 0.70}]
+    set room  [expr {$rail_y - 0.315 - $low}]
+    set pitch [expr {max($track_pitch, floor($room / max(1, [llength $nets] - 1) * 100.0) / 100.0)}]
+    set slots [expr {int(floor($room / $pitch + 1e-9)) + 1}]
+    if {[llength $nets] > $slots} {
+        puts stderr "lr_timing_core.tcl: [llength $nets] tracks in a row of $slots"
+        exit 1
+    }
+    foreach net $nets {
+        set sum($net) 0.0
+        set count($net) 0
         set track_low($net) 1e9
         set track_high($net) -1e9
     }
     foreach point [concat $stubs $ends] {
-        lassign $point net x
-        if {![info exists track_y($net)]} {
+        lassign $point net x from
+        if {![info exists sum($net)]} {
             puts stderr "lr_timing_core.tcl: no track for $net"
             exit 1
+        }
+        if {$from ne ""} {
+            set sum($net) [expr {$sum($net) + $from}]
+            incr count($net)
         }
         set track_low($net) [expr {min($track_low($net), $x)}]
         set track_high($net) [expr {max($track_high($net), $x)}]
     }
+
+    # Slots in the order of the mean heights, as near to them as they go
+    set ranked {}
+    foreach net $nets {
+        set mean [expr {$count($net) ? $sum($net) / $count($net) : $low}]
+        lappend ranked [list $net $mean]
+    }
+    set ranked [lsort -real -index 1 $ranked]
+    set last [llength $ranked]
+    set slot -1
+    foreach item $ranked {
+        set wanted [expr {int(round(([lindex $item 1] - $low) / $pitch))}]
+        set slot [expr {max($wanted, $slot + 1)}]
+        lappend chosen $slot
+    }
+    for {set k [expr {$last - 1}]} {$k >= 0} {incr k -1} {
+        set limit [expr {$k == $last - 1 ? $slots - 1 : [lindex $chosen [expr {$k + 1}]] - 1}]
+        lset chosen $k [expr {min([lindex $chosen $k], $limit)}]
+    }
+    foreach item $ranked slot $chosen {
+        set track_y([lindex $item 0]) [expr {$low + $slot * $pitch}]
+    }
+
     # Short columns are lengthened to Metal2's minimum area
     foreach stub $stubs {
         lassign $stub net x from
@@ -575,7 +662,7 @@ set enable_row_y [expr {$bank_y - 2.97 - 0.60 - $enable_top}]
 # right end. Its devices are placed now, since the column follows the row.
 set logic_x       1.0
 set logic_row_y   [expr {$column_y + 0.5}]
-set logic_devices [by_distance $logic_devices RBL]
+set logic_devices [row_order $logic_x [by_connection $logic_devices RBL] RBL {RBL TRIP}]
 set logic_nets    [list RBL PCH_N TRIP]
 foreach device $logic_devices {
     foreach net [lrange $device 1 3] {
@@ -737,7 +824,7 @@ for {set k 0} {$k < $replica_cells} {incr k} {
 }
 
 # RBL from the bank's bus to the top of the column
-rect m2 [expr {$rbl_x - 0.10}] [lindex $rbl_bus 0] [expr {$rbl_x + 0.10}] $column_top
+rect m2 [expr {$rbl_x - 0.105}] [lindex $rbl_bus 0] [expr {$rbl_x + 0.105}] $column_top
 box values [snapped [expr {$rbl_x - 0.10}]] [snapped $column_y] [snapped [expr {$rbl_x + 0.10}]] \
     [snapped [expr {$column_y + 0.30}]]
 label RBL c m2
@@ -746,7 +833,7 @@ label RBL c m2
 #  Logic row: RBL precharge, trip latch and SAE driver
 # =============================================================================
 row_rails $logic_x $logic_end
-row_tracks [expr {$logic_row_y + 0.70}] $logic_nets [list [list RBL $rbl_x]]
+row_tracks $logic_nets [list [list RBL $rbl_x]]
 via 2 $rbl_x $track_y(RBL) v h
 foreach name {PCH_N TRIP SAE} {
     set y $track_y($name)
@@ -776,7 +863,7 @@ row_rails $enable_x $enable_end
 set ends {}
 foreach name {EN0 EN1 EN2 EN3} { lappend ends [list $name $link_x($name)] }
 foreach name {RM0 RM1 RM2 RM3} { lappend ends [list $name [expr {$enable_x + 0.30}]] }
-row_tracks [expr {$enable_row_y + 0.70}] $enable_nets $ends
+row_tracks $enable_nets $ends
 foreach name {EN0 EN1 EN2 EN3} {
     set x $link_x($name)
     via 2 $x $track_y($name) v h
