@@ -317,8 +317,9 @@ proc span {type x0 y0 x1 y1} {
 # terminal's contacts meet on a Metal1 bar on the inner side, the outer
 # terminal's on the rail or on a bar on the outer side. The gap between the
 # NMOS and the PMOS leaves room for both devices' gate contacts.
-proc row_geometry {y devices tracks} {
+proc row_geometry {y devices tracks {pitch 0}} {
     global row_y n_edge p_edge rail_y well_y finger_max_n finger_max_p track_pitch
+    set pitch [expr {max($pitch, $track_pitch)}]
     set half(n) 0.15
     set half(p) 0.15
     foreach device $devices {
@@ -329,7 +330,7 @@ proc row_geometry {y devices tracks} {
     }
     set row_y  $y
     set n_edge [expr {$y + 0.92}]
-    set gap    [expr {max(1.84, 0.70 + ($tracks - 1) * $track_pitch + 0.45 \
+    set gap    [expr {max(1.84, 0.70 + ($tracks - 1) * $pitch + 0.45 \
                       - 0.92 - 2.0 * ($half(n) + $half(p)) - 0.62)}]
     set well_y [expr {$n_edge + 2.0 * $half(n) + $gap - 0.31}]
     set p_edge [expr {$well_y + 0.31 + 2.0 * $half(p)}]
@@ -655,8 +656,9 @@ foreach name {EN0 EN1 EN2 EN3} k {0 1 2 3} {
     set link_x($name) [expr {$enable_x + 0.30 + 0.50 * $k}]
 }
 set enable_nets  {RM0 RM1 RM2 RM3 EN0 EN1 EN2 EN3}
-set enable_top   [row_geometry 0 $enable_devices [llength $enable_nets]]
-set enable_row_y [expr {$bank_y - 2.97 - 0.60 - $enable_top}]
+set bus_pitch    1.00
+set enable_top   [row_geometry 0 $enable_devices [llength $enable_nets] $bus_pitch]
+set enable_row_y [expr {$bank_y - 0.50 - 4 * $bus_pitch - 0.81 - $enable_top}]
 
 # Logic row over the bank, left of the column, with RBL's devices at its
 # right end. Its devices are placed now, since the column follows the row.
@@ -701,10 +703,12 @@ foreach name {VDD EN0 EN1 EN2 EN3} count $unit_counts {
 }
 lappend enables VSS
 
-# EN buses on Metal3 under the bank, always-on unit's VDD first
+# EN buses on Metal3 under the bank, always-on unit's VDD first. They are
+# 1 um apart because all four switch together when RM moves, and closer
+# buses slowed the enables' settling through their coupling.
 set bus_names {VDD EN0 EN1 EN2 EN3}
 foreach name $bus_names k {0 1 2 3 4} {
-    set top [expr {$bank_y - 0.50 - 0.44 * $k}]
+    set top [expr {$bank_y - 0.50 - $bus_pitch * $k}]
     set bus_y($name) [expr {$top - 0.105}]
     if {$name eq "VDD"} {
         rect m3 $bank_x [expr {$top - 0.21}] [lindex $vdd_strap 1] $top
@@ -857,7 +861,7 @@ foreach strap [list $vss_strap $vdd_strap] y [list [expr {$row_y + 0.15}] [expr 
 # =============================================================================
 # Own inverters from RM to EN. Each output climbs on Metal2 left of the bank
 # to its bus.
-row_geometry $enable_row_y $enable_devices [llength $enable_nets]
+row_geometry $enable_row_y $enable_devices [llength $enable_nets] $bus_pitch
 set enable_end [row_devices [expr {$enable_x + 2.30}] $enable_devices]
 row_rails $enable_x $enable_end
 set ends {}
