@@ -169,12 +169,6 @@ proc rect {type x0 y0 x1 y1} {
     paint $type
 }
 
-# Poly contact centred on (x, y), with Metal1 past it left and right
-proc poly_contact {x y} {
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
-}
-
 # Via of 0.2 um between metal n and n+1, centred on (x, y)
 proc via {level x y {lower_extend v} {upper_extend v}} {
     set lower [lindex {x m1 m2 m3 m4} $level]
@@ -317,9 +311,8 @@ proc span {type x0 y0 x1 y1} {
 # terminal's contacts meet on a Metal1 bar on the inner side, the outer
 # terminal's on the rail or on a bar on the outer side. The gap between the
 # NMOS and the PMOS leaves room for both devices' gate contacts.
-proc row_geometry {y devices tracks {pitch 0}} {
+proc row_geometry {y devices tracks} {
     global row_y n_edge p_edge rail_y well_y finger_max_n finger_max_p track_pitch
-    set pitch [expr {max($pitch, $track_pitch)}]
     set half(n) 0.15
     set half(p) 0.15
     foreach device $devices {
@@ -330,7 +323,7 @@ proc row_geometry {y devices tracks {pitch 0}} {
     }
     set row_y  $y
     set n_edge [expr {$y + 0.92}]
-    set gap    [expr {max(1.84, 0.70 + ($tracks - 1) * $pitch + 0.45 \
+    set gap    [expr {max(1.84, 0.70 + ($tracks - 1) * $track_pitch + 0.45 \
                       - 0.92 - 2.0 * ($half(n) + $half(p)) - 0.62)}]
     set well_y [expr {$n_edge + 2.0 * $half(n) + $gap - 0.31}]
     set p_edge [expr {$well_y + 0.31 + 2.0 * $half(p)}]
@@ -616,7 +609,9 @@ proc row_tracks {nets ends} {
 # -----------------------------------------------------------------------------
 # The core's netlist and its leaf cells, read afresh on every run. The
 # estimated RBL wire (cparasitic) is dropped, since the drawn wire replaces it.
+# A run that stops early leaves no output from an earlier run behind
 file mkdir $build
+file delete -force $build/lr_timing_core.gds $build/lr_timing_core.spice $build/lr_timing_core.png
 set output [open $build/lr_timing_core.spice w]
 puts $output "* lr_timing_core for LVS, from netlist/lr_timing_core.sp and build/cells"
 foreach line [split [read_file $core] "\n"] {
@@ -650,14 +645,11 @@ set column_y     [expr {$rwl_line + 0.7}]
 set column_top   [expr {$column_y + $replica_cells * $cell_height}]
 set rbl_bus      [list [expr {$rbl_y - 0.10}] [expr {$rbl_y + 0.10}]]
 
-# Enable row under the EN buses, its outputs up to the buses left of the bank
-set enable_x     0.5
-foreach name {EN0 EN1 EN2 EN3} k {0 1 2 3} {
-    set link_x($name) [expr {$enable_x + 0.30 + 0.50 * $k}]
-}
+# Enable row under the EN buses
+set enable_x     $bank_x
 set enable_nets  {RM0 RM1 RM2 RM3 EN0 EN1 EN2 EN3}
 set bus_pitch    1.00
-set enable_top   [row_geometry 0 $enable_devices [llength $enable_nets] $bus_pitch]
+set enable_top   [row_geometry 0 $enable_devices [llength $enable_nets]]
 set enable_row_y [expr {$bank_y - 0.50 - 4 * $bus_pitch - 0.81 - $enable_top}]
 
 # Logic row over the bank, left of the column, with RBL's devices at its
@@ -710,13 +702,9 @@ set bus_names {VDD EN0 EN1 EN2 EN3}
 foreach name $bus_names k {0 1 2 3 4} {
     set top [expr {$bank_y - 0.50 - $bus_pitch * $k}]
     set bus_y($name) [expr {$top - 0.105}]
-    if {$name eq "VDD"} {
-        rect m3 $bank_x [expr {$top - 0.21}] [lindex $vdd_strap 1] $top
-    } else {
-        rect m3 [expr {$link_x($name) - 0.15}] [expr {$top - 0.21}] $bank_end $top
-        label $name c m3
-    }
+    set bank_stubs($name) {}
 }
+rect m3 $bank_x [expr {$bus_y(VDD) - 0.105}] [lindex $vdd_strap 1] [expr {$bus_y(VDD) + 0.105}]
 
 set rwl_gates {}
 for {set unit 0} {$unit < $unit_total} {incr unit} {
@@ -761,6 +749,7 @@ for {set unit 0} {$unit < $unit_total} {incr unit} {
     set name [lindex $enables $unit]
     rect m2 [expr {$cut_x - 0.1}] [expr {$bus_y($name) - 0.145}] [expr {$cut_x + 0.1}] $en_y
     via 2 $cut_x $bus_y($name) v h
+    lappend bank_stubs($name) $cut_x
 
     # RBL contact up to the bus
     rect m1 [expr {$x - 0.16}] [expr {$rbl_y - 0.15}] [expr {$x + 0.16}] [expr {$rbl_y + 0.15}]
@@ -859,24 +848,52 @@ foreach strap [list $vss_strap $vdd_strap] y [list [expr {$row_y + 0.15}] [expr 
 # =============================================================================
 #  Enable row
 # =============================================================================
-# Own inverters from RM to EN. Each output climbs on Metal2 left of the bank
-# to its bus.
-row_geometry $enable_row_y $enable_devices [llength $enable_nets] $bus_pitch
-set enable_end [row_devices [expr {$enable_x + 2.30}] $enable_devices]
-row_rails $enable_x $enable_end
+# Own inverters from RM to EN. Each output climbs on Metal2 to its bus at
+# the free column nearest its inverter, clear of the row's columns and of
+# the bank's, and each bus ends at its last unit.
+row_geometry $enable_row_y $enable_devices [llength $enable_nets]
+set enable_end [row_devices [expr {$enable_x + 0.30}] $enable_devices]
+row_rails [expr {$enable_x - 0.30}] $enable_end
+
+set taken {}
+foreach stub $stubs { lappend taken [lindex $stub 1] }
+foreach name {EN0 EN1 EN2 EN3} {
+    set blocked $taken
+    foreach other {VDD EN0 EN1 EN2 EN3} { lappend blocked {*}$bank_stubs($other) }
+    set columns {}
+    foreach stub $stubs {
+        if {[lindex $stub 0] eq $name} { lappend columns [lindex $stub 1] }
+    }
+    set wanted [expr {[tcl::mathop::+ {*}$columns] / [llength $columns]}]
+    for {set k 0} {1} {incr k} {
+        set x [expr {$wanted + ($k % 2 ? 1 : -1) * ($k + 1) / 2 * 0.05}]
+        set clear 1
+        foreach other $blocked {
+            if {abs($x - $other) < 0.45} { set clear 0 }
+        }
+        if {$clear} break
+    }
+    set link_x($name) $x
+    lappend taken $x
+}
+
 set ends {}
 foreach name {EN0 EN1 EN2 EN3} { lappend ends [list $name $link_x($name)] }
-foreach name {RM0 RM1 RM2 RM3} { lappend ends [list $name [expr {$enable_x + 0.30}]] }
 row_tracks $enable_nets $ends
 foreach name {EN0 EN1 EN2 EN3} {
     set x $link_x($name)
     via 2 $x $track_y($name) v h
     rect m2 [expr {$x - 0.105}] $track_y($name) [expr {$x + 0.105}] $bus_y($name)
     via 2 $x $bus_y($name) v h
+    set ends [concat $x $bank_stubs($name)]
+    rect m3 [expr {[tcl::mathfunc::min {*}$ends] - 0.15}] [expr {$bus_y($name) - 0.105}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.15}] [expr {$bus_y($name) + 0.105}]
+    label $name c m3
 }
 foreach name {RM0 RM1 RM2 RM3} {
     set y $track_y($name)
-    port_label $name m3 [expr {$enable_x + 0.15}] [expr {$y - 0.105}] [expr {$enable_x + 0.45}] [expr {$y + 0.105}]
+    port_label $name m3 [expr {$track_low($name) - 0.15}] [expr {$y - 0.105}] \
+        [expr {$track_low($name) + 0.15}] [expr {$y + 0.105}]
 }
 
 # Rails to the straps
