@@ -294,3 +294,14 @@ figures come from its synthesis and stock-flow runs.
        and each has a passing case at the rule's space. On the drawn core
        the script now measures two 0.4 um Metal2 lines 0.30 um apart over
        76 um, against 0.24 um, and finds no violation.
+   * - On the core redrawn for the trip latch, the RM enables settled
+       766 ps after RM moved at tt (``timing_core`` bench, extracted core,
+       ``rm_settle_ps``), against 195 ps on the schematic.
+     - The four EN buses ran 0.44 um apart along the whole bank and met
+       the enable inverters left of it, so each enable carried 10 to 14 fF
+       of wire, about 6 fF of it to its neighbours. RM 7 to 8 moves every
+       enable, EN3 against the other three, and the minimum-width inverters
+       drive that load slowly.
+     - The buses are 1 um apart, each enable climbs to its bus beside its
+       inverter, and each bus ends at its last unit. The enables carry 2.3
+       to 5.1 fF of wire and settle in 376 ps at tt (commit 10eb484).

@@ -127,8 +127,8 @@ foreach line [spice_lines $core] {
 # Replica load cell: one pass gate
 lassign [lindex [devices $cells/lr_replica_cell.spice] 0] name drain gate source pass_w pass_l
 
-# Logic row: precharge, trip latch and SAE driver, in the order of the
-# netlist, so RBL's devices stand next to the column
+# Devices of the logic row (precharge, trip latch, SAE driver) and of the
+# enable row, on the core's nets
 set logic_devices {}
 foreach instance $logic_names {
     lappend logic_devices {*}[instance_devices $instance]
