@@ -141,7 +141,7 @@ end
 set vmv = "$&vm"
 
 * A 10 ps step moves the code delays by under 1 ps against 5 ps, at half the run
-tran 10p 104n
+tran 10p 106n
 let rbl_share_pct = -1
 let trip_to_sae_ps = -1
 let trip_to_wl_ps = -1
@@ -189,8 +189,8 @@ while k < 16
 * SAE may fall after the next PCH_N edge, when the window is empty
   let tsr = tsf + 0.1e-9
   let tend = tk + 6.3e-9
-  if tend > 103.9e-9
-    let tend = 103.9e-9
+  if tend > 105.9e-9
+    let tend = 105.9e-9
   end
   if tsr < tend
     let smax = -1
