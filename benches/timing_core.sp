@@ -20,19 +20,19 @@ vbl    vdd_bl   0 {vdd}
 * -----------------------------------------------------------------------------
 *  Stimulus through kit buffers
 * -----------------------------------------------------------------------------
-* One access per code, 6 ns apart, after one warm-up access at code 0.
+* One access per code, 7 ns apart, after one warm-up access at code 0.
 * RM moves while PCH_N precharges RBL.
-vs_wlen  s_wlen  0 pwl(0 0 2.300n 0 2.400n {vdd} 6.400n {vdd} 6.500n 0 8.300n 0 8.400n {vdd} 12.400n {vdd} 12.500n 0 14.300n 0 14.400n {vdd} 18.400n {vdd} 18.500n 0 20.300n 0 20.400n {vdd} 24.400n {vdd} 24.500n 0 26.300n 0 26.400n {vdd} 30.400n {vdd} 30.500n 0 32.300n 0 32.400n {vdd} 36.400n {vdd} 36.500n 0 38.300n 0 38.400n {vdd} 42.400n {vdd} 42.500n 0 44.300n 0 44.400n {vdd} 48.400n {vdd} 48.500n 0 50.300n 0 50.400n {vdd} 54.400n {vdd} 54.500n 0 56.300n 0 56.400n {vdd} 60.400n {vdd} 60.500n 0 62.300n 0 62.400n {vdd} 66.400n {vdd} 66.500n 0 68.300n 0 68.400n {vdd} 72.400n {vdd} 72.500n 0 74.300n 0 74.400n {vdd} 78.400n {vdd} 78.500n 0 80.300n 0 80.400n {vdd} 84.400n {vdd} 84.500n 0 86.300n 0 86.400n {vdd} 90.400n {vdd} 90.500n 0 92.300n 0 92.400n {vdd} 96.400n {vdd} 96.500n 0 98.300n 0 98.400n {vdd} 102.400n {vdd} 102.500n 0)
+vs_wlen  s_wlen  0 pwl(0 0 1.300n 0 1.400n {vdd} 6.400n {vdd} 6.500n 0 8.300n 0 8.400n {vdd} 13.400n {vdd} 13.500n 0 15.300n 0 15.400n {vdd} 20.400n {vdd} 20.500n 0 22.300n 0 22.400n {vdd} 27.400n {vdd} 27.500n 0 29.300n 0 29.400n {vdd} 34.400n {vdd} 34.500n 0 36.300n 0 36.400n {vdd} 41.400n {vdd} 41.500n 0 43.300n 0 43.400n {vdd} 48.400n {vdd} 48.500n 0 50.300n 0 50.400n {vdd} 55.400n {vdd} 55.500n 0 57.300n 0 57.400n {vdd} 62.400n {vdd} 62.500n 0 64.300n 0 64.400n {vdd} 69.400n {vdd} 69.500n 0 71.300n 0 71.400n {vdd} 76.400n {vdd} 76.500n 0 78.300n 0 78.400n {vdd} 83.400n {vdd} 83.500n 0 85.300n 0 85.400n {vdd} 90.400n {vdd} 90.500n 0 92.300n 0 92.400n {vdd} 97.400n {vdd} 97.500n 0 99.300n 0 99.400n {vdd} 104.400n {vdd} 104.500n 0 106.300n 0 106.400n {vdd} 111.400n {vdd} 111.500n 0 113.300n 0 113.400n {vdd} 118.400n {vdd} 118.500n 0)
 xb_wlen  wlen  s_wlen  vddb 0  sg13g2_buf_1
-vs_pch   s_pch   0 pwl(0 0 2.000n 0 2.100n {vdd} 6.800n {vdd} 6.900n 0 8.000n 0 8.100n {vdd} 12.800n {vdd} 12.900n 0 14.000n 0 14.100n {vdd} 18.800n {vdd} 18.900n 0 20.000n 0 20.100n {vdd} 24.800n {vdd} 24.900n 0 26.000n 0 26.100n {vdd} 30.800n {vdd} 30.900n 0 32.000n 0 32.100n {vdd} 36.800n {vdd} 36.900n 0 38.000n 0 38.100n {vdd} 42.800n {vdd} 42.900n 0 44.000n 0 44.100n {vdd} 48.800n {vdd} 48.900n 0 50.000n 0 50.100n {vdd} 54.800n {vdd} 54.900n 0 56.000n 0 56.100n {vdd} 60.800n {vdd} 60.900n 0 62.000n 0 62.100n {vdd} 66.800n {vdd} 66.900n 0 68.000n 0 68.100n {vdd} 72.800n {vdd} 72.900n 0 74.000n 0 74.100n {vdd} 78.800n {vdd} 78.900n 0 80.000n 0 80.100n {vdd} 84.800n {vdd} 84.900n 0 86.000n 0 86.100n {vdd} 90.800n {vdd} 90.900n 0 92.000n 0 92.100n {vdd} 96.800n {vdd} 96.900n 0 98.000n 0 98.100n {vdd} 102.800n {vdd} 102.900n 0)
+vs_pch   s_pch   0 pwl(0 0 1.000n 0 1.100n {vdd} 6.800n {vdd} 6.900n 0 8.000n 0 8.100n {vdd} 13.800n {vdd} 13.900n 0 15.000n 0 15.100n {vdd} 20.800n {vdd} 20.900n 0 22.000n 0 22.100n {vdd} 27.800n {vdd} 27.900n 0 29.000n 0 29.100n {vdd} 34.800n {vdd} 34.900n 0 36.000n 0 36.100n {vdd} 41.800n {vdd} 41.900n 0 43.000n 0 43.100n {vdd} 48.800n {vdd} 48.900n 0 50.000n 0 50.100n {vdd} 55.800n {vdd} 55.900n 0 57.000n 0 57.100n {vdd} 62.800n {vdd} 62.900n 0 64.000n 0 64.100n {vdd} 69.800n {vdd} 69.900n 0 71.000n 0 71.100n {vdd} 76.800n {vdd} 76.900n 0 78.000n 0 78.100n {vdd} 83.800n {vdd} 83.900n 0 85.000n 0 85.100n {vdd} 90.800n {vdd} 90.900n 0 92.000n 0 92.100n {vdd} 97.800n {vdd} 97.900n 0 99.000n 0 99.100n {vdd} 104.800n {vdd} 104.900n 0 106.000n 0 106.100n {vdd} 111.800n {vdd} 111.900n 0 113.000n 0 113.100n {vdd} 118.800n {vdd} 118.900n 0)
 xb_pch   pch_n s_pch   vddb 0  sg13g2_buf_2
-vs_rm0   s_rm0   0 pwl(0 0 13.300n 0 13.400n {vdd} 19.300n {vdd} 19.400n 0 25.300n 0 25.400n {vdd} 31.300n {vdd} 31.400n 0 37.300n 0 37.400n {vdd} 43.300n {vdd} 43.400n 0 49.300n 0 49.400n {vdd} 55.300n {vdd} 55.400n 0 61.300n 0 61.400n {vdd} 67.300n {vdd} 67.400n 0 73.300n 0 73.400n {vdd} 79.300n {vdd} 79.400n 0 85.300n 0 85.400n {vdd} 91.300n {vdd} 91.400n 0 97.300n 0 97.400n {vdd})
+vs_rm0   s_rm0   0 pwl(0 0 14.300n 0 14.400n {vdd} 21.300n {vdd} 21.400n 0 28.300n 0 28.400n {vdd} 35.300n {vdd} 35.400n 0 42.300n 0 42.400n {vdd} 49.300n {vdd} 49.400n 0 56.300n 0 56.400n {vdd} 63.300n {vdd} 63.400n 0 70.300n 0 70.400n {vdd} 77.300n {vdd} 77.400n 0 84.300n 0 84.400n {vdd} 91.300n {vdd} 91.400n 0 98.300n 0 98.400n {vdd} 105.300n {vdd} 105.400n 0 112.300n 0 112.400n {vdd})
 xb_rm0   rm0  s_rm0   vddb 0  sg13g2_buf_1
-vs_rm1   s_rm1   0 pwl(0 0 19.300n 0 19.400n {vdd} 31.300n {vdd} 31.400n 0 43.300n 0 43.400n {vdd} 55.300n {vdd} 55.400n 0 67.300n 0 67.400n {vdd} 79.300n {vdd} 79.400n 0 91.300n 0 91.400n {vdd})
+vs_rm1   s_rm1   0 pwl(0 0 21.300n 0 21.400n {vdd} 35.300n {vdd} 35.400n 0 49.300n 0 49.400n {vdd} 63.300n {vdd} 63.400n 0 77.300n 0 77.400n {vdd} 91.300n {vdd} 91.400n 0 105.300n 0 105.400n {vdd})
 xb_rm1   rm1  s_rm1   vddb 0  sg13g2_buf_1
-vs_rm2   s_rm2   0 pwl(0 0 31.300n 0 31.400n {vdd} 55.300n {vdd} 55.400n 0 79.300n 0 79.400n {vdd})
+vs_rm2   s_rm2   0 pwl(0 0 35.300n 0 35.400n {vdd} 63.300n {vdd} 63.400n 0 91.300n 0 91.400n {vdd})
 xb_rm2   rm2  s_rm2   vddb 0  sg13g2_buf_1
-vs_rm3   s_rm3   0 pwl(0 0 55.300n 0 55.400n {vdd})
+vs_rm3   s_rm3   0 pwl(0 0 63.300n 0 63.400n {vdd})
 xb_rm3   rm3  s_rm3   vddb 0  sg13g2_buf_1
 
 * Row 0 of a read
@@ -141,7 +141,7 @@ end
 set vmv = "$&vm"
 
 * A 10 ps step moves the code delays by under 1 ps against 5 ps, at half the run
-tran 10p 106n
+tran 10p 122n
 let rbl_share_pct = -1
 let trip_to_sae_ps = -1
 let trip_to_wl_ps = -1
@@ -154,8 +154,8 @@ let reopen_count = 0
 let d = vector(16)
 let k = 0
 while k < 16
-  let tk = 8e-9 + k * 6e-9
-  let tn = tk + 5.9e-9
+  let tk = 8e-9 + k * 7e-9
+  let tn = tk + 6.9e-9
 
 * RWL at 50 % to the wordline's fall at 50 %
   let trk = -1
@@ -169,7 +169,7 @@ while k < 16
     set bad = 1
   end
   let dly = twk - trk
-  if dly > 4.1e-9
+  if dly > 5.1e-9
     set bad = 1
   end
   let d[k] = dly
@@ -188,9 +188,9 @@ while k < 16
   end
 * SAE may fall after the next PCH_N edge, when the window is empty
   let tsr = tsf + 0.1e-9
-  let tend = tk + 6.3e-9
-  if tend > 105.9e-9
-    let tend = 105.9e-9
+  let tend = tk + 7.3e-9
+  if tend > 121.9e-9
+    let tend = 121.9e-9
   end
   if tsr < tend
     let smax = -1
@@ -219,7 +219,7 @@ while k < 16
 end
 
 * code 7: the RBL fall and both branches after the trip
-let t7 = 8e-9 + 7 * 6e-9
+let t7 = 8e-9 + 7 * 7e-9
 let tr7 = -1
 let ts7 = -1
 let tb7 = -1
@@ -257,7 +257,7 @@ let rwl_to_wl_ps = 1e12 * (twl7 - tr7)
 
 * RBL left at the close, against VDD
 let rbl_min7 = -1
-let tq7 = t7 + 4.4e-9
+let tq7 = t7 + 5.4e-9
 meas tran rbl_min7 min v(xtc.rbl) from=$&t7 to=$&tq7
 if rbl_min7 < 0
   set bad = 1
@@ -266,7 +266,7 @@ let rbl_low_mv = 1000 * rbl_min7
 let vm_mv = 1000 * $vmv
 
 * RM 7 to 8 moves every bit: source edge at 50 % to the last enable settled
-let tm8 = 8e-9 + 8 * 6e-9 - 0.65e-9
+let tm8 = 8e-9 + 8 * 7e-9 - 0.65e-9
 let te0 = -1
 let te1 = -1
 let te2 = -1
@@ -300,7 +300,7 @@ end
 let rm_settle_ps = 1e12 * (tset - tm8)
 
 * energy of the code 7 access, precharge included, before RM moves
-let tq = t7 + 5.25e-9
+let tq = t7 + 6.25e-9
 let qcore = 0
 let qdec = 0
 meas tran qcore integ i(vcore) from=$&t7 to=$&tq

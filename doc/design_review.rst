@@ -249,13 +249,13 @@ figure stands in ``signoff/pending``.
        reset.
      - A trip latch with two branches: the read close at the four row
        selects and the dummy select, and a separate SAE chain into the five
-       amplifiers. The close takes 233 ps at tt on the schematic, against
-       the 60 ps asked, because it is four stages into fan-outs of five and
+       amplifiers. The close takes 233 ps at tt on the schematic and 272 ps
+       on the extracted core, against the 60 ps asked, because it is four stages into fan-outs of five and
        four in a kit whose fan-out-of-four inverter takes 85 ps
        (``doc/failures.rst``).
      - ``timing_core`` bench: rows ``timing_core_trip_to_wl``,
-       ``timing_core_trip_to_sae``, ``timing_core_rbl_share`` and
-       ``timing_core_step`` (pending with their figures), and
+       ``timing_core_trip_to_sae`` and ``timing_core_rbl_share`` (pending
+       with their figures), ``timing_core_step`` and
        ``timing_core_range``.
    * - R29
      - high

@@ -333,11 +333,15 @@ figures come from its synthesis and stock-flow runs.
      - The step is a share of the whole RWL-to-close time, and the close
        chain adds a fixed 233 ps to an RBL phase whose code 0 to 1 step is
        only 6 ps.
-     - A 7.2 um MIM on RBL gave 2.04 % and a 7.5 um one 2.08 %, since the
-       slower ramp also slows the trip gate, and three pass gates in series
-       per unit gave 1.59 %. The 5.2 um MIM is kept, because the larger
-       ones add RBL charge to every read for a step that is met at tt only,
-       and the row stays open.
+     - A 7.2 um MIM on RBL gave 2.04 % and a 7.5 um one 2.08 % on the
+       schematic, since the slower ramp also slows the trip gate, and three
+       pass gates in series per unit gave 1.59 %. The drawn core with a
+       5.2 um MIM gave 1.94 % at tt. A 6.4 um MIM gives 2.13 % at tt and
+       2.12 % at ss_cold on the extracted core, and 2.21 to 2.25 % at
+       ff_hot, sf_cold and fs_hot, at the cost of 14 um2 more MIM on RBL.
+       With it, code 15 at ss_cold outlasted the bench's 4.1 ns WLEN pulse,
+       which the control does not have (a read's WLEN ends at SAE), so the
+       bench now gives each code 7 ns and WLEN 5.1 ns.
 
    * - The first skewed canary amplifier with a long-L latch missed its
        offset row (sigma 7.27 mV against 6.7 mV, ``canary_offset`` at tt,

@@ -63,7 +63,7 @@ xu3_7  RBL RWL EN3 VSS  lr_rm_unit
 * Half the units' current on about half the load keeps the fall of the
 * previous core: MIM, 16 load cells, 16 unit drains, precharge, trip gate and
 * wire.
-xcadd  RBL VSS  cap_cmim w=5.2u l=5.2u
+xcadd  RBL VSS  cap_cmim w=6.4u l=6.4u
 * RBL wire, 16 rows of 2.4 um on Metal2 at 0.2 fF/um
 xcwire RBL VSS  cparasitic c=7.7f
 
