@@ -19,18 +19,20 @@ vbl    vdd_bl 0 {vdd}
 *  Stimulus through kit buffers
 * -----------------------------------------------------------------------------
 * A write and a read of the same word at codes 0, 7 and 15, on the clock
-* edges at 15 to 65 ns. Rows 0 and 4 alternate with column selects 0 and 1,
-* and RM moves while the bank is precharged.
-vs_clk   s_clk   0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n 7)
+* edges at 19 to 89 ns. Rows 0 and 4 alternate with column selects 0 and 1,
+* and RM moves while the bank is precharged. The 14 ns period leaves room
+* for code 15 at the slow corners, where a write outlasts 10 ns; this bench
+* checks the order of the end of an access, not the cycle time.
+vs_clk   s_clk   0 pulse(0 {vdd} 5n 0.1n 0.1n 6.9n 14n 7)
 xb_clk   clk   s_clk   vddb 0  sg13g2_buf_1
 vs_rst   s_rst   0 pwl(0 0 2n 0 2.1n {vdd})
 xb_rst   rst_n s_rst   vddb 0  sg13g2_buf_1
-vs_ce    s_ce    0 pwl(0 0 10n 0 10.1n {vdd} 70n {vdd} 70.1n 0)
+vs_ce    s_ce    0 pwl(0 0 12n 0 12.1n {vdd} 96n {vdd} 96.1n 0)
 xb_ce    ce    s_ce    vddb 0  sg13g2_buf_1
-vs_we    s_we    0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0
-+ 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0)
+vs_we    s_we    0 pwl(0 0 12n 0 12.1n {vdd} 26n {vdd} 26.1n 0 40n 0 40.1n {vdd} 54n {vdd} 54.1n 0
++ 68n 0 68.1n {vdd} 82n {vdd} 82.1n 0)
 xb_we    we    s_we    vddb 0  sg13g2_buf_1
-vs_word  s_word  0 pwl(0 0 30n 0 30.1n {vdd} 50n {vdd} 50.1n 0)
+vs_word  s_word  0 pwl(0 0 40n 0 40.1n {vdd} 68n {vdd} 68.1n 0)
 xb_a0    a0    s_word  vddb 0  sg13g2_buf_1
 xb_a4    a4    s_word  vddb 0  sg13g2_buf_1
 vs_low   s_low   0 0
@@ -43,11 +45,11 @@ xb_d0    d0    s_high  vddb 0  sg13g2_buf_1
 xb_d1    d1    s_low   vddb 0  sg13g2_buf_1
 xb_d2    d2    s_high  vddb 0  sg13g2_buf_1
 xb_d3    d3    s_low   vddb 0  sg13g2_buf_1
-vs_rm    s_rm    0 pwl(0 0 30n 0 30.1n {vdd})
+vs_rm    s_rm    0 pwl(0 0 40n 0 40.1n {vdd})
 xb_rm0   rm0   s_rm    vddb 0  sg13g2_buf_1
 xb_rm1   rm1   s_rm    vddb 0  sg13g2_buf_1
 xb_rm2   rm2   s_rm    vddb 0  sg13g2_buf_1
-vs_rm3   s_rm3   0 pwl(0 0 50n 0 50.1n {vdd})
+vs_rm3   s_rm3   0 pwl(0 0 68n 0 68.1n {vdd})
 xb_rm3   rm3   s_rm3   vddb 0  sg13g2_buf_1
 
 * Calibration finished: the isolation holds the FSM's controls low
@@ -206,7 +208,7 @@ set half = "$&hv"
 set reopen = "$&rv"
 set low = 0.1
 
-tran 5p 76n
+tran 5p 104n
 
 * -----------------------------------------------------------------------------
 *  Per access
@@ -222,8 +224,8 @@ let overlap_signed = -1e-9
 let edges = vector(6)
 let k = 0
 while k < 6
-  let te = 15e-9 + k * 10e-9
-  let tn = te + 10e-9
+  let te = 19e-9 + k * 14e-9
+  let tn = te + 14e-9
   let tb = te - 1e-9
   let is_read = k - 2 * floor(k / 2)
   let is_row4 = 0

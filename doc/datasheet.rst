@@ -16,7 +16,9 @@ SG13G2 process, built on sg13_lv MOS only. It stores 64 words of 4 bits in
 and from -40 to 105 C with a 100 MHz clock.
 
 Every read is self-timed. A replica bitline, discharged through a pull-down
-bank whose strength is set by a 4-bit code RM, fires the sense enable (SAE).
+bank whose strength is set by a 4-bit code RM, sets a trip latch. The latch
+closes the selected row at its row select and fires the sense enable (SAE)
+through its own buffer chain.
 At start-up a calibration FSM writes a 0 into a canary column whose cells
 carry half an array cell's read current and whose sense amplifier is skewed
 against that 0. It raises RM from 0 until the canary reads correctly twice,
@@ -45,13 +47,14 @@ The signal flow of one access is shown below.
     +--v-------+ |  +------v------------------------------------------+
     | lr_row_  | |  | 16 columns: precharge, 16 cells, 4:1 mux        |
     | decoder  |-+->| -> 4 x (write driver, sense amplifier, latch)   |--> Q[3:0]
-    | WL reset | |  | canary column: weak cells, skewed amplifier ----|--> CANARY_Q
-    | by SAE   | |  +------------------------^------------------------+
-    +----------+ | RWL                       | SAE
-              +--v---------------------------+--+
-              | lr_timing_core (drawn): replica |
-              | column, RM bank, SAE driver     |
-              +---------------------------------+
+    | row close| |  | canary column: weak cells, skewed amplifier ----|--> CANARY_Q
+    | by TRIP  | |  +------------------------^------------------------+
+    +----^-----+ | RWL                       | SAE
+         | TRIP+-v---------------------------+--+
+         +-----| lr_timing_core (drawn): replica |
+               | column, RM bank, trip latch,    |
+               | SAE driver                      |
+               +---------------------------------+
 
 2. Pins
 =======
@@ -131,11 +134,14 @@ the FSM owns the access controls, so CE and WE are ignored.
      - Ignored (calibration or reset)
 
 On a read, precharge is released at the edge, and the selected wordline and the
-replica wordline RWL rise together, and when the replica bitline crosses the
-SAE driver's threshold, SAE fires the four sense amplifiers and the canary
-amplifier and closes the wordline at its driver. The output latches take
-the result, and precharge resumes until the next edge. A write holds its
-wordline for four delay cells after SAE. Q changes only on reads.
+replica wordline RWL rise together. When the replica bitline crosses the
+trip gate's threshold, the trip latch closes the selected row and RWL at
+their row selects, and a separate buffer chain fires SAE into the four
+sense amplifiers and the canary amplifier. The output latches take the
+result. Precharge resumes only once WLEN is low and the wordline and RWL are
+below 0.1 V, and the latch keeps the row closed while precharge restores the
+replica bitline. A write holds its wordline for four delay cells after SAE.
+Q changes only on reads.
 
 After power-up or a reset, the calibration runs by itself:
 
@@ -647,9 +653,11 @@ pass by two codes.
 10. Layout
 ==========
 
-The timing core (replica column, RM pull-down bank, RBL precharge and SAE
-driver) is drawn in Magic under the kit's ordinary logic rules, is DRC
-clean, matches its schematic in LVS, and covers 2059.7 um2. The rest of the
+The timing core (replica column, RM pull-down bank with its enable
+inverters, RBL precharge, trip latch and SAE driver) is drawn in Magic under
+the kit's ordinary logic rules, is DRC clean, matches its schematic in LVS
+(87 devices, 10 ports), and covers 2099.3 um2 (``signoff run
+signoff/lr_timing_core.toml`` on commit ebd827b). The rest of the
 macro is not drawn. It is shown below (``make picture``).
 
 .. image:: lr_timing_core.png

@@ -325,7 +325,10 @@ figures come from its synthesis and stock-flow runs.
        about 1.45 mV/ps, so a 200 mV split needs about 140 ps of open
        wordline, which is less than the chain alone.
      - None within this circuit. A larger skew would move the first pass
-       up only by raising the split further. ``cal_code``,
+       up only by raising the split further. A replica row that rises ahead
+       of the array wordline by the close chain's delay would take the chain
+       out of the open time, but the plan has RWL start with the wordline,
+       so it is not built. ``cal_code``,
        ``bitline_split_window`` and ``read_energy`` rest on the close chain
        and are listed with it in ``signoff/pending``.
    * - The smallest code step fell to 1.64 % at tt (code 0 to 1, ``timing_core``
