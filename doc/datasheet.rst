@@ -560,13 +560,60 @@ hold a far shorter timer than any draw gave.
 8. Replica timer
 ================
 
-The delay from RWL to SAE over the RM code, at three corners, is shown
-below (``timing_core`` bench, extracted core, whole CI run of commit
-38eaf9e, whose figures the run of commit 87543a1 repeats). Code 15 is 5.45 times code 0 at the least (ff), and the smallest
-step between adjacent codes is 2.76 % (tt). The replica bitline's fall
-takes 56 to 57 % of RWL to SAE at code 7, against the 66.7 % that the
-specification sets, because the trip gate and the SAE buffers take 146.5 ps
-at tt against 80 ps. Both rows stand open in ``signoff/pending``.
+The replica timer's figures at code 7, and its range over the codes, are
+listed below (``timing_core`` bench, extracted core, whole CI run of commit
+e8f887a). The delay runs from RWL at half-rail to the wordline below
+half-rail, the trip from RBL's crossing of the trip gate's switching point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 15 15 15 15 16
+
+   * - Corner
+     - Code 0 (ps)
+     - Code 15 (ps)
+     - Trip to wordline (ps)
+     - RBL share (%)
+     - Smallest step (%)
+   * - tt, 1.2 V, 27 C
+     - 426
+     - 2084
+     - 272
+     - 48.6
+     - 2.13
+   * - ss, 1.08 V, -40 C
+     - 692
+     - 3927
+     - 482
+     - 44.7
+     - 2.12
+   * - ff, 1.32 V, 105 C
+     - 287
+     - 1352
+     - 187
+     - 47.7
+     - 2.25
+   * - sf, 1.08 V, -40 C
+     - 571
+     - 3076
+     - 371
+     - 48.5
+     - 2.24
+   * - fs, 1.08 V, 105 C
+     - 513
+     - 2536
+     - 345
+     - 46.2
+     - 2.21
+
+Code 15 is 4.7 to 5.7 times code 0, and every code step adds at least 2.1 %.
+The close from the trip takes 272 ps at tt against the 60 ps of its row,
+and SAE rises within 5 ps of it, so the replica's fall is under half
+of RWL to the wordline's reset. The close is four stages (trip gate, read
+close, row select, wordline driver) into fan-outs of five and four, and a
+fan-out-of-four inverter takes 85 ps in this process at tt. These rows stand
+open in ``signoff/pending``. The figure below is from the earlier circuit
+(commit 38eaf9e), in which SAE ended the timer, and was not redrawn.
 
 .. image:: lucidread_timer.png
 

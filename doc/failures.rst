@@ -327,7 +327,7 @@ figures come from its synthesis and stock-flow runs.
      - None within this circuit. A larger skew would move the first pass
        up only by raising the split further. A replica row that rises ahead
        of the array wordline by the close chain's delay would take the chain
-       out of the open time, but the plan has RWL start with the wordline,
+       out of the open time, but the design has RWL start with the wordline,
        so it is not built. ``cal_code``,
        ``bitline_split_window`` and ``read_energy`` rest on the close chain
        and are listed with it in ``signoff/pending``.

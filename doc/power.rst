@@ -101,7 +101,7 @@ The read energy misses its limit by 0.38 pJ. The row closes from the
 replica's trip, but the close takes 272 ps at tt on the extracted core (four
 stages into fan-outs of five and four), so code 0 already leaves the array
 bitlines far above the canary's need. Calibration therefore holds code 1,
-and the split at tt is 640 mV where 150 to 300 mV was planned. The
+and the split at tt is 640 mV against the 300 mV of the split window row. The
 unselected columns swing with it, which keeps the array line 0.2 pJ over
 its budget. RBL still runs to within about 0.1 V of ground at code 7, since
 RWL closes only with the row. The decoder's share rose from 0.29 to

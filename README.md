@@ -1,6 +1,6 @@
 # lucidread
 
-lucidread is a 256-bit synchronous single-port SRAM hard macro for IHP SG13G2, built on sg13_lv MOS only. It holds 16 rows by 16 columns behind a 4:1 column mux, so it stores 64 words of 4 bits, and runs from 1.08 to 1.32 V and -40 to 105 C with a 100 MHz clock. The sense enable (SAE) of every read comes from a replica bitline whose pull-down strength is set by a 4-bit code RM. At start-up a calibration FSM writes a 0 into a deliberately weakened canary column, steps RM upward from 0 until the canary reads correctly twice, adds one guard code and holds the result until reset.
+lucidread is a 256-bit synchronous single-port SRAM hard macro for IHP SG13G2, built on sg13_lv MOS only. It holds 16 rows by 16 columns behind a 4:1 column mux, so it stores 64 words of 4 bits, and runs from 1.08 to 1.32 V and -40 to 105 C with a 100 MHz clock. Every read is timed by a replica bitline whose pull-down strength is set by a 4-bit code RM: its trip sets a latch that closes the selected row and fires the sense enable (SAE). At start-up a calibration FSM writes a 0 into a deliberately weakened canary column, steps RM upward from 0 until the canary reads correctly twice, adds one guard code and holds the result until reset.
 
 ## 1. Block diagram
 
@@ -20,14 +20,14 @@ The diagram below shows the signal flow of one access.
  | lr_row_  | |  | 16 columns: lr_precharge, 16 x lr_bitcell,      |
  | decoder  |-+->| lr_colmux (4:1) -> 4 x (lr_write_driver,        |--> Q[3:0]
  | WLEN rail|    |  lr_sense_amp, lr_dout_latch)                   |
- | WL reset |    | canary column: cells with two pass gates in     |
- | by SAE   |    | series, skewed amplifier, own latch ------------|--> CANARY_Q
- +----------+    +------------------------^------------------------+
-     RWL                                  | SAE
- +----v-------------------------------+   |
+ | row close|    | canary column: cells with two pass gates in     |
+ | by TRIP  |    | series, skewed amplifier, own latch ------------|--> CANARY_Q
+ +--^-------+    +------------------------^------------------------+
+    | RWL, TRIP                           | SAE
+ +--v---------------------------------+   |
  | lr_timing_core (drawn): replica    |---+
- | column, RM pull-down bank, SAE     |
- | driver                             |
+ | column, RM pull-down bank, trip    |
+ | latch, SAE driver                  |
  +------------------------------------+
 ```
 
