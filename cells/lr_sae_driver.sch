@@ -10,8 +10,8 @@ C {ipin.sym} -500 -170 0 0 {name=p1 lab=TRIP}
 C {opin.sym} -500 -140 0 0 {name=p2 lab=SAE}
 C {iopin.sym} -500 -110 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -500 -80 0 0 {name=p4 lab=VSS}
-T {SAE_N rises only as the latch clears; 1 um lifts the 16 um stack gate in time for a write on the next edge at ss, 105 C} 60 -10 0 0 0.2 0.2 {}
-C {lr_pfet.sym} 0 10 0 0 {name=MP1 w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+T {SAE_N rises only as the latch clears; 2 um lifts the 16 um stack gate in time for a write on the next edge at ss, 105 C} 60 -10 0 0 0.2 0.2 {}
+C {lr_pfet.sym} 0 10 0 0 {name=MP1 w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 40 0 0 {name=l1 lab=SAE_N}
 C {lab_pin.sym} -20 10 0 0 {name=l2 lab=TRIP}
 C {lab_pin.sym} 20 -20 0 0 {name=l3 lab=VDD}
@@ -33,8 +33,8 @@ C {lab_pin.sym} 720 200 0 0 {name=l13 lab=SAE}
 C {lab_pin.sym} 680 170 0 0 {name=l14 lab=SAE_N}
 C {lab_pin.sym} 720 140 0 0 {name=l15 lab=SAE_M}
 C {lab_pin.sym} 720 170 0 0 {name=l16 lab=VDD}
-T {SAE fall ends before the next edge} 60 310 0 0 0.2 0.2 {}
-C {lr_nfet.sym} 0 330 0 0 {name=MN2 w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_nmos spiceprefix=X}
+T {SAE fall, done well before the next edge} 60 310 0 0 0.2 0.2 {}
+C {lr_nfet.sym} 0 330 0 0 {name=MN2 w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 300 0 0 {name=l17 lab=SAE}
 C {lab_pin.sym} -20 330 0 0 {name=l18 lab=SAE_N}
 C {lab_pin.sym} 20 360 0 0 {name=l19 lab=VSS}
