@@ -562,7 +562,7 @@ hold a far shorter timer than any draw gave.
 
 The replica timer's figures at code 7, and its range over the codes, are
 listed below (``timing_core`` bench, extracted core, whole CI run of commit
-e8f887a). The delay runs from RWL at half-rail to the wordline below
+9d99caf). The delay runs from RWL at half-rail to the wordline below
 half-rail, the trip from RBL's crossing of the trip gate's switching point.
 
 .. list-table::
@@ -576,40 +576,40 @@ half-rail, the trip from RBL's crossing of the trip gate's switching point.
      - RBL share (%)
      - Smallest step (%)
    * - tt, 1.2 V, 27 C
-     - 426
-     - 2084
-     - 272
-     - 48.6
-     - 2.13
+     - 449
+     - 2228
+     - 281
+     - 49.8
+     - 2.19
    * - ss, 1.08 V, -40 C
-     - 692
-     - 3927
-     - 482
-     - 44.7
-     - 2.12
+     - 781
+     - 4524
+     - 495
+     - 50.8
+     - 2.48
    * - ff, 1.32 V, 105 C
-     - 287
-     - 1352
-     - 187
-     - 47.7
-     - 2.25
+     - 298
+     - 1434
+     - 193
+     - 48.3
+     - 2.30
    * - sf, 1.08 V, -40 C
-     - 571
-     - 3076
-     - 371
-     - 48.5
-     - 2.24
+     - 595
+     - 3292
+     - 383
+     - 49.5
+     - 2.39
    * - fs, 1.08 V, 105 C
-     - 513
-     - 2536
-     - 345
-     - 46.2
-     - 2.21
+     - 564
+     - 2829
+     - 356
+     - 49.7
+     - 2.31
 
-Code 15 is 4.7 to 5.7 times code 0, and every code step adds at least 2.1 %.
-The close from the trip takes 272 ps at tt against the 60 ps of its row,
-and SAE rises within 5 ps of it, so the replica's fall is under half
-of RWL to the wordline's reset. The close is four stages (trip gate, read
+Code 15 is 4.8 to 5.8 times code 0, and every code step adds at least 2.1 %.
+The close from the trip takes 281 ps at tt against the 60 ps of its row,
+and SAE rises within 15 ps of it, so the replica's fall is about half of
+RWL to the wordline's reset. The close is four stages (trip gate, read
 close, row select, wordline driver) into fan-outs of five and four, and a
 fan-out-of-four inverter takes 85 ps in this process at tt. These rows stand
 open in ``signoff/pending``. The figure below is from the earlier circuit

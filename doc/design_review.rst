@@ -249,7 +249,7 @@ figure stands in ``signoff/pending``.
        reset.
      - A trip latch with two branches: the read close at the four row
        selects and the dummy select, and a separate SAE chain into the five
-       amplifiers. The close takes 233 ps at tt on the schematic and 272 ps
+       amplifiers. The close takes 233 ps at tt on the schematic and 281 ps
        on the extracted core, against the 60 ps asked, because it is four stages into fan-outs of five and
        four in a kit whose fan-out-of-four inverter takes 85 ps
        (``doc/failures.rst``).

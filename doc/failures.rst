@@ -378,3 +378,18 @@ figures come from its synthesis and stock-flow runs.
      - The buses are 1 um apart, each enable climbs to its bus beside its
        inverter, and each bus ends at its last unit. The enables carry 2.3
        to 5.1 fF of wire and settle in 376 ps at tt (commit 10eb484).
+   * - At ss, 1.08 V, 105 C the macro bench read back 20 wrong bits of 64,
+       all four bits of reads 1, 3, 5, 7 and 15, each reading the opposite
+       of what was written (the CI run of commit e8f887a, stopped once
+       this was seen; calibrated code 1).
+     - SAE is held by the trip latch until precharge has lifted RBL past
+       the trip point, and a write ends four delay cells after SAE. With
+       a 0.8 um replica precharge and a 0.3 um SAE_N pull-up, SAE fell
+       2.6 ns after precharge began, 9.1 ns after the clock edge of a
+       write at code 0 (``access_end`` at ss, 1.08 V, 105 C, run by hand
+       with a 14 ns clock). A write on the next edge could then find SAE
+       still high and end at once.
+     - A 4 um replica precharge, a 2 um SAE_N pull-up and a 1.5 um SAE
+       pull-down. SAE now falls 1.1 ns after precharge begins, 7.6 ns
+       after the edge of that write (same bench and corner).
+
