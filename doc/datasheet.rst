@@ -242,7 +242,7 @@ after (setup) or before (hold) the CLK edge.
      - ss, 1.08 V, -40 C
    * - Access, CLK to Q
      -
-     - 2.59 ns
+     - 2.92 ns
      - ss, 1.08 V, 105 C (section 5)
    * - RST_N low
      - 1.18 ns
@@ -255,7 +255,11 @@ after (setup) or before (hold) the CLK edge.
        when no code passes
 
 The figures at each corner are listed below (interface bench, schematic,
-whole CI run of commit 87543a1).
+whole CI run of commit 87543a1, before the trip latch). The setup, hold and
+reset figures above come from the same run. The whole CI run of commit
+9d99caf met both interface rows again (every search found its edge, and the
+largest hold time at ff, 1.32 V, 105 C is within 0.1 ns), and its figures
+were not copied here.
 
 .. list-table::
    :header-rows: 1
@@ -335,8 +339,8 @@ lasts one clock cycle restarts calibration with margin at every corner.
 
 The characteristics at the five sign-off corners and at the slowest point
 (ss, 1.08 V, 105 C) are listed below. They come from the macro testbench
-(``benches/macro.sp``) of the whole CI run of commit 87543a1 (schematic,
-extracted core), which gave the same figures as the run of commit 38eaf9e. The bench calibrates,
+(``benches/macro.sp``) of the whole CI run of commit 9d99caf (schematic,
+extracted core). The bench calibrates,
 writes checkerboard and its inverse to eight words covering every row group
 and column select, reads each back, and then stops the clock for the standby
 window. The split is the smallest bitline split at SAE over the reads, the
@@ -356,47 +360,47 @@ and the standby current that of the whole macro with CLK stopped and CE low.
      - Read energy (pJ)
      - Standby (uA)
    * - tt, 1.2 V, 27 C
-     - 7
-     - 472.5
-     - 326.0
-     - 1.614
-     - 1.513
-     - 0.049
+     - 1
+     - 656.2
+     - 468.5
+     - 1.790
+     - 1.602
+     - 0.047
    * - ss, 1.08 V, -40 C
-     - 3
-     - 385.3
-     - 258.7
-     - 2.440
-     - 1.195
-     - 0.017
+     - 1
+     - 693.8
+     - 395.7
+     - 2.860
+     - 1.297
+     - 0.021
    * - ff, 1.32 V, 105 C
-     - 9
-     - 508.6
-     - 367.8
-     - 1.210
-     - 1.925
-     - 1.291
+     - 1
+     - 579.6
+     - 476.6
+     - 1.297
+     - 1.996
+     - 1.142
    * - sf, 1.08 V, -40 C
-     - 4
-     - 360.6
-     - 266.7
-     - 1.959
-     - 1.200
-     - 0.028
+     - 1
+     - 577.5
+     - 404.6
+     - 2.244
+     - 1.285
+     - 0.030
    * - fs, 1.08 V, 105 C
-     - 8
-     - 469.9
-     - 305.1
-     - 2.103
-     - 1.237
-     - 0.370
+     - 1
+     - 617.7
+     - 442.9
+     - 2.327
+     - 1.311
+     - 0.351
    * - ss, 1.08 V, 105 C
-     - 6
-     - 410.3
-     - 284.3
-     - 2.591
-     - 1.221
-     - 0.066
+     - 1
+     - 599.2
+     - 409.0
+     - 2.917
+     - 1.298
+     - 0.065
 
 Every corner read back with 0 bit errors, CAL_FAIL stayed low, and no cell
 was undecided in the standby window. The limits of the specification are
@@ -404,11 +408,11 @@ was undecided in the standby window. The limits of the specification are
 at ff, 1.32 V, 105 C, and 1.2 pJ of read energy at tt. Two of them are
 missed:
 
-* The read energy at tt is 1.51 pJ against 1.2 pJ. The canary chain holds
-  the array split near 470 mV at tt, and the replica bitline runs to ground
-  on every read.
-* The standby current at ff, 1.32 V, 105 C is 1.29 uA against 1 uA. The
-  cells take about 0.70 uA of it.
+* The read energy at tt is 1.60 pJ against 1.2 pJ. The row closes from
+  the replica's trip, but 281 ps after it, so calibration holds code 1 and
+  the array split stays near 650 mV at tt.
+* The standby current at ff, 1.32 V, 105 C is 1.14 uA against 1 uA. The
+  cells take most of it.
 
 Both stand as open rows in ``signoff/pending``, with three recorded
 attempts each in ``doc/failures.rst`` and a breakdown by block in
@@ -417,65 +421,34 @@ attempts each in ``doc/failures.rst`` and a breakdown by block in
 6. Calibration
 ==============
 
-The held code at each sign-off corner is listed below, from the macro
-testbench (whole CI run of commit 87543a1, schematic, extracted core) and
-from the timed model on the block runs of that corner (``make
-record-codes``, ``doc/records/codes.txt``).
+The macro testbench holds code 1 at every sign-off corner and at ss,
+1.08 V, 105 C (whole CI run of commit 9d99caf, schematic, extracted core):
+the canary reads correctly at code 0, so the search passes through no
+failing code. The row closes from the replica's trip, but the close takes
+281 ps at tt, and with the bitlines falling at about 1.45 mV/ps that alone
+leaves more split than the canary needs. The held code therefore lies
+under the 3 to 13 of its row, and the split at 578 to 694 mV over the
+corners lies above the 300 mV of its window row. Both rows stand open in
+``signoff/pending``.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
+The canary amplifier has its own offset row: over 30 fixed-seed samples at
+tt its input offset has a sigma under 6.7 mV, and the mean, 95 to 117 mV
+over the samples, is the skew that the canary must overcome. The rule for
+the skew is s at least o + 120 mV x (r k) at its largest / 0.9, about
+84 mV with o at 20 mV.
 
-   * - Corner
-     - Macro, held code
-     - Model, first pass
-     - Model, held code
-   * - tt, 1.2 V, 27 C
-     - 7
-     - 6
-     - 7
-   * - ss, 1.08 V, -40 C
-     - 3
-     - 3
-     - 4
-   * - ff, 1.32 V, 105 C
-     - 9
-     - 8
-     - 9
-   * - sf, 1.08 V, -40 C
-     - 4
-     - 4
-     - 5
-   * - fs, 1.08 V, 105 C
-     - 8
-     - 7
-     - 8
-   * - ss, 1.08 V, 105 C
-     - 6
-     - 6
-     - 7
-
-The model agrees with the macro at tt, ff and fs and holds one code more
-at the three slow points. Its bitline split lies about 3 % under that of
-its own chain run at the same code, because the chain run's wordline rises
-slightly ahead of RWL, and that is enough to move a pass by one code.
-
-The record over every process corner, supply (1.08, 1.2 and 1.32 V) and
-temperature (-40, 27 and 105 C) holds codes 4 to 9 at all 45 points, with
-CAL_FAIL low at each. The code rises with temperature by two to three
-codes over -40 to 105 C, and moves by at most one code over supply. The
-access time at the held code over supply is shown below (model).
+The records over every process corner, supply and temperature
+(``make record-codes``, ``doc/records/codes.txt``) and the figure below
+come from commit 87543a1, before the trip latch, when the code lay between
+4 and 9 at all 45 points. They were not rerun for this circuit.
 
 .. image:: lucidread_access.png
 
 With mismatch, the calibration chain bench (canary column, one array
 column and the timing core, 30 fixed-seed samples at tt, schematic,
-extracted core; whole CI run of commit 87543a1) held codes 2 to 9, and the
-least array bitline split at SAE over the samples was 408.3 mV against the
-120 mV limit. The split is three times the limit because the canary chain,
-not the timer, sets it: code 0 already gives about 360 mV at tt, since the
-path from the replica's trip point to SAE takes 147 ps against its 80 ps
-budget.
+extracted core; whole CI run of commit 9d99caf) held code 1 in every
+sample, with an array bitline split at SAE of about 680 mV against the
+120 mV limit.
 
 7. Cell and amplifier margins
 =============================
@@ -703,8 +676,8 @@ pass by two codes.
 The timing core (replica column, RM pull-down bank with its enable
 inverters, RBL precharge, trip latch and SAE driver) is drawn in Magic under
 the kit's ordinary logic rules, is DRC clean, matches its schematic in LVS
-(87 devices, 10 ports), and covers 2099.3 um2 (``signoff run
-signoff/lr_timing_core.toml`` on commit ebd827b). The rest of the
+(87 devices, 10 ports), and covers 2175.6 um2 (whole CI run of commit
+7b6def2). The rest of the
 macro is not drawn. It is shown below (``make picture``).
 
 .. image:: lr_timing_core.png

@@ -51,7 +51,7 @@ The macro's pins are listed below. Every input is sampled on the rising edge of 
 
 ## 3. Results
 
-Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow, and the figures marked as the model's come from the timed real-number model (`model/lucidread_model.sv`) on parameters from block runs. The figures are those of the whole CI run of 2026-12-25 on commit 87543a1 (`bash .ci/run` on a fresh clone, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`). Its macro figures equal those of the earlier run of commit 38eaf9e, since the circuit did not change between them. The records come from the make targets named below, and `doc/datasheet.rst` names the run of every figure it gives. A run's figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
+Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow, and the figures marked as the model's come from the timed real-number model (`model/lucidread_model.sv`) on parameters from block runs. The figures are those of the whole CI run of 2026-12-26 on commit 9d99caf (`bash .ci/run` on a fresh clone, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`); the commit after it changed only `signoff/pending` and the documents. The records come from the make targets named below, and `doc/datasheet.rst` names the run of every figure it gives. A run's figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
 
 The datasheet, `doc/datasheet.rst`, describes the macro for its users: operation, timing parameters, electrical characteristics over the corners, the calibration and its code over supply and temperature, the margins, the model and what is not characterised.
 
@@ -63,14 +63,14 @@ The macro figures at each corner are listed below. The calibrated code is the he
 
 | Corner                   | Code | Split (mV) | Data-line split (mV) | Lowest bitline (mV) | Access (ns) | Read energy (pJ) | Standby (uA) |
 |--------------------------|------|------------|----------------------|---------------------|-------------|------------------|--------------|
-| tt (1.2 V, 27 C)         | 7    | 472.5      | 326.0                | 620                 | 1.614       | 1.513            | 0.049        |
-| ss_cold (1.08 V, -40 C)  | 3    | 385.3      | 258.7                | 603                 | 2.440       | 1.195            | 0.017        |
-| ff_hot (1.32 V, 105 C)   | 9    | 508.6      | 367.8                | 698                 | 1.210       | 1.925            | 1.291        |
-| sf_cold (1.08 V, -40 C)  | 4    | 360.6      | 266.7                | 633                 | 1.959       | 1.200            | 0.028        |
-| fs_hot (1.08 V, 105 C)   | 8    | 469.9      | 305.1                | 517                 | 2.103       | 1.237            | 0.370        |
-| ss, 1.08 V, 105 C        | 6    | 410.3      | 284.3                | 584                 | 2.591       | 1.221            | 0.066        |
+| tt (1.2 V, 27 C)         | 1    | 656.2      | 468.5                | 486                 | 1.790       | 1.602            | 0.047        |
+| ss_cold (1.08 V, -40 C)  | 1    | 693.8      | 395.7                | 353                 | 2.860       | 1.297            | 0.021        |
+| ff_hot (1.32 V, 105 C)   | 1    | 579.6      | 476.6                | 652                 | 1.297       | 1.996            | 1.142        |
+| sf_cold (1.08 V, -40 C)  | 1    | 577.5      | 404.6                | 442                 | 2.244       | 1.285            | 0.030        |
+| fs_hot (1.08 V, 105 C)   | 1    | 617.7      | 442.9                | 412                 | 2.327       | 1.311            | 0.351        |
+| ss, 1.08 V, 105 C        | 1    | 599.2      | 409.0                | 435                 | 2.917       | 1.298            | 0.065        |
 
-At every corner there were 0 bit errors, CAL_FAIL stayed low and no cell was undecided in the standby window. The held code at ss_cold is 3, the least that the `cal_code` row allows. The results against the specification and the project's own rows are listed below.
+At every corner there were 0 bit errors, CAL_FAIL stayed low and no cell was undecided in the standby window. The held code is 1 at every corner: the row closes from the replica's trip, but the close takes 281 ps at tt, so code 0 already leaves far more split than the canary needs and the canary passes at once (`doc/failures.rst`). The results against the specification and the project's own rows are listed below.
 
 | Row                                   | Limit            | Result                      | Status  |
 |---------------------------------------|------------------|-----------------------------|---------|
@@ -105,11 +105,9 @@ At every corner there were 0 bit errors, CAL_FAIL stayed low and no cell was und
 | FSM setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 6.69 and 0.114 ns (routed FSM) | met |
 | FSM detailed-route violations         | 0                | 0 (routed FSM)              | met     |
 
-The model's records, too long for CI, are in `doc/records/`. The calibrated code over the five process corners, three supplies and three temperatures (`make record-codes`) lies between 4 and 9 at all 45 points, with CAL_FAIL low. Over 1000 fixed-seed mismatch draws of cells and amplifiers at tt (`make record-failures`), no read of 128000 failed, which bounds the failure rate at 2.3e-5 per read (95 %, reads taken as independent) and 3.0e-3 per draw. Setup times are at most 0.65 ns and hold times at most 0.14 ns (D, ss_cold) over the corners, and RST_N must stay low for at least 1.18 ns (interface bench, schematic).
+The model's records, too long for CI, are in `doc/records/`. They were made on commit 87543a1, before the trip latch, and have not been rerun for this circuit: the calibrated code over the five process corners, three supplies and three temperatures (`make record-codes`) lay between 4 and 9 at all 45 points, and over 1000 fixed-seed mismatch draws at tt (`make record-failures`) no read of 128000 failed. The interface bench gives setup times of at most 0.65 ns, hold times of at most 0.14 ns and a shortest RST_N low time of 1.18 ns in that run; this run gave 0 interface errors and a largest hold time at ff_hot within its 0.1 ns row.
 
-The bitline split is three to four times its limit. It is set by the canary chain, not by the timer: code 0 already gives about 360 mV at tt, because the chain from the trip point to SAE takes 147 ps against its 80 ps budget. Read energy and standby current are broken down by block in `doc/power.rst`, and every design failure met, with its cause and fix or its recorded attempts, is in `doc/failures.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
-
-That whole CI run (8 cores, empty HOME, beside the shared documents, with no other simulation on the machine) took 2364 s of wall time (about 39 minutes) and about 268 CPU-minutes, of which `signoff run` took 2357 s and 16041 CPU-seconds (267 CPU-minutes): 637 on the drawn core's configuration and 15403 on the macro's. It ended `SIGNOFF PASS` for `lr_timing_core` and `SIGNOFF OPEN` for `lucidread` (34 of 38 rows met, both planted faults of the macro's configuration caught), with the lock compared and passed and every failing item in `signoff/pending`. The six macro runs took 1577 to 1658 s each, about 161 CPU-minutes together, the `interface` bench 419 to 482 s a corner, about 38 CPU-minutes over its five corners, and the `model` bench 327 CPU-seconds at tt (wall time of each single-threaded run, from its run folder). CI therefore misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`. Three commits came after that run. They fold repeated code in the model's parameter reader, in `scripts/records.py` and in `scripts/plots.py`, and update the documents. No circuit, bench or limit changed.
+The timing core now closes the row from a trip latch, and its idle leakage at ff_hot fell from 0.221 to 0.058 uA (`make power` on commit ebd827b). The close is four stages (trip gate, read close, row select and wordline driver) into fan-outs of five and four. It takes 281 ps at tt on the extracted core, against the 60 ps of its row, and a fan-out-of-four inverter takes 85 ps in this process at tt, so the row stands open after three recorded attempts. Because the bitlines fall at about 1.45 mV/ps, the chain alone leaves 580 to 690 mV of split, calibration holds code 1 at every corner, and `cal_code`, `bitline_split_window`, `read_energy` and the RBL share follow it into `signoff/pending`. Read energy and standby current are broken down by block in `doc/power.rst`, and every design failure met, with its cause and fix or its recorded attempts, is in `doc/failures.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## 4. Building and testing
 
