@@ -432,8 +432,9 @@ corners lies above the 300 mV of its window row. Both rows stand open in
 ``signoff/pending``.
 
 The canary amplifier has its own offset row: over 30 fixed-seed samples at
-tt its input offset has a sigma under 6.7 mV, and the mean, 95 to 117 mV
-over the samples, is the skew that the canary must overcome. The rule for
+tt its input offset has a sigma of 5.5 mV against 6.7 mV, and its mean,
+105.9 mV, is the skew that the canary must overcome (``canary_offset``
+bench, whole CI run of commit 7b6def2). The rule for
 the skew is s at least o + 120 mV x (r k) at its largest / 0.9, about
 84 mV with o at 20 mV.
 
@@ -446,8 +447,8 @@ come from commit 87543a1, before the trip latch, when the code lay between
 
 With mismatch, the calibration chain bench (canary column, one array
 column and the timing core, 30 fixed-seed samples at tt, schematic,
-extracted core; whole CI run of commit 9d99caf) held code 1 in every
-sample, with an array bitline split at SAE of about 680 mV against the
+extracted core; whole CI run of commit 7b6def2) held code 1 in every
+sample, with an array bitline split at SAE of 662 to 779 mV against the
 120 mV limit.
 
 7. Cell and amplifier margins
@@ -655,15 +656,15 @@ models and the cells' netlists (schematic, extracted core).
 
 The model is compared with a short transistor read path in the same run:
 control, decoder, timing core and array without the FSM, with RM from a
-bench source at the code that the model picked, a write and two reads. At tt the model gives 1.603 ns from CLK to Q at
-code 7 and the transistor read path 1.606 ns, an error of 0.20 % against
-the 10 % limit (``model`` bench, whole CI run of commit 87543a1,
-schematic, extracted core). Its pieces agree within 5 ps: CLK to
-RWL 0.966 ns, RWL to SAE 0.341 ns, SAE to Q 0.296 ns in the model against
-0.966, 0.340 and 0.300 ns in the transistor path. The agreement is close
+bench source at the code that the model picked, a write and two reads. At tt the model gives 1.791 ns from CLK to Q at
+code 1 and the transistor read path 1.779 ns, an error of 0.69 % against
+the 10 % limit (``model`` bench, whole CI run of commit 7b6def2,
+schematic, extracted core). Its pieces agree within 7 ps: CLK to
+RWL 0.987 ns, RWL to SAE 0.478 ns, SAE to Q 0.325 ns in the model against
+0.987, 0.471 and 0.321 ns in the transistor path. The agreement is close
 because the model adds the same three pieces that the transistor path
 runs through, each measured in a block run with its real loads. The
-largest part of the residual, 4 ps, is in SAE to Q.
+largest part of the residual, 7 ps, is in RWL to SAE.
 
 The per-code data-line share and canary ratio matter. The share rises from
 0.68 to 1.0 over the codes at tt, and the canary's data-line split grows by

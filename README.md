@@ -70,44 +70,60 @@ The macro figures at each corner are listed below. The calibrated code is the he
 | fs_hot (1.08 V, 105 C)   | 1    | 617.7      | 442.9                | 412                 | 2.327       | 1.311            | 0.351        |
 | ss, 1.08 V, 105 C        | 1    | 599.2      | 409.0                | 435                 | 2.917       | 1.298            | 0.065        |
 
-At every corner there were 0 bit errors, CAL_FAIL stayed low and no cell was undecided in the standby window. The held code is 1 at every corner: the row closes from the replica's trip, but the close takes 281 ps at tt, so code 0 already leaves far more split than the canary needs and the canary passes at once (`doc/failures.rst`). The results against the specification and the project's own rows are listed below.
+At every corner there were 0 bit errors, CAL_FAIL stayed low and no cell was undecided in the standby window. The held code is 1 at every corner: the row closes from the replica's trip, but the close takes 281 ps at tt, so code 0 already leaves far more split than the canary needs and the canary passes at once (`doc/failures.rst`). The results against the specification and the project's own rows are listed below, as `signoff run` printed them in the CI run of commit 7b6def2 (the same circuit as 9d99caf, with the same figures).
 
-| Row                                   | Limit            | Result                      | Status  |
-|---------------------------------------|------------------|-----------------------------|---------|
-| Bit errors, tt and every corner (`function_tt`, `function`) | 0 | 0                | met     |
-| CAL_FAIL, every corner (`calibration`) | 0               | 0                           | met     |
-| Bitline split at SAE (`bitline_split`) | at least 120 mV | 360.6 mV at sf_cold                     | met     |
-| Clock to Q, extracted core (`access_time`) | at most 4.5 ns | 2.44 ns at ss_cold, 2.59 ns at ss, 1.08 V, 105 C | met |
-| Clock to Q, stretch                   | at most 3 ns     | 2.44 ns at ss_cold                   | met (stretch) |
-| Standby current, ff_hot (`standby_leakage`) | at most 1 uA | 1.29 uA                | pending |
-| Read energy, tt (`read_energy`)       | at most 1.2 pJ   | 1.51 pJ                    | pending |
-| Calibrated code (`cal_code`, project) | 3 to 13          | 3 to 9                     | met     |
-| Calibration chain, 30 samples at tt (`cal_chain_split`, project) | at least 120 mV each | 408.3 mV at the least (held codes 2 to 9) | met |
-| Timing core, smallest code step (`timing_core_step`) | at least 2 % | 2.76 % at tt       | met     |
-| Timing core, code 15 over code 0 (`timing_core_range`) | at least 3 | 5.45 at ff_hot    | met     |
-| Timing core, RBL share of RWL to SAE at code 7 | at least 66.7 % | 56.3 to 57.3 %           | pending |
-| Timing core, trip to SAE at tt        | at most 80 ps    | 146.5 ps                      | pending |
-| Canary read-current ratio in its column (`canary_ratio`) | 0.5 to 0.65 | 0.52 to 0.55 | met |
-| Canary latch holds to the next edge (`canary_latch_hold`) | 0 changes | 0            | met     |
-| FSM domain: held code, rail off, outputs defined and at their levels (`fsm_*`) | 0, 0.1 V, 0, 0 | 0, 1.6 mV at most, 0, 0 | met |
-| FSM outputs defined at ff, 1.08 V, 105 C (`fsm_outputs_ff_low_hot`, from the crossings) | 0 | 0 | met |
-| Own rule script on the drawn core (`lub_violations`, `wide_space_violations`) | 0 | 0, 0 | met |
-| Drawn core: DRC, LVS, `timing_core_step` at tt, ss_cold, ff_hot (`signoff/lr_timing_core.toml`) | clean, match, 2 % | clean, match, met | met |
-| Read SNM, mean - 4 sigma, 200 samples | at least 50 mV (stretch 70 mV) | 101.8 mV (mean 146.4, sigma 11.15) | met, stretch met |
-| Write margin, mean - 4 sigma, 200 samples | at least 80 mV | 306.1 mV (mean 400.4, sigma 23.57) | met |
-| Canary write margin, sf_cold (project) | at least 80 mV  | 319.6 mV                    | met     |
-| Sense offset, mean - 3 sigma and mean + 3 sigma, 30 samples (project) | -40 to 40 mV | -35.2 and 29.2 mV | met |
-| Model access time against the transistor read path at tt (`model_agreement`) | at most 10 % | 0.20 % (1.603 ns model, 1.606 ns transistors, code 7) | met |
-| Interface bench: every setup, hold and reset search found its edge (`interface_checks`, project) | 0 errors | 0 at every corner | met |
-| Largest input hold time at ff_hot (`input_hold_fast`, project) | at most 0.1 ns | 0.053 ns (D) | met |
-| FSM bench around the model (`fsm_bench`) | 0 failures    | 0 of 334 checks (Icarus, RTL in the model) | met |
-| FSM reset test in Icarus (`fsm_reset`) | 0 unknown outputs | 0 (RTL and gate netlist)  | met     |
-| FSM setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 6.69 and 0.114 ns (routed FSM) | met |
-| FSM detailed-route violations         | 0                | 0 (routed FSM)              | met     |
+| Row | Result of the run (limit) | Status |
+|-----|---------------------------|--------|
+| `function_tt` | 0 (at most 0) at tt | met |
+| `function` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `calibration` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `bitline_split` | 577.472 mV (at least 120) at sf_cold; 5 values from 577.47 to 693.77 | met |
+| `access_time` | 2.85979 ns (at most 4.5) at ss_cold; 5 values from 1.2968 to 2.8598 | met |
+| `standby_leakage` | 1.14233 uA (at most 1) at ff_hot | pending |
+| `read_energy` | 1.60156 pJ (at most 1.2) at tt | pending |
+| `read_snm_mean` | 146.3967 mV (at least 50) at tt temp=105 vdd=1.08, mean of 200 samples | met |
+| `write_margin_mean` | 400.4115 mV (at least 80) at tt temp=-40 vdd=1.08, mean of 200 samples | met |
+| `model_agreement` | 0.69463 % (at most 10) at tt | met |
+| `fsm_bench` | 0 (at most 0) at tt | met |
+| `fsm_reset` | 0 (at most 0) at tt | met |
+| `fsm_setup_slack` | 6.6859 ns (at least 0) at tt | met |
+| `fsm_hold_slack` | 0.1143 ns (at least 0) at tt | met |
+| `fsm_route` | 0 (at most 0) at tt | met |
+| `undecided_cells` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `bitline_split_window` | 693.77 mV (at most 300) at ss_cold; 5 values from 577.47 to 693.77, 5 outside | pending |
+| `cal_code` | 1 (at least 3, at most 13) at tt; 5 values from 1 to 1, 5 outside | pending |
+| `function_slow_hot` | 0 (at most 0) at ss_cold temp=105 | met |
+| `access_time_slow_hot` | 2.91707 ns (at most 4.5) at ss_cold temp=105 | met |
+| `bitline_split_slow_hot` | 599.189 mV (at least 120) at ss_cold temp=105 | met |
+| `canary_write` | 319.61 mV (at least 80) at sf_cold | met |
+| `sense_offset` | -35.22407 mV (at least -40, at most 40) at tt, 3sigma of 30 samples; 2 values from -35.224 to 29.195 | met |
+| `canary_offset` | 5.506996 mV (at most 6.7) at tt, sigma of 30 samples | met |
+| `canary_skew` | 105.9046 mV (at least 84) at tt, mean of 30 samples | met |
+| `timing_core_range` | 4.814425 (at least 3) at ff_hot; 5 values from 4.8144 to 5.7934 | met |
+| `timing_core_step` | 2.189163 % (at least 2) at tt; 5 values from 2.1892 to 2.4752 | met |
+| `timing_core_rbl_share` | 48.26357 % (at least 66.7) at ff_hot; 5 values from 48.264 to 50.75, 5 outside | pending |
+| `timing_core_trip_to_sae` | 287.51 ps (at most 80) at tt | pending |
+| `timing_core_trip_to_wl` | 280.96 ps (at most 60) at tt | pending |
+| `timing_core_reopen` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `precharge_overlap` | 0 ps (at most 0) at tt; 5 values from 0 to 0 | met |
+| `canary_ratio` | 0.7359551 (at least 0.5, at most 0.65) at ss_cold; 5 values from 0.61092 to 0.73596, 3 outside | pending |
+| `canary_latch_hold` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `cal_chain_split` | 662.018 mV (at least 120) at tt sample 28; 30 values from 662.02 to 779.36 | met |
+| `fsm_code_held` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `fsm_rail_off` | 0.00158332 V (at most 0.1) at ff_hot; 5 values from 0.0008365 to 0.0015833 | met |
+| `fsm_outputs_defined` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `fsm_outputs_levels` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `fsm_outputs_ff_low_hot` | 0 (at most 0) at ff_hot vdd=1.08 | met |
+| `interface_checks` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `input_hold_fast` | 0.052782 ns (at most 0.1) at ff_hot | met |
+| `lub_violations` | 0 (at most 0) at tt | met |
+| `wide_space_violations` | 0 (at most 0) at tt | met |
 
 The model's records, too long for CI, are in `doc/records/`. They were made on commit 87543a1, before the trip latch, and have not been rerun for this circuit: the calibrated code over the five process corners, three supplies and three temperatures (`make record-codes`) lay between 4 and 9 at all 45 points, and over 1000 fixed-seed mismatch draws at tt (`make record-failures`) no read of 128000 failed. The interface bench gives setup times of at most 0.65 ns, hold times of at most 0.14 ns and a shortest RST_N low time of 1.18 ns in that run; this run gave 0 interface errors and a largest hold time at ff_hot within its 0.1 ns row.
 
 The timing core now closes the row from a trip latch, and its idle leakage at ff_hot fell from 0.221 to 0.058 uA (`make power` on commit ebd827b). The close is four stages (trip gate, read close, row select and wordline driver) into fan-outs of five and four. It takes 281 ps at tt on the extracted core, against the 60 ps of its row, and a fan-out-of-four inverter takes 85 ps in this process at tt, so the row stands open after three recorded attempts. Because the bitlines fall at about 1.45 mV/ps, the chain alone leaves 580 to 690 mV of split, calibration holds code 1 at every corner, and `cal_code`, `bitline_split_window`, `read_energy` and the RBL share follow it into `signoff/pending`. Read energy and standby current are broken down by block in `doc/power.rst`, and every design failure met, with its cause and fix or its recorded attempts, is in `doc/failures.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+
+That whole CI run of commit 7b6def2 (8 cores, empty HOME, beside the shared documents, with no other simulation on the machine) took 45.8 minutes of wall time, of which `signoff run` took 2732 s and 19054 CPU-seconds (318 CPU-minutes): 612 on the drawn core's configuration and 18442 on the macro's. It ended `SIGNOFF PASS` for `lr_timing_core` (both planted faults caught) and `SIGNOFF OPEN` for `lucidread` (both planted faults caught), with the lock compared and passed and every failing item in `signoff/pending`; the FSM testbench passed 57 checks and pytest 146 cases. CI misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`.
 
 ## 4. Building and testing
 
