@@ -62,7 +62,7 @@ xt_cal_we cal_we vddm 0  sg13g2_tielo
 * -----------------------------------------------------------------------------
 xctl  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal cal_ce cal_we sae rwl
 +     ra2 ra3 ra4 ra5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
-+     dq0 dq1 dq2 dq3 wlen pch_n wden wden_c rd vddm 0  lr_control
++     dq0 dq1 dq2 dq3 wlen pch_n wden wden_c rd foot_en vddm 0  lr_control
 xdec  ra2 ra3 ra4 ra5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
 +     wl10 wl11 wl12 wl13 wl14 wl15 rwl vddm 0  lr_row_decoder
 xtc   rwl rm0 rm1 rm2 rm3 pch_n sae trip vddm 0  lr_timing_core
@@ -72,40 +72,40 @@ xtc   rwl rm0 rm1 rm2 rm3 pch_n sae trip vddm 0  lr_timing_core
 * -----------------------------------------------------------------------------
 * Rows 0 and 4 carry their 16 cells and the canary cell on bitlines held at
 * VDD, so the wordlines see their real gate and wire load
-xr0c0  vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c1  vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c2  vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c3  vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c4  vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c5  vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c6  vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c7  vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c8  vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c9  vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c10 vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c11 vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c12 vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c13 vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c14 vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0c15 vdd_bl vdd_bl wl0 vddm 0  lr_bitcell
-xr0k   vdd_bl vdd_bl wl0 vddm 0  lr_canary_cell
-xr4c0  vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c1  vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c2  vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c3  vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c4  vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c5  vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c6  vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c7  vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c8  vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c9  vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c10 vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c11 vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c12 vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c13 vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c14 vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4c15 vdd_bl vdd_bl wl4 vddm 0  lr_bitcell
-xr4k   vdd_bl vdd_bl wl4 vddm 0  lr_canary_cell
+xr0c0  vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c1  vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c2  vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c3  vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c4  vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c5  vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c6  vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c7  vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c8  vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c9  vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c10 vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c11 vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c12 vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c13 vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c14 vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0c15 vdd_bl vdd_bl wl0 vddm 0 0  lr_bitcell
+xr0k   vdd_bl vdd_bl wl0 vddm 0 0  lr_canary_cell
+xr4c0  vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c1  vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c2  vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c3  vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c4  vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c5  vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c6  vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c7  vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c8  vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c9  vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c10 vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c11 vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c12 vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c13 vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c14 vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4c15 vdd_bl vdd_bl wl4 vddm 0 0  lr_bitcell
+xr4k   vdd_bl vdd_bl wl4 vddm 0 0  lr_canary_cell
 
 * PCH_N into 17 bitline precharge cells and five data-line precharges, and
 * its wire across the array

@@ -58,7 +58,7 @@ xdec  a2 a3 a4 a5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 +     wl12 wl13 wl14 wl15 rwl vddm 0  lr_row_decoder
 xtc   rwl rm0 rm1 rm2 rm3 pch_n sae trip vddm 0  lr_timing_core
 xk    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+     pch_n wden_c sae rd canary_q vddm 0  lr_canary_column
++     pch_n wden_c sae rd canary_q vddm 0 0  lr_canary_column
 
 * -----------------------------------------------------------------------------
 *  Selected array column and its data path
@@ -67,7 +67,7 @@ xk    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 * stay on precharged bitlines as in the canary column. Against the whole
 * group the splits differ by under 5 mV at tt, at two thirds of the cost.
 xc0   bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
-+     wl14 wl15 pch_n vddm 0  lr_column
++     wl14 wl15 pch_n vddm 0 0  lr_column
 xmux  bl0 blb0 vddm vddm vddm vddm vddm vddm sel0 0 0 0 sel0_n vddm vddm vddm
 +     dl dlb vddm 0  lr_colmux
 xwd   dl dlb d wden pch_n vddm 0  lr_write_driver
@@ -94,21 +94,21 @@ xsa2   dl2 dlb2 sae so2 sob2 vddm 0  lr_sense_amp
 xcsae  sae 0  cparasitic c=10f
 * Row 0 carries the cells of the other fifteen array columns
 vbl    vdd_bl 0 {vdd}
-xw0   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw1   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw2   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw3   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw4   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw5   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw6   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw7   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw8   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw9   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw10  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw11  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw12  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw13  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw14  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw0   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw1   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw2   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw3   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw4   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw5   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw6   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw7   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw8   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw9   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw10  vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw11  vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw12  vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw13  vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw14  vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
 xcq   q         0  cparasitic c=10f
 xcqk  canary_q  0  cparasitic c=2f
 

@@ -62,9 +62,9 @@ xdec  a2 a3 a4 a5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 xtc   rwl rm0 rm1 rm2 rm3 pch_n sae trip vddm 0  lr_timing_core
 xg    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 +     pch_n sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
-+     d wden sae rd q vddm 0  lr_column_group
++     d wden sae rd q vddm 0 0  lr_column_group
 xk    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+     pch_n wden_c sae rd canary_q vddm 0  lr_canary_column
++     pch_n wden_c sae rd canary_q vddm 0 0  lr_canary_column
 * The other three column groups on SAE, and the SAE wire
 vdlh   dl_src 0 {vdd}
 vdll   dlb_src 0 {vdd-0.1}
@@ -80,18 +80,18 @@ xsa2   dl2 dlb2 sae so2 sob2 vddm 0  lr_sense_amp
 xcsae  sae 0  cparasitic c=10f
 * Row 0 also carries the cells of the other three column groups
 vbl    vdd_bl 0 {vdd}
-xw0    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw1    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw2    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw3    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw4    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw5    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw6    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw7    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw8    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw9    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw10   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw11   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
+xw0    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw1    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw2    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw3    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw4    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw5    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw6    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw7    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw8    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw9    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw10   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw11   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
 xcq    q   0  cparasitic c=10f
 xcqk   canary_q 0  cparasitic c=2f
 

@@ -16,8 +16,8 @@ vwl      wl       0  {vdd}
 varray   bl_array 0  {vdd - 0.1}
 vcanary  bl_canary 0 {vdd - 0.1}
 vblb     blb      0  {vdd}
-xarray   bl_array  blb wl vdd 0  lr_bitcell
-xcanary  bl_canary blb wl vdd 0  lr_canary_cell
+xarray   bl_array  blb wl vdd 0 0  lr_bitcell
+xcanary  bl_canary blb wl vdd 0 0  lr_canary_cell
 
 .nodeset v(xarray.q)=0 v(xarray.qb)={vdd} v(xcanary.q)=0 v(xcanary.qb)={vdd}
 

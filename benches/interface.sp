@@ -155,7 +155,7 @@ xt_trip   trip       vddc 0 sg13g2_tielo
 * -----------------------------------------------------------------------------
 xctl  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal_off cal_ce_off cal_we_off sae rwl
 +     ra2 ra3 ra4 ra5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
-+     dq0 dq1 dq2 dq3 wlen pch_n wden wden_c rd vddc 0  lr_control
++     dq0 dq1 dq2 dq3 wlen pch_n wden wden_c rd foot_en vddc 0  lr_control
 
 * Row address, WLEN, TRIP and RD into the decoder
 xdec  ra2 ra3 ra4 ra5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9

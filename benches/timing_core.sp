@@ -55,23 +55,23 @@ xtc   rwl rm0 rm1 rm2 rm3 pch_n sae trip vdd_core 0  lr_timing_core
 *  Loads
 * -----------------------------------------------------------------------------
 * Row 0 carries its 16 cells and the canary cell, bitlines held at VDD
-xw0    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw1    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw2    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw3    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw4    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw5    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw6    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw7    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw8    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw9    vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw10   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw11   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw12   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw13   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw14   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw15   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xwk    vdd_bl vdd_bl wl0 vdd_bl 0  lr_canary_cell
+xw0    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw1    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw2    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw3    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw4    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw5    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw6    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw7    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw8    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw9    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw10   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw11   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw12   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw13   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw14   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw15   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xwk    vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_canary_cell
 
 * Five amplifiers on SAE, their data lines held near precharge through
 * precharge-sized devices, 100 mV apart so each latch resolves

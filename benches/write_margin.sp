@@ -12,7 +12,7 @@ vsup  vdd  0  {vdd}
 vwl   wl   0  {vdd}
 vblb  blb  0  {vdd}
 vbl   bl   0  {vdd}
-xdut  bl blb wl vdd 0  lr_bitcell
+xdut  bl blb wl vdd 0 0  lr_bitcell
 .nodeset v(xdut.q)={vdd} v(xdut.qb)=0
 
 .control

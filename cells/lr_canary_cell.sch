@@ -12,6 +12,7 @@ C {iopin.sym} -500 -170 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -500 -140 0 0 {name=p3 lab=WL}
 C {iopin.sym} -500 -110 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -500 -80 0 0 {name=p5 lab=VSS}
+C {iopin.sym} -500 -50 0 0 {name=p6 lab=VSSA}
 C {lr_nfet.sym} -300 -60 0 0 {name=MPGL w=0.20u l=0.13u as=0.034p ad=0.068p ps=0.74u pd=1.08u model=sg13_lv_nmos spiceprefix=X}
 T {PG: 2 x 0.20/0.13} -240 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 -90 0 0 {name=l1 lab=BL}
@@ -38,7 +39,7 @@ C {lr_nfet.sym} -100 100 0 0 {name=MPDL w=0.42u l=0.13u as=0.143p ad=0.071p ps=1
 T {PD: 0.42/0.13 lifts the ratio in the column from 0.50 to about 0.53 at ss_cold} -40 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 70 0 0 {name=l17 lab=Q}
 C {lab_pin.sym} -120 100 0 0 {name=l18 lab=QB}
-C {lab_pin.sym} -80 130 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} -80 130 0 0 {name=l19 lab=VSSA}
 C {lab_pin.sym} -80 100 0 0 {name=l20 lab=VSS}
 C {lr_pfet.sym} 200 -220 0 0 {name=MPUR w=0.15u l=0.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X}
 T {PU: as MPUL} 260 -240 0 0 0.2 0.2 {}
@@ -55,7 +56,7 @@ C {lr_nfet.sym} 200 100 0 0 {name=MPDR w=0.42u l=0.13u as=0.143p ad=0.071p ps=1.
 T {PD: as MPDL} 260 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 70 0 0 {name=l29 lab=QB}
 C {lab_pin.sym} 180 100 0 0 {name=l30 lab=Q}
-C {lab_pin.sym} 220 130 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 220 130 0 0 {name=l31 lab=VSSA}
 C {lab_pin.sym} 220 100 0 0 {name=l32 lab=VSS}
 C {lr_nfet.sym} 400 -60 0 0 {name=MPGR w=0.20u l=0.13u as=0.034p ad=0.068p ps=0.74u pd=1.08u model=sg13_lv_nmos spiceprefix=X}
 T {PG: as MPGL} 460 -80 0 0 0.2 0.2 {}

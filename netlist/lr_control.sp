@@ -5,7 +5,7 @@
 .subckt lr_control CLK RST_N CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
 + CAL CAL_CE CAL_WE SAE RWL
 + RA2 RA3 RA4 RA5 SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
-+ DQ0 DQ1 DQ2 DQ3 WLEN PCH_N WDEN WDEN_C RD VDD VSS
++ DQ0 DQ1 DQ2 DQ3 WLEN PCH_N WDEN WDEN_C RD FOOT_EN VDD VSS
 
 * -----------------------------------------------------------------------------
 *  Access request
@@ -50,6 +50,10 @@ xdata_flop0            GCLK_WE      D0           RST_N        DQ0          VDD  
 xdata_flop1            GCLK_WE      D1           RST_N        DQ1          VDD     VSS  lr_dff_r
 xdata_flop2            GCLK_WE      D2           RST_N        DQ2          VDD     VSS  lr_dff_r
 xdata_flop3            GCLK_WE      D3           RST_N        DQ3          VDD     VSS  lr_dff_r
+
+* The array footer follows CE on the free clock, so it stays on across
+* consecutive accesses and turns off at the first edge that samples CE low.
+xfooter_flop           CLK          CE_EFF       RST_N        FOOT_EN      VDD     VSS  lr_dff_r
 
 * -----------------------------------------------------------------------------
 *  Column select

@@ -24,7 +24,7 @@ xcalibration  CLK RST_N CANARY_Q CAL CAL_CE CAL_WE RM0 RM1 RM2 RM3 READY CAL_FAI
 * -----------------------------------------------------------------------------
 xcontrol      CLK RST_N CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CAL CAL_CE CAL_WE SAE RWL
 +             RA2 RA3 RA4 RA5 SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
-+             DQ0 DQ1 DQ2 DQ3 WLEN PCH_N WDEN WDEN_C RD VDD VSS  lr_control
++             DQ0 DQ1 DQ2 DQ3 WLEN PCH_N WDEN WDEN_C RD FOOT_EN VDD VSS  lr_control
 
 * -----------------------------------------------------------------------------
 *  Row decoder and timer
@@ -39,6 +39,6 @@ xtiming       RWL RM0 RM1 RM2 RM3 PCH_N SAE TRIP VDD VSS  lr_timing_core
 * -----------------------------------------------------------------------------
 xarray        WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 +             PCH_N SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
-+             DQ0 DQ1 DQ2 DQ3 WDEN WDEN_C SAE RD Q0 Q1 Q2 Q3 CANARY_Q VDD VSS  lr_array
++             DQ0 DQ1 DQ2 DQ3 WDEN WDEN_C SAE RD Q0 Q1 Q2 Q3 CANARY_Q FOOT_EN VDD VSS  lr_array
 
 .ends lucidread

@@ -41,22 +41,22 @@ xcdlb  dlb  0  cparasitic c=3.5f
 xpre   bl blb pch_n vdd  lr_precharge
 xcbl   bl   0  cparasitic c=7.7f
 xcblb  blb  0  cparasitic c=7.7f
-xk0    bl blb off vdd 0  lr_canary_cell
-xk1    bl blb off vdd 0  lr_canary_cell
-xk2    bl blb off vdd 0  lr_canary_cell
-xk3    bl blb off vdd 0  lr_canary_cell
-xk4    bl blb off vdd 0  lr_canary_cell
-xk5    bl blb off vdd 0  lr_canary_cell
-xk6    bl blb off vdd 0  lr_canary_cell
-xk7    bl blb off vdd 0  lr_canary_cell
-xk8    bl blb off vdd 0  lr_canary_cell
-xk9    bl blb off vdd 0  lr_canary_cell
-xk10   bl blb off vdd 0  lr_canary_cell
-xk11   bl blb off vdd 0  lr_canary_cell
-xk12   bl blb off vdd 0  lr_canary_cell
-xk13   bl blb off vdd 0  lr_canary_cell
-xk14   bl blb off vdd 0  lr_canary_cell
-xk15   bl blb off vdd 0  lr_canary_cell
+xk0    bl blb off vdd 0 0  lr_canary_cell
+xk1    bl blb off vdd 0 0  lr_canary_cell
+xk2    bl blb off vdd 0 0  lr_canary_cell
+xk3    bl blb off vdd 0 0  lr_canary_cell
+xk4    bl blb off vdd 0 0  lr_canary_cell
+xk5    bl blb off vdd 0 0  lr_canary_cell
+xk6    bl blb off vdd 0 0  lr_canary_cell
+xk7    bl blb off vdd 0 0  lr_canary_cell
+xk8    bl blb off vdd 0 0  lr_canary_cell
+xk9    bl blb off vdd 0 0  lr_canary_cell
+xk10   bl blb off vdd 0 0  lr_canary_cell
+xk11   bl blb off vdd 0 0  lr_canary_cell
+xk12   bl blb off vdd 0 0  lr_canary_cell
+xk13   bl blb off vdd 0 0  lr_canary_cell
+xk14   bl blb off vdd 0 0  lr_canary_cell
+xk15   bl blb off vdd 0 0  lr_canary_cell
 
 * Every canary cell holds 1
 .ic v(xk0.q)={vdd} v(xk0.qb)=0 v(xk1.q)={vdd} v(xk1.qb)=0 v(xk2.q)={vdd} v(xk2.qb)=0 v(xk3.q)={vdd} v(xk3.qb)=0

@@ -58,7 +58,7 @@ xb_rm3   rm3     s_rm3   vddb 0  sg13g2_buf_1
 * -----------------------------------------------------------------------------
 xcontrol  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal cal_ce cal_we sae rwl
 +         ra2 ra3 ra4 ra5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
-+         dq0 dq1 dq2 dq3 wlen pch_n wden wden_c rd vddm 0  lr_control
++         dq0 dq1 dq2 dq3 wlen pch_n wden wden_c rd foot_en vddm 0  lr_control
 xdecoder  ra2 ra3 ra4 ra5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
 +         wl10 wl11 wl12 wl13 wl14 wl15 rwl vddm 0  lr_row_decoder
 xtiming   rwl rm0 rm1 rm2 rm3 pch_n sae trip vddm 0  lr_timing_core
@@ -68,40 +68,40 @@ xtiming   rwl rm0 rm1 rm2 rm3 pch_n sae trip vddm 0  lr_timing_core
 * -----------------------------------------------------------------------------
 * The array and canary cells on the two rows read, bitlines held at VDD
 vbl    vdd_bl 0 {vdd}
-xw8_0   vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_1   vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_2   vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_3   vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_4   vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_5   vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_6   vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_7   vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_8   vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_9   vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_10  vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_11  vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_12  vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_13  vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_14  vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_15  vdd_bl vdd_bl wl8 vdd_bl 0  lr_bitcell
-xw8_k   vdd_bl vdd_bl wl8 vdd_bl 0  lr_canary_cell
-xw0_0   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_1   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_2   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_3   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_4   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_5   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_6   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_7   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_8   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_9   vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_10  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_11  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_12  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_13  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_14  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_15  vdd_bl vdd_bl wl0 vdd_bl 0  lr_bitcell
-xw0_k   vdd_bl vdd_bl wl0 vdd_bl 0  lr_canary_cell
+xw8_0   vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_1   vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_2   vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_3   vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_4   vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_5   vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_6   vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_7   vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_8   vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_9   vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_10  vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_11  vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_12  vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_13  vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_14  vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_15  vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_bitcell
+xw8_k   vdd_bl vdd_bl wl8 vdd_bl 0 0  lr_canary_cell
+xw0_0   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_1   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_2   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_3   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_4   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_5   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_6   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_7   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_8   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_9   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_10  vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_11  vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_12  vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_13  vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_14  vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_15  vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_bitcell
+xw0_k   vdd_bl vdd_bl wl0 vdd_bl 0 0  lr_canary_cell
 
 * Precharge gates of 17 columns and the PCH_N wire
 xp0     vdd_bl vdd_bl pch_n vddm  lr_precharge

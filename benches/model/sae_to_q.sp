@@ -57,22 +57,22 @@ xcdlbz dlbz 0  cparasitic c=3.5f
 xpz    blz blbz pch_n vddm  lr_precharge
 xcblz  blz  0  cparasitic c=7.7f
 xcblbz blbz 0  cparasitic c=7.7f
-xbz0   blz blbz 0 vddm 0  lr_bitcell
-xbz1   blz blbz 0 vddm 0  lr_bitcell
-xbz2   blz blbz 0 vddm 0  lr_bitcell
-xbz3   blz blbz 0 vddm 0  lr_bitcell
-xbz4   blz blbz 0 vddm 0  lr_bitcell
-xbz5   blz blbz 0 vddm 0  lr_bitcell
-xbz6   blz blbz 0 vddm 0  lr_bitcell
-xbz7   blz blbz 0 vddm 0  lr_bitcell
-xbz8   blz blbz 0 vddm 0  lr_bitcell
-xbz9   blz blbz 0 vddm 0  lr_bitcell
-xbz10  blz blbz 0 vddm 0  lr_bitcell
-xbz11  blz blbz 0 vddm 0  lr_bitcell
-xbz12  blz blbz 0 vddm 0  lr_bitcell
-xbz13  blz blbz 0 vddm 0  lr_bitcell
-xbz14  blz blbz 0 vddm 0  lr_bitcell
-xbz15  blz blbz 0 vddm 0  lr_bitcell
+xbz0   blz blbz 0 vddm 0 0  lr_bitcell
+xbz1   blz blbz 0 vddm 0 0  lr_bitcell
+xbz2   blz blbz 0 vddm 0 0  lr_bitcell
+xbz3   blz blbz 0 vddm 0 0  lr_bitcell
+xbz4   blz blbz 0 vddm 0 0  lr_bitcell
+xbz5   blz blbz 0 vddm 0 0  lr_bitcell
+xbz6   blz blbz 0 vddm 0 0  lr_bitcell
+xbz7   blz blbz 0 vddm 0 0  lr_bitcell
+xbz8   blz blbz 0 vddm 0 0  lr_bitcell
+xbz9   blz blbz 0 vddm 0 0  lr_bitcell
+xbz10  blz blbz 0 vddm 0 0  lr_bitcell
+xbz11  blz blbz 0 vddm 0 0  lr_bitcell
+xbz12  blz blbz 0 vddm 0 0  lr_bitcell
+xbz13  blz blbz 0 vddm 0 0  lr_bitcell
+xbz14  blz blbz 0 vddm 0 0  lr_bitcell
+xbz15  blz blbz 0 vddm 0 0  lr_bitcell
 
 xsao   dlo dlbo sae soo sobo vddm 0  lr_sense_amp
 xlato  soo sobo rd qo vddm 0  lr_dout_latch
@@ -84,22 +84,22 @@ xcdlbo dlbo 0  cparasitic c=3.5f
 xpo    blo blbo pch_n vddm  lr_precharge
 xcblo  blo  0  cparasitic c=7.7f
 xcblbo blbo 0  cparasitic c=7.7f
-xbo0   blo blbo 0 vddm 0  lr_bitcell
-xbo1   blo blbo 0 vddm 0  lr_bitcell
-xbo2   blo blbo 0 vddm 0  lr_bitcell
-xbo3   blo blbo 0 vddm 0  lr_bitcell
-xbo4   blo blbo 0 vddm 0  lr_bitcell
-xbo5   blo blbo 0 vddm 0  lr_bitcell
-xbo6   blo blbo 0 vddm 0  lr_bitcell
-xbo7   blo blbo 0 vddm 0  lr_bitcell
-xbo8   blo blbo 0 vddm 0  lr_bitcell
-xbo9   blo blbo 0 vddm 0  lr_bitcell
-xbo10  blo blbo 0 vddm 0  lr_bitcell
-xbo11  blo blbo 0 vddm 0  lr_bitcell
-xbo12  blo blbo 0 vddm 0  lr_bitcell
-xbo13  blo blbo 0 vddm 0  lr_bitcell
-xbo14  blo blbo 0 vddm 0  lr_bitcell
-xbo15  blo blbo 0 vddm 0  lr_bitcell
+xbo0   blo blbo 0 vddm 0 0  lr_bitcell
+xbo1   blo blbo 0 vddm 0 0  lr_bitcell
+xbo2   blo blbo 0 vddm 0 0  lr_bitcell
+xbo3   blo blbo 0 vddm 0 0  lr_bitcell
+xbo4   blo blbo 0 vddm 0 0  lr_bitcell
+xbo5   blo blbo 0 vddm 0 0  lr_bitcell
+xbo6   blo blbo 0 vddm 0 0  lr_bitcell
+xbo7   blo blbo 0 vddm 0 0  lr_bitcell
+xbo8   blo blbo 0 vddm 0 0  lr_bitcell
+xbo9   blo blbo 0 vddm 0 0  lr_bitcell
+xbo10  blo blbo 0 vddm 0 0  lr_bitcell
+xbo11  blo blbo 0 vddm 0 0  lr_bitcell
+xbo12  blo blbo 0 vddm 0 0  lr_bitcell
+xbo13  blo blbo 0 vddm 0 0  lr_bitcell
+xbo14  blo blbo 0 vddm 0 0  lr_bitcell
+xbo15  blo blbo 0 vddm 0 0  lr_bitcell
 
 * The other two bits and the canary, data lines held 100 mV apart
 vdl    dl_src  0 {vdd}
