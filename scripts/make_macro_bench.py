@@ -2,7 +2,7 @@
 # =============================================================================
 #  make_macro_bench.py           writes the whole-macro testbench deck
 # =============================================================================
-"""Writes benches/macro.sp: reset, calibration, checkerboard and inverse on eight words, standby."""
+"""Writes benches/macro.sp: reset, calibration, checkerboard and inverse on eight words, a long idle, reads after it."""
 
 import argparse
 from pathlib import Path
@@ -11,13 +11,20 @@ PERIOD_NS = 10.0
 EDGE_NS = 0.1
 RESET_RELEASE_NS = 12.0
 LAST_CAL_EDGE = 22          # READY after a pass first found at code 15
+IDLE_CYCLES = 150           # VSSA settles at the clamp in about 1 us at ff_hot
 STANDBY_SETTLE_NS = 20.0
-STANDBY_WINDOW_NS = 20.0
+STANDBY_WINDOW_NS = 100.0
+SETTLE_SPAN_NS = 200.0      # VSSA must move less than 10 mV over this span
 ROWS, COLUMNS, BITS = 16, 4, 4
 
 # Eight words: every row group and column select twice. Read in this
 # order the data alternates 0x5 / 0xA and the column select always moves.
 WORDS = [(0, 0), (4, 1), (8, 2), (12, 3), (3, 1), (7, 0), (11, 3), (15, 2)]
+
+
+# One word of each row group after the idle, data alternating from the
+# last read before it, so every Q bit moves on every read
+AFTER_IDLE = [(15, 2), (0, 0), (4, 1), (8, 2)]
 
 
 def checkerboard(row, column):
@@ -41,6 +48,21 @@ def sequence():
     return phase_one + phase_two
 
 
+def after_idle():
+    return [("read", r, c, 0xF ^ checkerboard(r, c)) for r, c in AFTER_IDLE]
+
+
+def expected_cells(accesses):
+    """Stored bit of every array cell at the end: the preset pattern with every write applied."""
+    stored = {(bit, column, row): (row + column + bit) % 2
+              for bit in range(BITS) for column in range(COLUMNS) for row in range(ROWS)}
+    for kind, row, column, data in accesses:
+        if kind == "write":
+            for bit in range(BITS):
+                stored[(bit, column, row)] = (data >> bit) & 1
+    return stored
+
+
 def pwl(name, points):
     """A PWL source from (time_ns, level) steps, each edge EDGE_NS long, one step a line."""
     volts = {0: "0", 1: "{vdd}"}
@@ -53,11 +75,16 @@ def pwl(name, points):
     return lines
 
 
-def clock(pulses):
-    """The clock as a pulse train that stops after the given number of pulses."""
+def clock(bursts):
+    """The clock as pulse trains in series, one for each (first edge, pulses) burst."""
     high = PERIOD_NS / 2 - EDGE_NS
-    return [f"vs_clk s_clk 0 pulse(0 {{vdd}} {PERIOD_NS / 2:.3f}n {EDGE_NS:.3f}n {EDGE_NS:.3f}n "
-            f"{high:.3f}n {PERIOD_NS:.3f}n {pulses})"]
+    lines = []
+    for index, (first_edge, pulses) in enumerate(bursts):
+        top = "s_clk" if index == 0 else f"s_clk{index}"
+        bottom = "0" if index == len(bursts) - 1 else f"s_clk{index + 1}"
+        lines.append(f"vs_clk{index} {top} {bottom} pulse(0 {{vdd}} {edge_ns(first_edge):.3f}n {EDGE_NS:.3f}n "
+                     f"{EDGE_NS:.3f}n {high:.3f}n {PERIOD_NS:.3f}n {pulses})")
+    return lines
 
 
 def stepped(values, first_edge):
@@ -65,6 +92,14 @@ def stepped(values, first_edge):
     points = []
     for index, value in enumerate(values):
         points.append((edge_ns(first_edge + index) - PERIOD_NS / 2, value))
+    return points
+
+
+def scheduled(bursts, level):
+    """PWL steps for bursts of (first edge, accesses); each burst ends with the input low."""
+    points = []
+    for first_edge, accesses in bursts:
+        points += stepped([level(access) for access in accesses] + [0], first_edge)
     return points
 
 
@@ -89,6 +124,15 @@ def split_at_sae(lines, name, sides, suffix, k, bit, edge, expect):
     return low
 
 
+def summed(lines, name, terms, group=32):
+    """A sum of many 0/1 measures, in groups so no expression line grows too long."""
+    groups = []
+    for start in range(0, len(terms), group):
+        groups.append(f"{name}_{start // group}")
+        lines.append(f".meas tran {groups[-1]} param='" + " + ".join(terms[start:start + group]) + "'")
+    lines.append(f".meas tran {name} param='" + " + ".join(groups) + "'")
+
+
 def balanced(function, terms):
     while len(terms) > 1:
         terms = [f"{function}({a},{b})" if b else a for a, b in zip(terms[::2], terms[1::2] + [None] * (len(terms) % 2))]
@@ -104,8 +148,14 @@ def main():
     first = LAST_CAL_EDGE + 1
     last_edge = first + len(accesses) - 1
     clock_stop_ns = edge_ns(last_edge + 1) + PERIOD_NS / 2
-    window_start = clock_stop_ns + STANDBY_SETTLE_NS
-    stop_ns = window_start + STANDBY_WINDOW_NS
+    idle_start = clock_stop_ns + STANDBY_SETTLE_NS
+    resume = last_edge + 2 + IDLE_CYCLES
+    late = after_idle()
+    window_end = edge_ns(resume) - PERIOD_NS / 2 - 1
+    window_start = window_end - STANDBY_WINDOW_NS
+    stop_ns = edge_ns(resume + len(late)) + PERIOD_NS
+    bursts = [(first, accesses), (resume, late)]
+    schedule = [(first + i, a) for i, a in enumerate(accesses)] + [(resume + i, a) for i, a in enumerate(late)]
 
     lines = [
         "* lucidread whole-macro testbench (written by scripts/make_macro_bench.py)",
@@ -132,17 +182,14 @@ def main():
     ]
 
     stimulus = {"rst_n": [(RESET_RELEASE_NS, 1)]}
-    ce = [1] * len(accesses) + [0]
-    we = [int(kind == "write") for kind, *_ in accesses] + [0]
-    stimulus["ce"] = stepped(ce, first)
-    stimulus["we"] = stepped(we, first)
+    stimulus["ce"] = scheduled(bursts, lambda access: 1)
+    stimulus["we"] = scheduled(bursts, lambda access: int(access[0] == "write"))
     for bit in range(6):
-        values = [(((row << 2) | column) >> bit) & 1 for _, row, column, _ in accesses] + [0]
-        stimulus[f"a{bit}"] = stepped(values, first)
+        stimulus[f"a{bit}"] = scheduled(bursts, lambda access, bit=bit: (((access[1] << 2) | access[2]) >> bit) & 1)
     for bit in range(BITS):
-        values = [(data >> bit) & 1 if kind == "write" else 0 for kind, _, _, data in accesses] + [0]
-        stimulus[f"d{bit}"] = stepped(values, first)
-    lines += clock(last_edge + 2)
+        stimulus[f"d{bit}"] = scheduled(
+            bursts, lambda access, bit=bit: (access[3] >> bit) & 1 if access[0] == "write" else 0)
+    lines += clock([(0, last_edge + 2), (resume, len(late) + 1)])
     lines.append("xb_clk clk s_clk vddb 0 sg13g2_buf_1")
     for name, points in stimulus.items():
         lines += pwl(name, points)
@@ -184,10 +231,10 @@ def main():
         ".option klu",
         f".tran 0.5n {stop_ns:.1f}n",
         ".save v(clk) v(q0) v(q1) v(q2) v(q3) v(ready) v(cal_fail) v(rm0) v(rm1) v(rm2) v(rm3)",
-        ".save i(vdd) v(xm.sae)",
+        ".save i(vdd) v(xm.sae) v(xm.xarray.vssa) v(xm.wl15)",
     ]
     saved = set()
-    for kind, row, column, data in accesses:
+    for _, (kind, row, column, data) in schedule:
         for bit in range(BITS):
             for side in ("bl", "blb"):
                 saved.add(f"v(xm.xarray.xg{bit}.{side}{column})")
@@ -200,8 +247,8 @@ def main():
     lines += ["", "* " + "-" * 77, "*  Measures", "* " + "-" * 77]
     errors, access, splits, data_splits, lows, charges = [], [], [], [], [], []
     read_number = 0
-    for offset, (kind, row, column, data) in enumerate(accesses):
-        edge = edge_ns(first + offset)
+    for index, (kind, row, column, data) in schedule:
+        edge = edge_ns(index)
         if kind != "read":
             continue
         k = read_number
@@ -223,8 +270,11 @@ def main():
             lines.append(f".meas tran bm{k}_{bit} min v(xm.xarray.xg{bit}.{low}{column}) "
                          f"from={edge:.3f}n to={edge + PERIOD_NS:.3f}n")
             lows.append(f"bm{k}_{bit}")
-        lines.append(f".meas tran qc{k} integ i(vdd) from={edge - 0.5:.3f}n to={edge + PERIOD_NS - 0.5:.3f}n")
-        charges.append(f"qc{k}")
+        # read energy over the consecutive reads; the first read after the
+        # idle also turns the footer on
+        if index < resume:
+            lines.append(f".meas tran qc{k} integ i(vdd) from={edge - 0.5:.3f}n to={edge + PERIOD_NS - 0.5:.3f}n")
+            charges.append(f"qc{k}")
 
     end = stop_ns - 0.05
     lines += [
@@ -246,28 +296,51 @@ def main():
         f".meas tran access_ns param='1e9 * {balanced('max', access)}'",
         f".meas tran read_energy_pj param='-1e12 * vdd * ({' + '.join(charges)}) / {len(charges)}'",
         "",
-        "* standby, clock stopped",
-        f".meas tran istby avg i(vdd) from={window_start:.2f}n to={stop_ns:.2f}n",
+        "* standby at the end of the idle, clock stopped and VSSA settled",
+        f".meas tran istby avg i(vdd) from={window_start:.2f}n to={window_end:.2f}n",
         ".meas tran standby_ua param='-1e6 * istby'",
+        f".meas tran vssa_early find v(xm.xarray.vssa) at={window_end - SETTLE_SPAN_NS:.2f}n",
+        f".meas tran vssa_idle find v(xm.xarray.vssa) at={window_end:.2f}n",
+        ".meas tran vssa_idle_mv param='1000 * vssa_idle'",
+        ".meas tran vssa_drift_mv param='1000 * abs(vssa_idle - vssa_early)'",
+        f".meas tran vssa_wl find v(xm.xarray.vssa) when v(xm.wl15)='vdd/2' rise=1 td={edge_ns(resume) - 1:.3f}n",
+        ".meas tran vssa_at_wl_mv param='1000 * vssa_wl'",
         "",
-        "* cells left between the rails",
+        "* cells left between their rails in the idle",
     ]
-    # A cell is decided when both nodes stay near opposite rails through the
-    # whole window, either way round.
+    # A cell is decided when both nodes stay near opposite rails of its own
+    # supply, VDD and VSSA, through the whole idle, either way round.
     undecided = []
-    window = f"from={window_start:.2f}n to={stop_ns:.2f}n"
+    window = f"from={idle_start:.2f}n to={window_end:.2f}n"
+    lines.append(f".meas tran vssa_top max v(xm.xarray.vssa) {window}")
+    lines.append(".meas tran cell_low param='vssa_top + 0.2 * (vdd - vssa_top)'")
+    lines.append(".meas tran cell_high param='vssa_top + 0.8 * (vdd - vssa_top)'")
     for index, (cell, _) in enumerate(nodes):
         for side in ("q", "qb"):
             lines.append(f".meas tran lo{side}{index} min v({cell}{side}) {window}")
             lines.append(f".meas tran hi{side}{index} max v({cell}{side}) {window}")
-        lines.append(f".meas tran un{index} param='(loq{index} > 0.8 * vdd && hiqb{index} < 0.2 * vdd) || "
-                     f"(hiq{index} < 0.2 * vdd && loqb{index} > 0.8 * vdd) ? 0 : 1'")
+        lines.append(f".meas tran un{index} param='(loq{index} > cell_high && hiqb{index} < cell_low) || "
+                     f"(hiq{index} < cell_low && loqb{index} > cell_high) ? 0 : 1'")
         undecided.append(f"un{index}")
-    for start in range(0, len(undecided), 32):
-        part = undecided[start:start + 32]
-        lines.append(f".meas tran ug{start // 32} param='" + " + ".join(part) + "'")
-    groups = [f"ug{i}" for i in range((len(undecided) + 31) // 32)]
-    lines.append(".meas tran undecided_cells param='" + " + ".join(groups) + "'")
+    summed(lines, "undecided_cells", undecided)
+
+    # every cell against what the sequence left in it
+    lines += ["", "* cells that hold other data than written, at the end of the run"]
+    written = expected_cells(accesses)
+    disturbed = []
+    end_time = f"at={stop_ns - 0.1:.2f}n"
+    for index, (cell, _) in enumerate(nodes):
+        if ".xk." in cell:
+            stored = 0 if cell.endswith(".xk0.") else 1
+        else:
+            bit, column, row = (int(part[2:]) for part in cell.split(".")[2:5])
+            stored = written[(bit, column, row)]
+        lines.append(f".meas tran eq{index} find v({cell}q) {end_time}")
+        lines.append(f".meas tran eb{index} find v({cell}qb) {end_time}")
+        test = "<" if stored else ">"
+        lines.append(f".meas tran dc{index} param='eq{index} {test} eb{index} ? 1 : 0'")
+        disturbed.append(f"dc{index}")
+    summed(lines, "disturbed_cells", disturbed)
     lines += ["", ".end", ""]
     Path(args.out).write_text("\n".join(lines))
 
