@@ -60,7 +60,7 @@ xt_cal_we cal_we vddm 0  sg13g2_tielo
 * -----------------------------------------------------------------------------
 *  Control, decoder and timing core
 * -----------------------------------------------------------------------------
-xctl  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal cal_ce cal_we sae rwl
+xctl  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal cal_ce cal_we vddm sae rwl
 +     ra2 ra3 ra4 ra5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
 +     dq0 dq1 dq2 dq3 wlen pch_n wden wden_c rd foot_en vddm 0  lr_control
 xdec  ra2 ra3 ra4 ra5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9

@@ -6,6 +6,7 @@
 .include ../netlist/lr_control.sp
 .include ../netlist/lr_row_decoder.sp
 .include ../netlist/lr_cal_domain.sp
+.include ../netlist/lr_timing_core.sp
 .include ../build/rtl/lr_cal_fsm.spice
 
 * -----------------------------------------------------------------------------
@@ -14,12 +15,14 @@
 * Trial offsets (ns) by which an input's edge leads the clock edge (setup)
 * or trails it (hold). The control block below sets them, and part selects
 * the circuit of a run: 1 the control and its loads, 2 the calibration
-* domain, so neither is simulated idle beside the other.
+* domain, 3 the two together with one word, so none is simulated idle
+* beside another.
 .param a_setup       = 0   a_hold        = 0   d_setup       = 0   d_hold       = 0
 .param ce_setup_rise = 0   ce_setup_fall = 0   ce_hold_rise  = 0   ce_hold_fall = 0
 .param we_setup_rise = 0   we_setup_fall = 0   we_hold_rise  = 0   we_hold_fall = 0
 .param part = 1
 .param reset_at_start = 0  pulse_end = 100  pulse_width = 1
+.param late_read = 0
 
 * -----------------------------------------------------------------------------
 *  Supplies
@@ -141,6 +144,7 @@ xb_d2 d2 s_de vddb 0 sg13g2_buf_1
 xb_d3 d3 s_do vddb 0 sg13g2_buf_1
 
 * After READY the isolation gates hold CAL, CAL_CE and CAL_WE low
+xt_ready  ready_on   vddc 0 sg13g2_tiehi
 xt_cal    cal_off    vddc 0 sg13g2_tielo
 xt_cal_ce cal_ce_off vddc 0 sg13g2_tielo
 xt_cal_we cal_we_off vddc 0 sg13g2_tielo
@@ -153,7 +157,7 @@ xt_trip   trip       vddc 0 sg13g2_tielo
 * -----------------------------------------------------------------------------
 *  Control and its loads
 * -----------------------------------------------------------------------------
-xctl  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal_off cal_ce_off cal_we_off sae rwl
+xctl  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal_off cal_ce_off cal_we_off ready_on sae rwl
 +     ra2 ra3 ra4 ra5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
 +     dq0 dq1 dq2 dq3 wlen pch_n wden wden_c rd foot_en vddc 0  lr_control
 
@@ -197,7 +201,7 @@ xcpch  pch_n 0  cparasitic c=10f
 .save v(vddc) v(clk) v(ce) v(we) v(a0) v(a1) v(d0) v(d1) v(wlen) v(wden)
 .save v(ra2) v(ra3) v(ra4) v(ra5) v(xctl.aq0) v(xctl.aq1) v(dq0) v(dq1) v(dq2) v(dq3)
 
-.else
+.elseif (part == 2)
 
 * -----------------------------------------------------------------------------
 *  Calibration domain
@@ -254,6 +258,127 @@ xc_rm3      rm3      0 cparasitic c=5f
 .save v(vddd) v(xdom.vdd_cal) v(rst_cal) v(cal) v(cal_ce) v(cal_we) v(ready) v(cal_fail)
 .save v(rm0) v(rm1) v(rm2) v(rm3)
 
+.else
+
+* -----------------------------------------------------------------------------
+*  Word behind the whole access path
+* -----------------------------------------------------------------------------
+* One bit of word 22 (row 5, column 2): its cell, the four bitline pairs of
+* its mux, the write driver, amplifier and output latch.
+.subckt word_bit WL SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
++ D WDEN PCH_N SAE RD Q VDD VSS
+xpre0  BL0 BLB0 PCH_N VDD  lr_precharge
+xpre1  BL1 BLB1 PCH_N VDD  lr_precharge
+xpre2  BL2 BLB2 PCH_N VDD  lr_precharge
+xpre3  BL3 BLB3 PCH_N VDD  lr_precharge
+xcbl0  BL0  VSS  cparasitic c=7.7f
+xcblb0 BLB0 VSS  cparasitic c=7.7f
+xcbl1  BL1  VSS  cparasitic c=7.7f
+xcblb1 BLB1 VSS  cparasitic c=7.7f
+xcbl2  BL2  VSS  cparasitic c=7.7f
+xcblb2 BLB2 VSS  cparasitic c=7.7f
+xcbl3  BL3  VSS  cparasitic c=7.7f
+xcblb3 BLB3 VSS  cparasitic c=7.7f
+xcell  BL2 BLB2 WL VDD VSS VSS  lr_bitcell
+xmux   BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 SEL0 SEL1 SEL2 SEL3
++      SEL0_N SEL1_N SEL2_N SEL3_N DL DLB VDD VSS  lr_colmux
+xwd    DL DLB D WDEN PCH_N VDD VSS  lr_write_driver
+xsa    DL DLB SAE SO SOB VDD VSS  lr_sense_amp
+xlat   SO SOB RD Q VDD VSS  lr_dout_latch
+xcdl   DL  VSS  cparasitic c=3.5f
+xcdlb  DLB VSS  cparasitic c=3.5f
+.ends word_bit
+
+* -----------------------------------------------------------------------------
+*  Access stimulus through kit buffers
+* -----------------------------------------------------------------------------
+* Clock edges at 10 + 10 k ns, gated as in part 2. The word holds 0101
+* (D3 to D0). At 10 ns, with READY high and code 7 held, a normal access
+* shows that the bench's path works: a write of 1010 when the late access
+* is a read, a read that moves Q from its preset 1010 to 0101 when it is a
+* write. RST_N is then low from 17.4 to 19.4 ns, and the late access is
+* captured at 20 ns, while READY is low and the FSM's rail still wakes.
+vs_clk_word  s_clk_word  0 pulse(0 {vdd} 10n 100p 100p 4.9n 10n)
+vs_run_word  s_run_word  0 {vdd}
+xb_gate_word gated_word  s_clk_word s_run_word vddb 0 sg13g2_and2_1
+xb_clk_word  clk         gated_word vddb 0 sg13g2_buf_1
+
+vs_rst_word s_rst_word 0 pwl(0 {vdd} 17.35n {vdd} 17.45n 0 19.35n 0 19.45n {vdd})
+xb_rst_word rst_n s_rst_word vddb 0 sg13g2_buf_1
+
+vs_high_word s_high_word 0 {vdd}
+vs_low_word  s_low_word  0 0
+vs_we_word   s_we_word   0 pwl(0 {vdd * late_read} 14.95n {vdd * late_read} 15.05n {vdd * (1 - late_read)})
+xb_ce  ce  s_high_word vddb 0 sg13g2_buf_1
+xb_we  we  s_we_word   vddb 0 sg13g2_buf_1
+xb_a0  a0  s_low_word  vddb 0 sg13g2_buf_1
+xb_a1  a1  s_high_word vddb 0 sg13g2_buf_1
+xb_a2  a2  s_high_word vddb 0 sg13g2_buf_1
+xb_a3  a3  s_low_word  vddb 0 sg13g2_buf_1
+xb_a4  a4  s_high_word vddb 0 sg13g2_buf_1
+xb_a5  a5  s_low_word  vddb 0 sg13g2_buf_1
+xb_d0  d0  s_low_word  vddb 0 sg13g2_buf_1
+xb_d1  d1  s_high_word vddb 0 sg13g2_buf_1
+xb_d2  d2  s_low_word  vddb 0 sg13g2_buf_1
+xb_d3  d3  s_high_word vddb 0 sg13g2_buf_1
+
+* The canary reads back its stored 0 at every code
+xt_canary_word canary_q vddb 0 sg13g2_tielo
+
+* -----------------------------------------------------------------------------
+*  Calibration domain, control, decoder, timer and word
+* -----------------------------------------------------------------------------
+xdom  clk rst_n canary_q cal cal_ce cal_we rm0 rm1 rm2 rm3 ready cal_fail
++     vddd 0  lr_cal_domain
+xl_cal_fail ld_cal_fail cal_fail vddb 0 sg13g2_inv_1
+xl_ready    ld_ready    ready    vddb 0 sg13g2_inv_1
+
+xctl  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal cal_ce cal_we ready sae rwl
++     ra2 ra3 ra4 ra5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
++     dq0 dq1 dq2 dq3 wlen pch_n wden wden_c rd foot_en vddc 0  lr_control
+xdec  ra2 ra3 ra4 ra5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
++     wl10 wl11 wl12 wl13 wl14 wl15 rwl vddc 0  lr_row_decoder
+xtc   rwl rm0 rm1 rm2 rm3 pch_n sae trip vddc 0  lr_timing_core
+
+xbit0 wl5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n dq0 wden pch_n sae rd q0 vddc 0  word_bit
+xbit1 wl5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n dq1 wden pch_n sae rd q1 vddc 0  word_bit
+xbit2 wl5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n dq2 wden pch_n sae rd q2 vddc 0  word_bit
+xbit3 wl5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n dq3 wden pch_n sae rd q3 vddc 0  word_bit
+
+* Canary write driver on WDEN_C, the canary amplifier on SAE, a kit buffer
+* and 10 fF on each Q, PCH_N and SAE wire
+xwd_k    dlk dlbk 0 wden_c pch_n vddc 0  lr_write_driver
+xcdlk    dlk  0  cparasitic c=3.5f
+xcdlbk   dlbk 0  cparasitic c=3.5f
+xsa_k    dlk dlbk sae sok sobk vddc 0  lr_sense_amp_canary
+xl_q0    ql0 q0 vddb 0 sg13g2_buf_1
+xl_q1    ql1 q1 vddb 0 sg13g2_buf_1
+xl_q2    ql2 q2 vddb 0 sg13g2_buf_1
+xl_q3    ql3 q3 vddb 0 sg13g2_buf_1
+xc_q0    q0  0  cparasitic c=10f
+xc_q1    q1  0  cparasitic c=10f
+xc_q2    q2  0  cparasitic c=10f
+xc_q3    q3  0  cparasitic c=10f
+xcpch    pch_n 0  cparasitic c=10f
+xcsae    sae   0  cparasitic c=10f
+
+* Held state after READY at code 7, control idle, word 0101 stored, Q at
+* 0101 before a late read and at 1010 before a late write
+.ic v(ready)={vdd}  v(xdom.xtrim_ready.q_n)=0     v(cal_fail)=0 v(xdom.xtrim_fail.q_n)={vdd}
+.ic v(rm0)={vdd}    v(xdom.xtrim_rm0.q_n)=0       v(rm1)={vdd}  v(xdom.xtrim_rm1.q_n)=0
+.ic v(rm2)={vdd}    v(xdom.xtrim_rm2.q_n)=0       v(rm3)=0      v(xdom.xtrim_rm3.q_n)={vdd}
+.ic v(xdom.vdd_cal)=0
+.ic v(xctl.act)=0   v(xctl.we_q)=0   v(xctl.calw_q)=0
+.ic v(xbit0.xcell.q)={vdd} v(xbit0.xcell.qb)=0     v(xbit1.xcell.q)=0 v(xbit1.xcell.qb)={vdd}
+.ic v(xbit2.xcell.q)={vdd} v(xbit2.xcell.qb)=0     v(xbit3.xcell.q)=0 v(xbit3.xcell.qb)={vdd}
+.ic v(q0)={vdd * late_read}       v(xbit0.xlat.xb)={vdd * (1 - late_read)}
+.ic v(q1)={vdd * (1 - late_read)} v(xbit1.xlat.xb)={vdd * late_read}
+.ic v(q2)={vdd * late_read}       v(xbit2.xlat.xb)={vdd * (1 - late_read)}
+.ic v(q3)={vdd * (1 - late_read)} v(xbit3.xlat.xb)={vdd * late_read}
+
+.save v(vddc) v(clk) v(rst_n) v(cal) v(ready) v(wlen) v(q0) v(q1) v(q2) v(q3)
+.save v(xbit0.xcell.q) v(xbit1.xcell.q) v(xbit2.xcell.q) v(xbit3.xcell.q)
+
 .endif
 
 * -----------------------------------------------------------------------------
@@ -284,7 +409,7 @@ let lower_start = lower
 let pin_margin = unitvec(12) * (-99)
 let trial_margin = unitvec(12) * (-99)
 let verdict = unitvec(12)
-let errors = unitvec(2) * 0
+let errors = unitvec(3) * 0
 set names = ( a_setup a_hold d_setup d_hold ce_setup_rise ce_setup_fall ce_hold_rise ce_hold_fall we_setup_rise we_setup_fall we_hold_rise we_hold_fall )
 
 * One column a segment: expected levels of the even and odd captured bits,
@@ -539,6 +664,88 @@ repeat $reset_steps
 end
 
 * -----------------------------------------------------------------------------
+*  Access after a short reset
+* -----------------------------------------------------------------------------
+* A late write, then a late read, each captured at 20 ns while READY is low
+* after a reset that came after READY. Neither may open a row, change the
+* stored word or move Q. The case counts as an error as well when it did
+* not test that window (READY still high, CAL already high or RST_N low at
+* the edge) or when the normal access at 10 ns did not do its part.
+alterparam part = 3
+set late_names = ( write read )
+set word = ( 1 0 1 0 )
+set case = 0
+repeat 2
+  alterparam late_read = $case
+  reset
+  tran 10p 29.5n 0 0.5n
+
+  let vmax = vecmax(v(vddc))
+  let high = 0.8 * vmax
+  let low = 0.2 * vmax
+  let half = 0.5 * vmax
+  set half = "$&half"
+  let word_errors = 0
+
+  * the window at the late edge
+  let t_edge = -1
+  meas tran t_edge when v(clk)=$half rise=2
+  let ok = t_edge gt 15e-9
+  if ok > 0
+    meas tran cal_at find v(cal) at=$&t_edge
+    meas tran ready_at find v(ready) at=$&t_edge
+    meas tran reset_at find v(rst_n) at=$&t_edge
+    meas tran ready_before find v(ready) at=17e-9
+    let ok = (cal_at lt low) * (ready_at lt low) * (reset_at gt high) * (ready_before gt high)
+  end
+  let word_errors = word_errors + 1 - ok
+
+  * the normal access at 10 ns: the write stored 1010, or the read moved
+  * Q to 0101
+  if $case = 1
+    set early_nodes = ( xbit0.xcell.q xbit1.xcell.q xbit2.xcell.q xbit3.xcell.q )
+  else
+    set early_nodes = ( q0 q1 q2 q3 )
+  end
+  let index = 0
+  foreach node $early_nodes
+    let index = index + 1
+    let want = $word[$&index] + $case * (1 - 2 * $word[$&index])
+    meas tran level find v($node) at=17e-9
+    let word_errors = word_errors + 1 - (want * (level gt high) + (1 - want) * (level lt low))
+  end
+
+  * nothing after the late edge: no row enable, the word kept, Q held
+  let t_from = 20e-9
+  if ok > 0
+    let t_from = t_edge
+  end
+  meas tran wlen_peak max v(wlen) from=$&t_from to=29.4e-9
+  let word_errors = word_errors + (wlen_peak gt low)
+  let index = 0
+  foreach node xbit0.xcell.q xbit1.xcell.q xbit2.xcell.q xbit3.xcell.q
+    let index = index + 1
+    let want = $word[$&index]
+    let stored = want + $case * (1 - 2 * want)
+    meas tran level find v($node) at=29.4e-9
+    let word_errors = word_errors + 1 - (stored * (level gt high) + (1 - stored) * (level lt low))
+  end
+  let index = 0
+  foreach node q0 q1 q2 q3
+    let index = index + 1
+    let want = $word[$&index]
+    meas tran q_max max v($node) from=$&t_from to=29.4e-9
+    meas tran q_min min v($node) from=$&t_from to=29.4e-9
+    let word_errors = word_errors + 1 - (want * (q_min gt high) + (1 - want) * (q_max lt low))
+  end
+
+  let errors[2] = errors[2] + word_errors
+  let position = $case + 1
+  echo late $late_names[$&position] errors $&word_errors
+  set case = 1
+end
+
+* -----------------------------------------------------------------------------
 *  Figures
 * -----------------------------------------------------------------------------
 * A search that never passed has no figure, and one that passed only at its
@@ -580,7 +787,7 @@ let hold_max_ns = (hold_ad_ns + hold_cw_ns + abs(hold_ad_ns - hold_cw_ns)) / 2
 let rst_n_low_cal_ns = width_pin[0]
 let rst_n_low_ready_ns = width_pin[1]
 let rst_n_low_min_ns = (width_pin[0] + width_pin[1] + abs(width_pin[0] - width_pin[1])) / 2
-let interface_errors = errors[0] + errors[1]
+let interface_errors = errors[0] + errors[1] + errors[2]
 
 echo setup_a_ns = $&setup_a_ns
 echo hold_a_ns = $&hold_a_ns

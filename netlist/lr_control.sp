@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt lr_control CLK RST_N CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
-+ CAL CAL_CE CAL_WE SAE RWL
++ CAL CAL_CE CAL_WE READY SAE RWL
 + RA2 RA3 RA4 RA5 SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
 + DQ0 DQ1 DQ2 DQ3 WLEN PCH_N WDEN WDEN_C RD FOOT_EN VDD VSS
 
@@ -11,8 +11,12 @@
 *  Access request
 * -----------------------------------------------------------------------------
 * While CAL is high the FSM owns CE and WE and the address is forced to 0.
+* The pin CE also waits for READY, because after a reset the isolation holds
+* CAL low for the 4 to 6 ns that the FSM's rail takes to wake, and a pin
+* access there would run at RM = 0.
 xcal_inverter          CAL          CAL_N                                  VDD     VSS  lr_inv
-xenable_mux            CE           CAL_CE       CAL          CE_EFF       VDD     VSS  lr_mux2
+xready_gate            CE           READY        CE_READY                  VDD     VSS  lr_and2
+xenable_mux            CE_READY     CAL_CE       CAL          CE_EFF       VDD     VSS  lr_mux2
 xwrite_mux             WE           CAL_WE       CAL          WE_EFF       VDD     VSS  lr_mux2
 xwrite_request         CE_EFF       WE_EFF       WR_REQ                    VDD     VSS  lr_and2
 xcalwrite_request      CAL_WE       CAL          CALW                      VDD     VSS  lr_and2
@@ -33,10 +37,7 @@ xdata_gate             CLK          WR_REQ       GCLK_WE                   VDD  
 *  Input flops
 * -----------------------------------------------------------------------------
 * ACT opens the cycle and is cleared by DONE, so it is a pulse inside the
-* clock period rather than a registered level. It shares the gated clock
-* with WE_Q, because WDEN is their AND: on the free clock ACT rose about
-* 140 ps before WE_Q fell, and that WDEN glitch pulled a bitline of the
-* next column down in a read that followed a write.
+* clock period rather than a registered level.
 xactive_flop           GCLK_CE      CE_EFF       ACT_RST_N    ACT          VDD     VSS  lr_dff_r
 xwrite_flop            GCLK_CE      WE_EFF       RST_N        WE_Q         VDD     VSS  lr_dff_r
 xcalwrite_flop         GCLK_CE      CALW         RST_N        CALW_Q       VDD     VSS  lr_dff_r
@@ -58,16 +59,16 @@ xfooter_flop           CLK          CE_EFF       RST_N        FOOT_EN      VDD  
 * -----------------------------------------------------------------------------
 *  Column select
 * -----------------------------------------------------------------------------
-xaddress_inverter0     AQ0          AQ0_N                                  VDD     VSS  lr_inv
-xaddress_inverter1     AQ1          AQ1_N                                  VDD     VSS  lr_inv
-xselect_decode0        AQ0          AQ1          S0                        VDD     VSS  lr_nor2
-xselect_decode1        AQ0_N        AQ1          S1                        VDD     VSS  lr_nor2
-xselect_decode2        AQ0          AQ1_N        S2                        VDD     VSS  lr_nor2
-xselect_decode3        AQ0_N        AQ1_N        S3                        VDD     VSS  lr_nor2
-xselect_driver0        S0           SEL0         SEL0_N                    VDD     VSS  lr_buf_sel
-xselect_driver1        S1           SEL1         SEL1_N                    VDD     VSS  lr_buf_sel
-xselect_driver2        S2           SEL2         SEL2_N                    VDD     VSS  lr_buf_sel
-xselect_driver3        S3           SEL3         SEL3_N                    VDD     VSS  lr_buf_sel
+xaddress_inverter0     AQ0          AQ0_N                                  VDD     VSS  lr_inv_addr
+xaddress_inverter1     AQ1          AQ1_N                                  VDD     VSS  lr_inv_addr
+
+* Each driver decodes its column and turns its select on only after the
+* other three are below their NOR threshold, so the selects break before
+* they make.
+xselect_driver0        AQ0_N  AQ1_N  SEL1   SEL2   SEL3   SEL0   SEL0_N  VDD  VSS  lr_buf_sel
+xselect_driver1        AQ0    AQ1_N  SEL0   SEL2   SEL3   SEL1   SEL1_N  VDD  VSS  lr_buf_sel
+xselect_driver2        AQ0_N  AQ1    SEL0   SEL1   SEL3   SEL2   SEL2_N  VDD  VSS  lr_buf_sel
+xselect_driver3        AQ0    AQ1    SEL0   SEL1   SEL2   SEL3   SEL3_N  VDD  VSS  lr_buf_sel
 
 * -----------------------------------------------------------------------------
 *  Wordline enable and precharge
@@ -98,8 +99,10 @@ xactive_reset          DONE         RST_N        ACT_RST_N                 VDD  
 * -----------------------------------------------------------------------------
 *  Write enables and read flag
 * -----------------------------------------------------------------------------
-* The canary write of calibration leaves the array's word 0 untouched.
-xwrite_enable          ACT          WE_Q         WDEN_I                    VDD     VSS  lr_and2
+* WDEN follows WLEN, not ACT, so it rises after the previous column's
+* select has broken. The canary write of calibration leaves the array's
+* word 0 untouched.
+xwrite_enable          WLEN         WE_Q         WDEN_I                    VDD     VSS  lr_and2
 xcalwrite_inverter     CALW_Q       CALW_N                                 VDD     VSS  lr_inv
 xarray_write_enable    WDEN_I       CALW_N       WDEN                      VDD     VSS  lr_buf_wlen
 xcanary_write_enable   WDEN_I       CALW_Q       WDEN_C                    VDD     VSS  lr_and2

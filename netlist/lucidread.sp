@@ -22,7 +22,7 @@ xcalibration  CLK RST_N CANARY_Q CAL CAL_CE CAL_WE RM0 RM1 RM2 RM3 READY CAL_FAI
 * -----------------------------------------------------------------------------
 *  Control
 * -----------------------------------------------------------------------------
-xcontrol      CLK RST_N CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CAL CAL_CE CAL_WE SAE RWL
+xcontrol      CLK RST_N CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CAL CAL_CE CAL_WE READY SAE RWL
 +             RA2 RA3 RA4 RA5 SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
 +             DQ0 DQ1 DQ2 DQ3 WLEN PCH_N WDEN WDEN_C RD FOOT_EN VDD VSS  lr_control
 

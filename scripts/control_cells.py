@@ -133,12 +133,30 @@ def main():
            (P, "MPY", "Y", "Y_N", "VDD", "VDD", 1.0, 0.13, "one decoder gate, the precharge driver and wire; sets CLK to WLEN"),
            (N, "MNY", "Y", "Y_N", "VSS", "VSS", 0.3, 0.13, "")])
 
-    write("lr_buf_sel", "column select driver, true and complement",
-          [("i", "A"), ("o", "Y"), ("o", "Y_N"), ("io", "VDD"), ("io", "VSS")],
-          [(P, "MPN", "Y_N", "A", "VDD", "VDD", 0.45, LONG, "four mux PMOS pairs and wire, about 8 fF"),
-           (N, "MNN", "Y_N", "A", "VSS", "VSS", 0.2, 0.13, ""),
-           (P, "MPT", "Y", "Y_N", "VDD", "VDD", 0.45, LONG, "four mux NMOS pairs and wire, about 8 fF"),
-           (N, "MNT", "Y", "Y_N", "VSS", "VSS", 0.2, 0.13, "")])
+    # A select turns on only once the other three are off, so no write
+    # driver reaches the previous column's bitline. The break (A or B
+    # falling, Y_N rising, Y falling) must finish before WDEN rises, so its
+    # devices are wide; each is off in idle only in the one selected column.
+    write("lr_buf_sel", "column select driver, break-before-make",
+          [("i", "A"), ("i", "B"), ("i", "OTHER0"), ("i", "OTHER1"), ("i", "OTHER2"), ("o", "Y"), ("o", "Y_N"),
+           ("io", "VDD"), ("io", "VSS")],
+          [(P, "MPO0", "FM0", "OTHER0", "VDD", "VDD", MIN, LONG,
+            "FREE = NOR of the other selects: minimum, since every select drives three of them", ("d",)),
+           (P, "MPO1", "FM1", "OTHER1", "FM0", "VDD", MIN, LONG, "", ("s", "d")),
+           (P, "MPO2", "FREE", "OTHER2", "FM1", "VDD", MIN, LONG, "", ("s",)),
+           (N, "MNO0", "FREE", "OTHER0", "VSS", "VSS", MIN, 0.13, "minimum: the fall of FREE is not timed"),
+           (N, "MNO1", "FREE", "OTHER1", "VSS", "VSS", MIN, 0.13, ""),
+           (N, "MNO2", "FREE", "OTHER2", "VSS", "VSS", MIN, 0.13, ""),
+           (P, "MPA", "Y_N", "A", "VDD", "VDD", 0.6, 0.18,
+            "break: four mux PMOS pairs and the output stage; L = 0.18 leaks less than 0.13 and still breaks ahead of WDEN"),
+           (P, "MPB", "Y_N", "B", "VDD", "VDD", 0.6, 0.18, "same as MPA"),
+           (P, "MPF", "Y_N", "FREE", "VDD", "VDD", MIN, LONG, "FREE falls only while another select is on: minimum"),
+           (N, "MNA", "Y_N", "A", "NA", "VSS", 0.4, 0.13, "make: stack of three, off in three columns in idle", ("s",)),
+           (N, "MNB", "NA", "B", "NB", "VSS", 0.4, 0.13, "", ("s", "d")),
+           (N, "MNF", "NB", "FREE", "VSS", "VSS", 0.3, 0.13, "lighter load on FREE", ("d",)),
+           (P, "MPT", "Y", "Y_N", "VDD", "VDD", 0.45, LONG,
+            "make: four mux NMOS pairs, three NOR inputs and wire; off in three columns in idle"),
+           (N, "MNT", "Y", "Y_N", "VSS", "VSS", 0.6, 0.13, "break: pulls Y below 10 % ahead of WDEN")])
 
     delay("lr_delay", "delay cell, two starved stages", 0.13, "a sharp edge into the WLEN gate, about 2 fF")
     delay("lr_delay_write", "write-end delay cell, two starved stages", LONG,
