@@ -19,7 +19,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 export PDK_ROOT PDK
 
-.PHONY: all cells fsm layout picture generated sim test tb signoff crossings power record-codes record-failures plots clean
+.PHONY: all cells fsm layout picture generated sim test tb signoff crossings power record-codes record-failures record-drift plots clean
 
 all: cells fsm layout
 
@@ -88,6 +88,9 @@ record-codes: all
 
 record-failures: all
 	$(PYTHON) scripts/records.py failures --draws 1000 --samples 100 -j $(JOBS)
+
+record-drift: all
+	$(PYTHON) scripts/records.py drift -j $(JOBS)
 
 # datasheet curves from the last signoff run of the macro and the code record
 plots:
