@@ -243,11 +243,8 @@ repeat 48
   meas tran adb find v(dlb) at=$&tsae
   meas tran kbl find v(xk.bl) at=$&tsae
   meas tran kbb find v(xk.blb) at=$&tsae
-  if abl < -0.5
-    set bad = 1
-    break
-  end
-  if kbl < -0.5
+  let missing = (abl lt -0.5) + (abb lt -0.5) + (adl lt -0.5) + (adb lt -0.5) + (kbl lt -0.5) + (kbb lt -0.5)
+  if missing > 0
     set bad = 1
     break
   end
@@ -297,7 +294,7 @@ repeat 48
 end
 
 if $bad = 1
-  echo "ERROR: a read found no RWL or SAE edge, or a latch did not follow its amplifier"
+  echo "ERROR: a read found no RWL or SAE edge or no line level at SAE, or a latch did not follow its amplifier"
   quit 1
 end
 echo "done"
