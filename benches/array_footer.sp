@@ -137,8 +137,7 @@ xcpch  pch_n 0  cparasitic c=10f
 * Stored data: checkerboard in the array, 0 in every canary cell. Only the
 * high node of each cell is preset, so the low node settles at VSSA and the
 * operating point finds the idle balance of VSSA undisturbed. The nodeset
-* on VSSA only guides the operating point, which did not converge at ss_cold
-* from VSSA at 0.
+* on VSSA only guides the operating point.
 .ic v(xc0.xb0.qb)={vdd} v(xc0.xb1.q)={vdd} v(xc0.xb2.qb)={vdd} v(xc0.xb3.q)={vdd} v(xc0.xb4.qb)={vdd} v(xc0.xb5.q)={vdd}
 .ic v(xc0.xb6.qb)={vdd} v(xc0.xb7.q)={vdd} v(xc0.xb8.qb)={vdd} v(xc0.xb9.q)={vdd} v(xc0.xb10.qb)={vdd} v(xc0.xb11.q)={vdd}
 .ic v(xc0.xb12.qb)={vdd} v(xc0.xb13.q)={vdd} v(xc0.xb14.qb)={vdd} v(xc0.xb15.q)={vdd} v(xc1.xb0.q)={vdd} v(xc1.xb1.qb)={vdd}
@@ -186,6 +185,76 @@ xcpch  pch_n 0  cparasitic c=10f
 .ic v(xk8.qb)={vdd} v(xk9.qb)={vdd} v(xk10.qb)={vdd} v(xk11.qb)={vdd} v(xk12.qb)={vdd} v(xk13.qb)={vdd}
 .ic v(xk14.qb)={vdd} v(xk15.qb)={vdd}
 .nodeset v(vssa)=0.2
+
+* Control in its reset state. Its stacked nodes carry femtoamps at the cold
+* corners, where the operating point did not converge without these presets.
+.ic v(xctl.cal_n)={vdd} v(xctl.xenable_mux.s_n)={vdd} v(xctl.xenable_mux.sm)=0 v(xctl.xenable_mux.n0)={vdd}
+.ic v(xctl.xenable_mux.m0)=0 v(xctl.xenable_mux.n1)={vdd} v(xctl.xenable_mux.m1)=0 v(xctl.ce_eff)=0
+.ic v(xctl.xenable_mux.mx)=0 v(xctl.xwrite_mux.s_n)={vdd} v(xctl.xwrite_mux.sm)=0 v(xctl.xwrite_mux.n0)={vdd}
+.ic v(xctl.xwrite_mux.m0)=0 v(xctl.xwrite_mux.n1)={vdd} v(xctl.xwrite_mux.m1)=0 v(xctl.we_eff)=0
+.ic v(xctl.xwrite_mux.mx)=0 v(xctl.xwrite_request.y_n)={vdd} v(xctl.xwrite_request.mid)=0 v(xctl.wr_req)=0
+.ic v(xctl.xcalwrite_request.y_n)={vdd} v(xctl.xcalwrite_request.mid)=0 v(xctl.calw)=0 v(xctl.xaddress_gate0.y_n)={vdd}
+.ic v(xctl.xaddress_gate0.mid)=0 v(xctl.ae0)=0 v(xctl.xaddress_gate1.y_n)={vdd} v(xctl.xaddress_gate1.mid)=0
+.ic v(xctl.ae1)=0 v(xctl.xaddress_gate2.y_n)={vdd} v(xctl.xaddress_gate2.mid)=0 v(xctl.ae2)=0
+.ic v(xctl.xaddress_gate3.y_n)={vdd} v(xctl.xaddress_gate3.mid)=0 v(xctl.ae3)=0 v(xctl.xaddress_gate4.y_n)={vdd}
+.ic v(xctl.xaddress_gate4.mid)=0 v(xctl.ae4)=0 v(xctl.xaddress_gate5.y_n)={vdd} v(xctl.xaddress_gate5.mid)=0
+.ic v(xctl.ae5)=0 v(xctl.xcapture_gate.clk_n)={vdd} v(xctl.xcapture_gate.cm)=0 v(xctl.xcapture_gate.l)=0
+.ic v(xctl.xcapture_gate.l_n)={vdd} v(xctl.xcapture_gate.lf)=0 v(xctl.xcapture_gate.g_n)={vdd} v(xctl.xcapture_gate.mg)=0
+.ic v(xctl.gclk_ce)=0 v(xctl.xdata_gate.clk_n)={vdd} v(xctl.xdata_gate.cm)=0 v(xctl.xdata_gate.l)=0
+.ic v(xctl.xdata_gate.l_n)={vdd} v(xctl.xdata_gate.lf)=0 v(xctl.xdata_gate.g_n)={vdd} v(xctl.xdata_gate.mg)=0
+.ic v(xctl.gclk_we)=0 v(xctl.xactive_flop.clk_n)={vdd} v(xctl.xactive_flop.cm)=0 v(xctl.xactive_flop.m)=0
+.ic v(xctl.xactive_flop.m_n)={vdd} v(xctl.act_rst_n)=0 v(xctl.xactive_flop.mm)=0 v(xctl.xactive_flop.mf)=0
+.ic v(xctl.xactive_flop.sp)={vdd} v(xctl.xactive_flop.s)={vdd} v(xctl.xactive_flop.sn)=0 v(xctl.act)=0
+.ic v(xctl.xactive_flop.s_f)={vdd} v(xctl.xactive_flop.sm)=0 v(xctl.xwrite_flop.clk_n)={vdd} v(xctl.xwrite_flop.cm)=0
+.ic v(xctl.xwrite_flop.m)=0 v(xctl.xwrite_flop.m_n)={vdd} v(xctl.xwrite_flop.mm)=0 v(xctl.xwrite_flop.mf)=0
+.ic v(xctl.xwrite_flop.sp)={vdd} v(xctl.xwrite_flop.s)={vdd} v(xctl.xwrite_flop.sn)=0 v(xctl.we_q)=0
+.ic v(xctl.xwrite_flop.s_f)={vdd} v(xctl.xwrite_flop.sm)=0 v(xctl.xcalwrite_flop.clk_n)={vdd} v(xctl.xcalwrite_flop.cm)=0
+.ic v(xctl.xcalwrite_flop.m)=0 v(xctl.xcalwrite_flop.m_n)={vdd} v(xctl.xcalwrite_flop.mm)=0 v(xctl.xcalwrite_flop.mf)=0
+.ic v(xctl.xcalwrite_flop.sp)={vdd} v(xctl.xcalwrite_flop.s)={vdd} v(xctl.xcalwrite_flop.sn)=0 v(xctl.calw_q)=0
+.ic v(xctl.xcalwrite_flop.s_f)={vdd} v(xctl.xcalwrite_flop.sm)=0 v(xctl.xaddress_flop0.clk_n)={vdd} v(xctl.xaddress_flop0.cm)=0
+.ic v(xctl.xaddress_flop0.m)=0 v(xctl.xaddress_flop0.m_n)={vdd} v(xctl.xaddress_flop0.mm)=0 v(xctl.xaddress_flop0.mf)=0
+.ic v(xctl.xaddress_flop0.sp)={vdd} v(xctl.xaddress_flop0.s)={vdd} v(xctl.xaddress_flop0.sn)=0 v(xctl.aq0)=0
+.ic v(xctl.xaddress_flop0.s_f)={vdd} v(xctl.xaddress_flop0.sm)=0 v(xctl.xaddress_flop1.clk_n)={vdd} v(xctl.xaddress_flop1.cm)=0
+.ic v(xctl.xaddress_flop1.m)=0 v(xctl.xaddress_flop1.m_n)={vdd} v(xctl.xaddress_flop1.mm)=0 v(xctl.xaddress_flop1.mf)=0
+.ic v(xctl.xaddress_flop1.sp)={vdd} v(xctl.xaddress_flop1.s)={vdd} v(xctl.xaddress_flop1.sn)=0 v(xctl.aq1)=0
+.ic v(xctl.xaddress_flop1.s_f)={vdd} v(xctl.xaddress_flop1.sm)=0 v(xctl.xaddress_flop2.clk_n)={vdd} v(xctl.xaddress_flop2.cm)=0
+.ic v(xctl.xaddress_flop2.m)=0 v(xctl.xaddress_flop2.m_n)={vdd} v(xctl.xaddress_flop2.mm)=0 v(xctl.xaddress_flop2.mf)=0
+.ic v(xctl.xaddress_flop2.sp)={vdd} v(xctl.xaddress_flop2.s)={vdd} v(xctl.xaddress_flop2.sn)=0 v(xctl.xaddress_flop2.s_f)={vdd}
+.ic v(xctl.xaddress_flop2.sm)=0 v(xctl.xaddress_flop3.clk_n)={vdd} v(xctl.xaddress_flop3.cm)=0 v(xctl.xaddress_flop3.m)=0
+.ic v(xctl.xaddress_flop3.m_n)={vdd} v(xctl.xaddress_flop3.mm)=0 v(xctl.xaddress_flop3.mf)=0 v(xctl.xaddress_flop3.sp)={vdd}
+.ic v(xctl.xaddress_flop3.s)={vdd} v(xctl.xaddress_flop3.sn)=0 v(xctl.xaddress_flop3.s_f)={vdd} v(xctl.xaddress_flop3.sm)=0
+.ic v(xctl.xaddress_flop4.clk_n)={vdd} v(xctl.xaddress_flop4.cm)=0 v(xctl.xaddress_flop4.m)=0 v(xctl.xaddress_flop4.m_n)={vdd}
+.ic v(xctl.xaddress_flop4.mm)=0 v(xctl.xaddress_flop4.mf)=0 v(xctl.xaddress_flop4.sp)={vdd} v(xctl.xaddress_flop4.s)={vdd}
+.ic v(xctl.xaddress_flop4.sn)=0 v(xctl.xaddress_flop4.s_f)={vdd} v(xctl.xaddress_flop4.sm)=0 v(xctl.xaddress_flop5.clk_n)={vdd}
+.ic v(xctl.xaddress_flop5.cm)=0 v(xctl.xaddress_flop5.m)=0 v(xctl.xaddress_flop5.m_n)={vdd} v(xctl.xaddress_flop5.mm)=0
+.ic v(xctl.xaddress_flop5.mf)=0 v(xctl.xaddress_flop5.sp)={vdd} v(xctl.xaddress_flop5.s)={vdd} v(xctl.xaddress_flop5.sn)=0
+.ic v(xctl.xaddress_flop5.s_f)={vdd} v(xctl.xaddress_flop5.sm)=0 v(xctl.xdata_flop0.clk_n)={vdd} v(xctl.xdata_flop0.cm)=0
+.ic v(xctl.xdata_flop0.m)=0 v(xctl.xdata_flop0.m_n)={vdd} v(xctl.xdata_flop0.mm)=0 v(xctl.xdata_flop0.mf)=0
+.ic v(xctl.xdata_flop0.sp)={vdd} v(xctl.xdata_flop0.s)={vdd} v(xctl.xdata_flop0.sn)=0 v(xctl.xdata_flop0.s_f)={vdd}
+.ic v(xctl.xdata_flop0.sm)=0 v(xctl.xdata_flop1.clk_n)={vdd} v(xctl.xdata_flop1.cm)=0 v(xctl.xdata_flop1.m)=0
+.ic v(xctl.xdata_flop1.m_n)={vdd} v(xctl.xdata_flop1.mm)=0 v(xctl.xdata_flop1.mf)=0 v(xctl.xdata_flop1.sp)={vdd}
+.ic v(xctl.xdata_flop1.s)={vdd} v(xctl.xdata_flop1.sn)=0 v(xctl.xdata_flop1.s_f)={vdd} v(xctl.xdata_flop1.sm)=0
+.ic v(xctl.xdata_flop2.clk_n)={vdd} v(xctl.xdata_flop2.cm)=0 v(xctl.xdata_flop2.m)=0 v(xctl.xdata_flop2.m_n)={vdd}
+.ic v(xctl.xdata_flop2.mm)=0 v(xctl.xdata_flop2.mf)=0 v(xctl.xdata_flop2.sp)={vdd} v(xctl.xdata_flop2.s)={vdd}
+.ic v(xctl.xdata_flop2.sn)=0 v(xctl.xdata_flop2.s_f)={vdd} v(xctl.xdata_flop2.sm)=0 v(xctl.xdata_flop3.clk_n)={vdd}
+.ic v(xctl.xdata_flop3.cm)=0 v(xctl.xdata_flop3.m)=0 v(xctl.xdata_flop3.m_n)={vdd} v(xctl.xdata_flop3.mm)=0
+.ic v(xctl.xdata_flop3.mf)=0 v(xctl.xdata_flop3.sp)={vdd} v(xctl.xdata_flop3.s)={vdd} v(xctl.xdata_flop3.sn)=0
+.ic v(xctl.xdata_flop3.s_f)={vdd} v(xctl.xdata_flop3.sm)=0 v(xctl.xfooter_flop.clk_n)={vdd} v(xctl.xfooter_flop.cm)=0
+.ic v(xctl.xfooter_flop.m)=0 v(xctl.xfooter_flop.m_n)={vdd} v(xctl.xfooter_flop.mm)=0 v(xctl.xfooter_flop.mf)=0
+.ic v(xctl.xfooter_flop.sp)={vdd} v(xctl.xfooter_flop.s)={vdd} v(xctl.xfooter_flop.sn)=0 v(xctl.xfooter_flop.s_f)={vdd}
+.ic v(xctl.xfooter_flop.sm)=0 v(xctl.aq0_n)={vdd} v(xctl.aq1_n)={vdd} v(xctl.xselect_decode0.mid)={vdd}
+.ic v(xctl.s0)={vdd} v(xctl.xselect_decode1.mid)={0.150*vdd} v(xctl.s1)=0 v(xctl.xselect_decode2.mid)={vdd}
+.ic v(xctl.s2)=0 v(xctl.xselect_decode3.mid)={vdd} v(xctl.s3)=0 v(xctl.xwordline_delay.n1)={vdd}
+.ic v(xctl.xwordline_delay.m1)=0 v(xctl.act_d)=0 v(xctl.xwordline_enable.y_n)={vdd} v(xctl.xwordline_enable.mid)=0
+.ic v(xctl.xprecharge_driver.ma)={vdd} v(xctl.xprecharge_driver.mb)={vdd} v(xctl.xprecharge_driver.y_n)={vdd} v(xctl.xsae_write_gate.y_n)={vdd}
+.ic v(xctl.xsae_write_gate.mid)=0 v(xctl.sae_w)=0 v(xctl.xsae_delay0.n1)={vdd} v(xctl.xsae_delay0.m1)=0
+.ic v(xctl.sae_d0)=0 v(xctl.xsae_delay1.n1)={vdd} v(xctl.xsae_delay1.m1)=0 v(xctl.sae_d1)=0
+.ic v(xctl.xsae_delay2.n1)={vdd} v(xctl.xsae_delay2.m1)=0 v(xctl.sae_d2)=0 v(xctl.xsae_delay3.n1)={vdd}
+.ic v(xctl.xsae_delay3.m1)=0 v(xctl.sae_d)=0 v(xctl.xdone_mux.s_n)=0 v(xctl.xdone_mux.sm)=0
+.ic v(xctl.xdone_mux.n0)={vdd} v(xctl.xdone_mux.m0)=0 v(xctl.xdone_mux.n1)={vdd} v(xctl.xdone_mux.m1)=0
+.ic v(xctl.done)=0 v(xctl.xdone_mux.mx)=0 v(xctl.xactive_reset.b)={vdd} v(xctl.xactive_reset.mid)={vdd}
+.ic v(xctl.xwrite_enable.y_n)={vdd} v(xctl.xwrite_enable.mid)=0 v(xctl.wden_i)=0 v(xctl.calw_n)={vdd}
+.ic v(xctl.xarray_write_enable.y_n)={vdd} v(xctl.xarray_write_enable.mid)=0 v(xctl.xcanary_write_enable.y_n)={vdd} v(xctl.xcanary_write_enable.mid)=0
 
 .control
 set noaskquit
