@@ -274,6 +274,39 @@ figure stands in ``signoff/pending``.
      - The row selects take WLEN itself, and PCH_N is the OR of ACT, WLEN
        and RWL, so precharge waits for the replica row.
      - ``access_end`` bench: row ``precharge_overlap`` at every corner.
+   * - R31
+     - medium
+     - On a write after an access to another column, WDEN rose while the
+       old column's select was still on, so the write driver pulled the old
+       column's bitline and left it low for the new row: a half-select
+       disturb. The macro bench checked only the eight words it accessed.
+     - Each select driver decodes its own column and turns on only once the
+       other three selects are off, and WDEN follows WLEN instead of ACT.
+       The macro bench compares every storage node of the array and the
+       canary with what the sequence left in it at the end of the run.
+     - Row ``disturbed_cells`` at every corner (macro bench); the
+       ``access_end`` bench's rows ``timing_core_reopen`` and
+       ``precharge_overlap``.
+   * - R32
+     - medium
+     - After a reset that came after READY, the pin CE was live while the
+       FSM's rail woke with CAL held low, so a pin write ran at RM = 0.
+     - READY gates the pin CE at the select of the enable mux.
+     - ``interface`` bench: a write and a read in the cycles after a short
+       reset that comes after READY change nothing (row
+       ``interface_checks``, every corner).
+   * - R33
+     - high
+     - Standby missed its limit, most of it in the cells: one cell leaks
+       2.33 nA at ff_hot with its source at VSS.
+     - The array and canary cells take their source from VSSA, which a
+       footer of 20 fingers of 2 um ties to VSS from the clock edge that
+       captures CE high until the edge that samples CE low. In idle a diode
+       clamp holds VSSA near 0.2 V. The replica column stays on VSS.
+     - Row ``standby_leakage`` at ff_hot; rows ``vssa_clamp``,
+       ``vssa_at_wordline`` and ``vssa_read_rise`` (``array_footer``
+       bench, every corner); the hold SNM goals at sf_cold and fs_hot
+       (``hold_snm`` bench, 200 samples); ``disturbed_cells``.
    * - R34
      - medium
      - Read energy missed its limit, most of it in the unselected columns'
@@ -305,6 +338,28 @@ figure stands in ``signoff/pending``.
        restored; precharge waits for WLEN, the row select and RWL.
      - ``access_end`` bench (row ``timing_core_reopen`` at every corner)
        and the ``timing_core`` bench's ``reopen_count`` at every code.
+   * - R38
+     - high
+     - A code found at one supply and temperature and held at another loses
+       split, which the skew rule did not carry.
+     - The drift record and the drift bench measure d, the worst ratio of
+       the split after a move to the split at calibration, and the canary
+       skew row is rated with it (d = 0.751, so s at least 97 mV).
+     - ``make record-drift`` (``doc/records/drift.txt``); ``drift`` bench,
+       row ``drift_split`` at every corner; row ``canary_skew``.
+   * - R39
+     - medium
+     - VSSA settles at the clamp only through the cells' leakage, about
+       1 us at ff_hot, while the bench averaged standby 30 to 50 ns after
+       CE fell, and no read after a long idle was run.
+     - The footer turns off at the first edge that samples CE low. The
+       macro bench idles 1.5 us, averages standby over the last 100 ns of
+       the idle and then reads one word of each row group. Retention at the
+       cold corners, where VSSA settles over milliseconds, rests on the
+       hold SNM at the highest clamp level.
+     - Rows ``standby_leakage`` and ``standby_settled`` at ff_hot; the
+       function rows, which count the reads after the idle; the hold SNM
+       goals.
 
 2. Planted faults
 =================

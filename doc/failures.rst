@@ -393,3 +393,14 @@ figures come from its synthesis and stock-flow runs.
        pull-down. SAE now falls 1.1 ns after precharge begins, 7.6 ns
        after the edge of that write (same bench and corner).
 
+   * - A code found at 1.32 V, -40 C and held at 1.08 V, 105 C kept only
+       0.751 to 0.792 of its split over the five corners (``drift`` bench,
+       commit bb2a981), and 0.766 to 0.805 in the model's drift record,
+       against the 0.9 that the canary skew row assumed.
+     - The canary passes at code 0 at every supply and temperature, because
+       the row closes 281 ps after the trip, so the code never moves and the
+       split at code 1 follows the cells' current. The ratio is the spread of
+       an uncalibrated split, not a drift of the timer against the canary.
+     - The skew row is rated with the measured d = 0.751 (at least 97 mV).
+       The least split after the move is 564 mV, so no read is at risk. The
+       ratio must be measured again once the code lies in its window.
