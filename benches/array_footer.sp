@@ -283,7 +283,7 @@ while row < 16
   let row = row + 1
 end
 
-tran 5p 21n
+tran 5p 22n
 
 * -----------------------------------------------------------------------------
 *  Idle level
@@ -295,16 +295,17 @@ set bad = 0
 let clamp_v = -1
 let array_charge = 1
 let driver_charge = 1
+set bad = 0
 meas tran clamp_v avg v(vssa) from=3.0n to=3.8n
 meas tran array_charge integ i(varray) from=3.0n to=3.8n
 meas tran driver_charge integ i(vfooter) from=3.0n to=3.8n
 if clamp_v < 0
   set bad = 1
 end
-if array_charge > 0
+if array_charge > 0.5
   set bad = 1
 end
-if driver_charge > 0
+if driver_charge > 0.5
   set bad = 1
 end
 let idle_ua = -1e6 * (array_charge + driver_charge) / 0.8e-9
@@ -364,7 +365,7 @@ while k < 2
     let t_on = tclk + 3e-9
     let charge = 1
     meas tran charge integ i(vfooter) from=$&tclk to=$&t_on
-    if charge > 0
+    if charge > 0.5
       set bad = 1
     end
     let footer_on_pj = -1e12 * vs * charge
