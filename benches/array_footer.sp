@@ -295,7 +295,6 @@ set bad = 0
 let clamp_v = -1
 let array_charge = 1
 let driver_charge = 1
-set bad = 0
 meas tran clamp_v avg v(vssa) from=3.0n to=3.8n
 meas tran array_charge integ i(varray) from=3.0n to=3.8n
 meas tran driver_charge integ i(vfooter) from=3.0n to=3.8n
