@@ -5,8 +5,8 @@
 
 .include ../build/cells/lr_bitcell.spice
 
-* Highest idle level of VSSA over the five corners, from the array_footer
-* run named below (schematic)
+* Highest idle level of VSSA over the five corners: ff_hot in the array_footer
+* run of commit 0c1f616, schematic
 .param vssa_idle=0.2532
 
 * -----------------------------------------------------------------------------
