@@ -73,13 +73,6 @@ def main():
            (P, "MPX", "X", "Y_N", "VDD", "VDD", 0.3, LONG, "off in the idle state"),
            (N, "MNX", "X", "Y_N", "VSS", "VSS", MIN, 0.13, "minimum width")])
 
-    write("lr_nor2", "low-leakage NOR gate",
-          [("i", "A"), ("i", "B"), ("o", "Y"), ("io", "VDD"), ("io", "VSS")],
-          [(P, "MPA", "MID", "A", "VDD", "VDD", 0.3, LONG, "stack: off with either input high", ("d",)),
-           (P, "MPB", "Y", "B", "MID", "VDD", 0.3, LONG, "", ("s",)),
-           (N, "MNA", "Y", "A", "VSS", "VSS", MIN, 0.13, "minimum width"),
-           (N, "MNB", "Y", "B", "VSS", "VSS", MIN, 0.13, "minimum width")])
-
     write("lr_nor2b", "low-leakage NOR gate, one inverted input",
           [("i", "A"), ("i", "B_N"), ("o", "Y"), ("io", "VDD"), ("io", "VSS")],
           [(P, "MPI", "B", "B_N", "VDD", "VDD", MIN, LONG, "input inverter, minimum"),

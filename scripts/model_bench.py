@@ -25,7 +25,7 @@ CELLS = [
     "lr_precharge", "lr_colmux", "lr_write_driver", "lr_sense_amp", "lr_sense_amp_canary",
     "lr_dout_latch", "lr_inv_addr", "lr_wlen_rail", "lr_row_select", "lr_row_close", "lr_nand2",
     "lr_inv_wl", "lr_wl_driver", "lr_trip_latch", "lr_replica_precharge",
-    "lr_inv", "lr_inv_rd", "lr_and2", "lr_nor2", "lr_nor2b", "lr_mux2", "lr_buf_pch", "lr_buf_wlen",
+    "lr_inv", "lr_inv_rd", "lr_and2", "lr_nor2b", "lr_mux2", "lr_buf_pch", "lr_buf_wlen",
     "lr_buf_sel", "lr_delay", "lr_delay_write", "lr_dff_r", "lr_icg", "lr_array_footer", "lr_timing_core",
     "sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_8",
 ]

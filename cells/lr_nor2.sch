@@ -1,36 +1,0 @@
-v {xschem version=3.4.8RC file_version=1.3}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {lr_nor2.sch  low-leakage NOR gate} -300 -420 0 0 0.4 0.4 {}
-T {typed out by scripts/control_cells.py} -300 -440 0 0 0.2 0.2 {}
-C {ipin.sym} -300 -300 0 0 {name=p1 lab=A}
-C {ipin.sym} -300 -270 0 0 {name=p2 lab=B}
-C {opin.sym} -300 -240 0 0 {name=p3 lab=Y}
-C {iopin.sym} -300 -210 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -300 -180 0 0 {name=p5 lab=VSS}
-T {stack: off with either input high} -40 -75 0 0 0.2 0.2 {}
-C {lr_pfet.sym} 0 0 0 0 {name=MPA w=0.3u l=0.26u as=0.102p ad=0.051p ps=1.28u pd=0.94u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=MID}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {lr_pfet.sym} 360 0 0 0 {name=MPB w=0.3u l=0.26u as=0.051p ad=0.102p ps=0.94u pd=1.28u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 30 0 0 {name=l5 lab=Y}
-C {lab_pin.sym} 340 0 0 0 {name=l6 lab=B}
-C {lab_pin.sym} 380 -30 0 0 {name=l7 lab=MID}
-C {lab_pin.sym} 380 0 0 0 {name=l8 lab=VDD}
-T {minimum width} 680 -75 0 0 0.2 0.2 {}
-C {lr_nfet.sym} 720 0 0 0 {name=MNA w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=Y}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=A}
-C {lab_pin.sym} 740 30 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
-T {minimum width} 1040 -75 0 0 0.2 0.2 {}
-C {lr_nfet.sym} 1080 0 0 0 {name=MNB w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=Y}
-C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=B}
-C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=VSS}
