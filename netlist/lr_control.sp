@@ -12,9 +12,9 @@
 * -----------------------------------------------------------------------------
 * While CAL is high the FSM owns CE and WE and the address is forced to 0.
 * The pin CE also waits for READY, because after a reset the isolation holds
-* CAL low for the 4 to 6 ns that the FSM's rail takes to wake, and a pin
-* access there would run at RM = 0. READY acts on the mux select, where it
-* adds no delay to CE; CAL_CE is low whenever CAL is.
+* CAL low while the FSM's rail wakes, and a pin access there would run at
+* RM = 0. READY acts on the mux select, where it adds no delay to CE, and
+* CAL_CE is low whenever CAL is.
 xcal_inverter          CAL          CAL_N                                  VDD     VSS  lr_inv
 xpin_block             CAL_N        READY        PIN_OFF                   VDD     VSS  lr_nand2
 xenable_mux            CE           CAL_CE       PIN_OFF      CE_EFF       VDD     VSS  lr_mux2
