@@ -181,6 +181,12 @@ xlat4  so4 sob4 rd q4 vddm 0  lr_dout_latch
 xcsae  sae 0  cparasitic c=10f
 
 * Storage nodes preset so no cell starts at its metastable point
+* The interlocked select drivers start in the reset state (column 0), or
+* the operating point fails at sf_cold
+.ic v(sel0)={vdd} v(sel0_n)=0 v(xctl.xselect_driver0.free)={vdd} v(xctl.xselect_driver0.na)=0 v(xctl.xselect_driver0.nb)=0
+.ic v(sel1)=0 v(sel1_n)={vdd} v(xctl.xselect_driver1.free)=0
+.ic v(sel2)=0 v(sel2_n)={vdd} v(xctl.xselect_driver2.free)=0
+.ic v(sel3)=0 v(sel3_n)={vdd} v(xctl.xselect_driver3.free)=0
 .ic v(xr0c0.q)=0 v(xr0c0.qb)={vdd} v(xr0c1.q)=0 v(xr0c1.qb)={vdd} v(xr0c2.q)=0 v(xr0c2.qb)={vdd}
 .ic v(xr0c3.q)=0 v(xr0c3.qb)={vdd} v(xr0c4.q)=0 v(xr0c4.qb)={vdd} v(xr0c5.q)=0 v(xr0c5.qb)={vdd}
 .ic v(xr0c6.q)=0 v(xr0c6.qb)={vdd} v(xr0c7.q)=0 v(xr0c7.qb)={vdd} v(xr0c8.q)=0 v(xr0c8.qb)={vdd}

@@ -49,15 +49,16 @@ xb_rm1   rm1   s_high  vddb 0  sg13g2_buf_1
 xb_rm2   rm2   s_high  vddb 0  sg13g2_buf_1
 xb_rm3   rm3   s_high  vddb 0  sg13g2_buf_1
 
-* Calibration finished: the isolation holds the FSM's controls low
+* Calibration finished: the isolation holds the FSM's controls low and READY high
 xt_cal    cal    vddm 0  sg13g2_tielo
 xt_cal_ce cal_ce vddm 0  sg13g2_tielo
 xt_cal_we cal_we vddm 0  sg13g2_tielo
+xt_ready  ready  vddm 0  sg13g2_tiehi
 
 * -----------------------------------------------------------------------------
 *  Control, decoder and timing core
 * -----------------------------------------------------------------------------
-xctl  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal cal_ce cal_we sae rwl
+xctl  clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 cal cal_ce cal_we ready sae rwl
 +     ra2 ra3 ra4 ra5 sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
 +     dq0 dq1 dq2 dq3 wlen pch_n wden wden_c rd foot_en vddm 0  lr_control
 xdec  ra2 ra3 ra4 ra5 wlen trip rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
@@ -242,9 +243,8 @@ xcpch  pch_n 0  cparasitic c=10f
 .ic v(xctl.xdata_flop3.s_f)={vdd} v(xctl.xdata_flop3.sm)=0 v(xctl.xfooter_flop.clk_n)={vdd} v(xctl.xfooter_flop.cm)=0
 .ic v(xctl.xfooter_flop.m)=0 v(xctl.xfooter_flop.m_n)={vdd} v(xctl.xfooter_flop.mm)=0 v(xctl.xfooter_flop.mf)=0
 .ic v(xctl.xfooter_flop.sp)={vdd} v(xctl.xfooter_flop.s)={vdd} v(xctl.xfooter_flop.sn)=0 v(xctl.xfooter_flop.s_f)={vdd}
-.ic v(xctl.xfooter_flop.sm)=0 v(xctl.aq0_n)={vdd} v(xctl.aq1_n)={vdd} v(xctl.xselect_decode0.mid)={vdd}
-.ic v(xctl.s0)={vdd} v(xctl.xselect_decode1.mid)={0.150*vdd} v(xctl.s1)=0 v(xctl.xselect_decode2.mid)={vdd}
-.ic v(xctl.s2)=0 v(xctl.xselect_decode3.mid)={vdd} v(xctl.s3)=0 v(xctl.xwordline_delay.n1)={vdd}
+.ic v(xctl.xfooter_flop.sm)=0 v(xctl.aq0_n)={vdd} v(xctl.aq1_n)={vdd}
+.ic v(xctl.xwordline_delay.n1)={vdd}
 .ic v(xctl.xwordline_delay.m1)=0 v(xctl.act_d)=0 v(xctl.xwordline_enable.y_n)={vdd} v(xctl.xwordline_enable.mid)=0
 .ic v(xctl.xprecharge_driver.ma)={vdd} v(xctl.xprecharge_driver.mb)={vdd} v(xctl.xprecharge_driver.y_n)={vdd} v(xctl.xsae_write_gate.y_n)={vdd}
 .ic v(xctl.xsae_write_gate.mid)=0 v(xctl.sae_w)=0 v(xctl.xsae_delay0.n1)={vdd} v(xctl.xsae_delay0.m1)=0
