@@ -76,7 +76,7 @@ C {lab_pin.sym} 740 370 0 0 {name=l41 lab=NA}
 C {lab_pin.sym} 700 400 0 0 {name=l42 lab=B}
 C {lab_pin.sym} 740 430 0 0 {name=l43 lab=NB}
 C {lab_pin.sym} 740 400 0 0 {name=l44 lab=VSS}
-T {lighter load on FREE} 1040 325 0 0 0.2 0.2 {}
+T {narrower than MNA and MNB, since FREE settles before the address} 1040 325 0 0 0.2 0.2 {}
 C {lr_nfet.sym} 1080 400 0 0 {name=MNF w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.94u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 370 0 0 {name=l45 lab=NB}
 C {lab_pin.sym} 1060 400 0 0 {name=l46 lab=FREE}

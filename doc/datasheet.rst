@@ -141,7 +141,22 @@ sense amplifiers and the canary amplifier. The output latches take the
 result. Precharge resumes only once WLEN is low and the wordline and RWL are
 below 0.1 V, and the latch keeps the row closed while precharge restores the
 replica bitline. A write holds its wordline for four delay cells after SAE.
-Q changes only on reads.
+Its write enable follows the wordline enable, and a column select turns on
+only once the other three are off, so a write never reaches the bitline of
+the column accessed before it. Q changes only on reads.
+
+The sources of the array and canary cells form one net, VSSA. A footer of
+40 um ties VSSA to VSS from the clock edge that samples CE high, stays on
+across consecutive accesses, and turns off at the first edge that samples
+CE low. In idle the cells' own leakage lifts VSSA until a diode clamp holds
+it, at 0.18 to 0.25 V over the corners, which cuts the cells' leakage to
+about a third. The first access after an idle needs no extra cycle: the
+footer brings VSSA back within 50 mV of VSS about 0.4 ns after the edge at
+ff_hot, while the wordline reaches half of VDD 0.7 ns after it. The replica
+column stays on VSS.
+
+READY low also blocks the pin CE, so an access during calibration or in the
+cycles after a reset, while the FSM's rail wakes, is ignored.
 
 After power-up or a reset, the calibration runs by itself:
 
@@ -193,7 +208,9 @@ bisection on the input edge in six steps over a 2 ns bracket, so it is
 resolved to 31 ps, for both edges of every A and D bit. The shortest RST_N
 low time comes from the calibration domain with the synthesised FSM, in
 four steps (120 ps), for a reset during calibration and one after READY.
-A negative setup or hold time means that the input may change that long
+The same bench checks that a write and a read in the cycles after a short
+reset that comes after READY change neither the word nor Q. A negative
+setup or hold time means that the input may change that long
 after (setup) or before (hold) the CLK edge.
 
 .. list-table::
@@ -339,14 +356,16 @@ lasts one clock cycle restarts calibration with margin at every corner.
 
 The characteristics at the five sign-off corners and at the slowest point
 (ss, 1.08 V, 105 C) are listed below. They come from the macro testbench
-(``benches/macro.sp``) of the whole CI run of commit 9d99caf (schematic,
-extracted core). The bench calibrates,
-writes checkerboard and its inverse to eight words covering every row group
-and column select, reads each back, and then stops the clock for the standby
-window. The split is the smallest bitline split at SAE over the reads, the
-data-line split the same at the amplifier inputs, the access time the
-largest CLK to Q over the reads, the read energy the mean over the reads,
-and the standby current that of the whole macro with CLK stopped and CE low.
+(``benches/macro.sp``) of the whole CI run of commit a6430b4 (schematic,
+extracted core). The bench calibrates, writes checkerboard and its inverse
+to eight words covering every row group and column select, and reads each
+back. It then stops the clock for 1.5 us and reads one word of each row
+group, so the first access after a long idle is checked. The split is the
+smallest bitline split at SAE over the twenty reads, the data-line split
+the same at the amplifier inputs, and the access time the largest CLK to Q
+over them. The read energy is the mean over the sixteen consecutive reads,
+and the standby current that of the whole macro with CLK stopped and CE
+low, averaged over the last 100 ns of the idle.
 
 .. list-table::
    :header-rows: 1
@@ -361,62 +380,120 @@ and the standby current that of the whole macro with CLK stopped and CE low.
      - Standby (uA)
    * - tt, 1.2 V, 27 C
      - 1
-     - 656.2
-     - 468.5
-     - 1.790
-     - 1.602
-     - 0.047
+     - 636.5
+     - 424.0
+     - 1.793
+     - 1.614
+     - 0.011
    * - ss, 1.08 V, -40 C
      - 1
-     - 693.8
-     - 395.7
-     - 2.860
-     - 1.297
-     - 0.021
+     - 664.6
+     - 374.6
+     - 2.855
+     - 1.306
+     - 0.002
    * - ff, 1.32 V, 105 C
      - 1
-     - 579.6
-     - 476.6
-     - 1.297
-     - 1.996
-     - 1.142
+     - 565.5
+     - 419.9
+     - 1.288
+     - 2.013
+     - 0.693
    * - sf, 1.08 V, -40 C
      - 1
-     - 577.5
-     - 404.6
+     - 545.8
+     - 379.6
      - 2.244
-     - 1.285
-     - 0.030
+     - 1.294
+     - 0.003
    * - fs, 1.08 V, 105 C
      - 1
-     - 617.7
-     - 442.9
-     - 2.327
-     - 1.311
-     - 0.351
+     - 621.2
+     - 372.5
+     - 2.323
+     - 1.321
+     - 0.164
    * - ss, 1.08 V, 105 C
-     - 1
-     - 599.2
-     - 409.0
-     - 2.917
-     - 1.298
-     - 0.065
+     - 2
+     - 601.4
+     - 383.5
+     - 2.954
+     - 1.310
+     - 0.019
 
-Every corner read back with 0 bit errors, CAL_FAIL stayed low, and no cell
-was undecided in the standby window. The limits of the specification are
+Every corner read back with 0 bit errors, including the four reads after
+the idle, and CAL_FAIL stayed low. No cell was undecided during the idle,
+and every one of the 272 array and canary cells held at the end of the run
+what the sequence had left in it. The limits of the specification are
 120 mV of split, 4.5 ns of access (3 ns as a stretch goal), 1 uA of standby
-at ff, 1.32 V, 105 C, and 1.2 pJ of read energy at tt. Two of them are
-missed:
+at ff, 1.32 V, 105 C, and 1.2 pJ of read energy at tt. One of them is
+missed: the read energy at tt is 1.61 pJ against 1.2 pJ. The row closes
+from the replica's trip, but 281 ps after it, so calibration holds code 1
+and the array split stays near 640 mV at tt. It stands as an open row in
+``signoff/pending``, with three recorded attempts in ``doc/failures.rst``
+and a breakdown by block in ``doc/power.rst``.
 
-* The read energy at tt is 1.60 pJ against 1.2 pJ. The row closes from
-  the replica's trip, but 281 ps after it, so calibration holds code 1 and
-  the array split stays near 650 mV at tt.
-* The standby current at ff, 1.32 V, 105 C is 1.14 uA against 1 uA. The
-  cells take most of it.
+5.1 Standby and retention
+-------------------------
 
-Both stand as open rows in ``signoff/pending``, with three recorded
-attempts each in ``doc/failures.rst`` and a breakdown by block in
-``doc/power.rst``.
+The standby figure is taken in the settled idle state. With the footer off,
+VSSA rises through the cells' own leakage and settles where the clamp
+carries that leakage. The macro bench gives the levels below at the end of
+its 1.5 us idle (same CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Corner
+     - VSSA (mV)
+     - Move over the last 200 ns (mV)
+     - Standby (uA)
+   * - tt, 1.2 V, 27 C
+     - -8.9
+     - 1.50
+     - 0.011
+   * - ss, 1.08 V, -40 C
+     - -20.3
+     - 0.08
+     - 0.002
+   * - ff, 1.32 V, 105 C
+     - 247.1
+     - 5.47
+     - 0.693
+   * - sf, 1.08 V, -40 C
+     - -19.0
+     - 0.27
+     - 0.003
+   * - fs, 1.08 V, 105 C
+     - 135.9
+     - 10.38
+     - 0.164
+   * - ss, 1.08 V, 105 C
+     - -0.0
+     - 2.19
+     - 0.019
+
+At ff, 1.32 V, 105 C, where the standby limit applies, VSSA settles at
+247 mV within the idle and moves 5.5 mV over its last 200 ns, against the
+10 mV of the ``standby_settled`` row. The standby current there is
+0.69 uA against 1 uA, down from 1.14 uA with the cells' source on VSS. At
+fs, 1.08 V, 105 C VSSA is still rising at the end of the idle, and at the
+cold corners and at tt it stays near VSS, or slightly below it after the
+footer's gate couples it down, because the cells leak too little to lift
+it within microseconds. There it settles only over milliseconds. The clamp
+levels that each corner reaches in the end come from the ``array_footer``
+bench (section 7), and retention at the clamp is rated by the hold SNM at
+the highest of them, so the cold corners rest on that row rather than on
+the macro bench.
+
+The first access after an idle is an ordinary access. The footer turns on
+at the clock edge that samples CE high, and at ff, 1.32 V, 105 C VSSA was
+3.6 mV above VSS when the first wordline after the idle reached half of
+VDD (macro bench, same run). The footer's gate costs about 0.12 pJ each
+time it turns on at tt (``array_footer`` bench), paid once after an idle
+cycle and not in the read energy above, which is taken over consecutive
+accesses.
 
 6. Calibration
 ==============
@@ -435,8 +512,10 @@ The canary amplifier has its own offset row: over 30 fixed-seed samples at
 tt its input offset has a sigma of 5.5 mV against 6.7 mV, and its mean,
 105.9 mV, is the skew that the canary must overcome (``canary_offset``
 bench, whole CI run of commit 7b6def2). The rule for
-the skew is s at least o + 120 mV x (r k) at its largest / 0.9, about
-84 mV with o at 20 mV.
+the skew is s at least o + 120 mV x (r k) at its largest / d, where d is
+the worst ratio of the split after a move of supply and temperature to the
+split at calibration (below). With o at 20 mV, r k at 0.48 and d at 0.751
+it asks 97 mV.
 
 The records over every process corner, supply and temperature
 (``make record-codes``, ``doc/records/codes.txt``) and the figure below
@@ -450,6 +529,60 @@ column and the timing core, 30 fixed-seed samples at tt, schematic,
 extracted core; whole CI run of commit 7b6def2) held code 1 in every
 sample, with an array bitline split at SAE of 662 to 779 mV against the
 120 mV limit.
+
+A code found at start-up is held while supply and temperature move. The
+drift record (``make record-drift``, ``doc/records/drift.txt``, the model on
+block runs of commit 18fd038, schematic, extracted core) holds code 1 at
+all 45 points of five processes, three supplies and three temperatures, so
+the code never moves and only the split at that code follows supply and
+temperature. The worst ratio d of the split after a move to the split at
+calibration is 0.766 to 0.805 over the processes, always for a code found
+at 1.32 V, -40 C and used at 1.08 V, 105 C. The ``drift`` testbench
+searches at both ends of that diagonal on the canary column, one array
+column and the timing core, and reads each found code at the other end.
+Its results at commit bb2a981 (schematic, extracted core) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 24 22
+
+   * - Corner
+     - Code at each end
+     - Split at 1.32 V, -40 C (mV)
+     - Split of that code at 1.08 V, 105 C (mV)
+     - Ratio
+   * - tt
+     - 1, 1
+     - 807.0
+     - 624.7
+     - 0.774
+   * - ss
+     - 1, 1
+     - 834.9
+     - 657.8
+     - 0.788
+   * - ff
+     - 1, 1
+     - 773.1
+     - 586.9
+     - 0.759
+   * - sf
+     - 1, 1
+     - 751.3
+     - 564.1
+     - 0.751
+   * - fs
+     - 1, 1
+     - 835.2
+     - 661.1
+     - 0.792
+
+Every read returned its data, and the least split, 564 mV at sf, lies far
+above the 120 mV of the ``drift_split`` row. Because the canary passes at
+code 0 at both ends, the ratios show how the uncalibrated split follows
+supply and temperature rather than a drift of the timer against the canary.
+The skew rule above takes the smallest ratio, and the ratio must be measured
+again once the code lies in its window of 3 to 13.
 
 7. Cell and amplifier margins
 =============================
@@ -487,6 +620,79 @@ fixed-seed mismatch samples). Read SNM and write margin involve no trim.
      - -3.0 mV
      - 10.7 mV
      - mean - 3 sigma -35.2 mV, mean + 3 sigma 29.2 mV (limit 40 mV)
+   * - Hold SNM at VSSA = 253 mV, 200 samples
+     - sf, 1.08 V, -40 C
+     - 343.8 mV
+     - 7.76 mV
+     - mean - 4 sigma 312.7 mV (project limit 100 mV)
+   * - Hold SNM at VSSA = 253 mV, 200 samples
+     - fs, 1.08 V, 105 C
+     - 314.0 mV
+     - 8.24 mV
+     - mean - 4 sigma 281.0 mV (project limit 100 mV)
+
+The hold SNM rows come from the ``hold_snm`` bench of the whole CI run of
+commit a6430b4 (schematic): the cell with its wordline off, its bitlines at
+VDD and its source at 253 mV, the highest idle level of VSSA that the
+``array_footer`` bench found over the corners (ff_hot). They set retention
+at the clamped source, and at the cold corners, where VSSA settles over
+milliseconds, retention rests on them alone. The margin is about three
+times the limit because a cell on hold has no pass-gate current against
+it, so its margin is set by the gain of its inverters over the 0.83 V
+left across it. The clamp level, and with it the margin, is chosen for
+standby.
+
+The idle source is characterised by the ``array_footer`` bench: the footer,
+its clamp and driver, the real control, decoder and timing core, and all
+272 cells with checkerboard data, reading row 0 after an idle. Its figures,
+from hand runs of that bench at commit c57a94b (schematic, extracted
+core), are listed below. The idle level is the operating point with the
+footer off, and VSSA at the wordline is its level when the first wordline
+after the idle reaches half of VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Corner
+     - Idle VSSA (V)
+     - VSSA at the wordline (mV)
+     - Rise during a read (mV)
+     - Cells and footer in idle (uA)
+   * - tt, 1.2 V, 27 C
+     - 0.181
+     - 1.08
+     - 11.0
+     - 0.0026
+   * - ss, 1.08 V, -40 C
+     - 0.227
+     - 0.25
+     - 7.6
+     - 0.0001
+   * - ff, 1.32 V, 105 C
+     - 0.253
+     - 3.62
+     - 15.5
+     - 0.1903
+   * - sf, 1.08 V, -40 C
+     - 0.225
+     - 0.37
+     - 8.4
+     - 0.0007
+   * - fs, 1.08 V, 105 C
+     - 0.207
+     - 1.57
+     - 10.7
+     - 0.0534
+
+The footer is 40 um, 20 fingers of 2 um, so 17 reading cells lift VSSA by
+at most 16 mV against the 25 mV of its row. It is on about 0.4 ns after the
+clock edge at ff_hot and 0.8 ns at ss_cold, well before the wordline, so
+VSSA at the wordline stays under 4 mV against 50 mV. That margin is set by
+the control's clock-to-wordline path, not by the footer. The clamp is a
+0.3/0.13 um diode in parallel with four 0.15/10 um devices in series, which
+hold VSSA between 0.18 and 0.26 V over the corners, inside the window of
+0.15 to 0.3 V.
 
 The read butterfly and the write sweep of sample 1 are shown below, drawn
 by ``make plots`` from the whole CI run of commit 38eaf9e, whose margins

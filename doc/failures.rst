@@ -404,3 +404,67 @@ figures come from its synthesis and stock-flow runs.
      - The skew row is rated with the measured d = 0.751 (at least 97 mV).
        The least split after the move is 564 mV, so no read is at risk. The
        ratio must be measured again once the code lies in its window.
+   * - The array footer drawn as one 34 um finger pulled the idle level of
+       VSSA at fs_hot down to 0.156 V, under the clamp window of 0.15 to
+       0.3 V with no margin (``array_footer`` bench, schematic).
+     - In the kit's model a single wide finger leaks about 4.1 nA/um off at
+       ff_hot, against 1.4 nA/um for a 2 um finger, and the off footer is
+       part of the clamp.
+     - 20 fingers of 2/0.13 um as repeated instances.
+   * - One short diode could not hold VSSA in its window at every corner:
+       with a 0.13 um diode the cold corners sat 60 to 90 mV above ff_hot,
+       while ff_hot needs about 0.235 V for the cells to stay within their
+       0.19 uA and ss_cold must stay under 0.3 V.
+     - A short diode's threshold rises at the cold corners faster than the
+       cells' leakage falls.
+     - A 0.3/0.13 um diode in parallel with four 0.15/10 um devices in
+       series, which conduct more than the short diode when cold.
+   * - With a 20 um footer, 17 cells reading lifted VSSA by 38.7 mV at
+       ff_hot (DC estimate), against 25 mV.
+     - The footer's on-resistance carries the read current of the open row.
+     - 40 um (15.5 mV at ff_hot in the ``array_footer`` bench).
+   * - The ``array_footer`` bench lost its stored data: every cell sat at
+       0.9 V and VSSA at 0.55 V after the operating point.
+     - Nodesets on the cells did not survive gmin and source stepping.
+     - ``.ic`` on each cell's high node only, so that the low node and VSSA
+       settle freely.
+   * - The ``array_footer`` bench found no operating point at ss_cold and
+       sf_cold, with every stepping method.
+     - The control's stacked nodes carry femtoamps at the cold corners.
+     - The control is preset in its reset state, and the column periphery,
+       whose data-line leakage would also reach the precharge through the
+       selected mux leg, is left out of the bench.
+   * - In the whole CI run of commit a6430b4 the ``array_footer`` bench
+       stopped at every corner with too few nodes on ``lr_control``, and the
+       ``access_end`` bench found no operating point at sf_cold (dynamic and
+       true gmin stepping, source stepping and the transient operating point
+       all failed).
+     - The footer bench was written against the control's port list before
+       READY became an input, and each change passed its own checks alone.
+       The interlocked select drivers added four loops to the control whose
+       nodes the operating point could not settle at sf_cold.
+     - The footer bench ties READY high, as after calibration, and drops the
+       presets of the select decoder that no longer exists; ``access_end``
+       presets the select drivers in their reset state (column 0). Both
+       benches were rerun at the corners named in the datasheet.
+   * - With WDEN taken from WLEN, it still rose 130 to 290 ps before the
+       previous column's select fell below 10 % at tt (``access_end``
+       sequence, hand run).
+     - The select's break path (address flop, inverter, NOR decode and two
+       driver stages of long devices) took 0.93 to 1.09 ns from the clock,
+       against 0.80 ns for ACT, the delay cell, WLEN and WDEN's buffer.
+     - The decode moved into a three-input NAND at the front of each select
+       driver, with wide devices on the break path. WDEN now follows the old
+       select by 166 ps at tt and 267 ps at ss_cold.
+   * - The first interlocked select reached 90 % 1.68 to 1.85 ns after the
+       clock at tt, at or after SAE, on a read after a column change
+       (scratch deck of the control with its loads).
+     - The interlock waited for that slow break, then raised the new select
+       through minimum stages.
+     - The same redesign. The new select is at 90 % 209 to 254 ps before
+       SAE at tt.
+   * - An AND of CE with READY ahead of the enable mux raised CE's setup
+       time at tt to 0.58 ns, against 0.49 ns without it (``interface``
+       bench).
+     - Two more stages in front of the capture clock gate.
+     - READY acts on the mux's select, which is static during accesses.

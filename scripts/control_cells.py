@@ -146,7 +146,7 @@ def main():
            (P, "MPF", "Y_N", "FREE", "VDD", "VDD", MIN, LONG, "FREE falls only while another select is on: minimum"),
            (N, "MNA", "Y_N", "A", "NA", "VSS", 0.4, 0.13, "make: stack of three, off in three columns in idle", ("s",)),
            (N, "MNB", "NA", "B", "NB", "VSS", 0.4, 0.13, "", ("s", "d")),
-           (N, "MNF", "NB", "FREE", "VSS", "VSS", 0.3, 0.13, "lighter load on FREE", ("d",)),
+           (N, "MNF", "NB", "FREE", "VSS", "VSS", 0.3, 0.13, "narrower than MNA and MNB, since FREE settles before the address", ("d",)),
            (P, "MPT", "Y", "Y_N", "VDD", "VDD", 0.45, LONG,
             "make: four mux NMOS pairs, three NOR inputs and wire; off in three columns in idle"),
            (N, "MNT", "Y", "Y_N", "VSS", "VSS", 0.6, 0.13, "break: pulls Y below 10 % ahead of WDEN")])

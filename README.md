@@ -13,7 +13,7 @@ The diagram below shows the signal flow of one access.
  | lr_control (own low-leakage|<--------------| lr_cal_domain: trim latches |
  | cells): input flops, cycle |  CAL, CAL_CE  | and isolation on VDD;       |
  | start, PCH_N, WLEN, WDEN,  |-------------->| lr_cal_fsm (kit cells) on   |
- | self-timed end             |  CANARY_Q     | VDD_CAL, switched off after |
+ | self-timed end, FOOT_EN    |  CANARY_Q     | VDD_CAL, switched off after |
  +--+---------+---------+-----+               | READY by lr_cal_header      |
     | A[5:2]  | WLEN    | A[1:0], WDEN, D     +-----------------------------+
  +--v-------+ |  +------v------------------------------------------+
@@ -22,6 +22,8 @@ The diagram below shows the signal flow of one access.
  | WLEN rail|    |  lr_sense_amp, lr_dout_latch)                   |
  | row close|    | canary column: cells with two pass gates in     |
  | by TRIP  |    | series, skewed amplifier, own latch ------------|--> CANARY_Q
+ |          |    | lr_array_footer: cells' source VSSA, off and    |
+ |          |    | clamped near 0.2 V in idle                      |
  +--^-------+    +------------------------^------------------------+
     | RWL, TRIP                           | SAE
  +--v---------------------------------+   |
@@ -51,7 +53,7 @@ The macro's pins are listed below. Every input is sampled on the rising edge of 
 
 ## 3. Results
 
-Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow, and the figures marked as the model's come from the timed real-number model (`model/lucidread_model.sv`) on parameters from block runs. The figures are those of the whole CI run of 2026-12-26 on commit 9d99caf (`bash .ci/run` on a fresh clone, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`); the commit after it changed only `signoff/pending` and the documents. The records come from the make targets named below, and `doc/datasheet.rst` names the run of every figure it gives. A run's figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
+Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow, and the figures marked as the model's come from the timed real-number model (`model/lucidread_model.sv`) on parameters from block runs. The figures are those of the whole CI run of 2026-12-26 on commit a6430b4 (`bash .ci/run` on a fresh clone, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`). The commits after it change only the documents and one comment in `netlist/lr_control.sp`. The records come from the make targets named below, and `doc/datasheet.rst` names the run of every figure it gives. A run's figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
 
 The datasheet, `doc/datasheet.rst`, describes the macro for its users: operation, timing parameters, electrical characteristics over the corners, the calibration and its code over supply and temperature, the margins, the model and what is not characterised.
 
@@ -59,18 +61,18 @@ The drawn timing core is shown below (`make picture`, from the layout script's G
 
 ![Drawn timing core](doc/lr_timing_core.png)
 
-The macro figures at each corner are listed below. The calibrated code is the held RM value, one above the first code that read the canary correctly twice. The split is the smallest bitline split at SAE over the sixteen reads, the data-line split the same at the amplifier inputs, and the lowest bitline the lowest level of a selected bitline in any read.
+The macro figures at each corner are listed below. The calibrated code is the held RM value, one above the first code that read the canary correctly twice. The bench calibrates, writes and reads back checkerboard and its inverse on eight words, stops the clock for 1.5 us, and then reads one word of each row group. The split is the smallest bitline split at SAE over the twenty reads, the data-line split the same at the amplifier inputs, and the lowest bitline the lowest level of a selected bitline in any read. The read energy is the mean over the sixteen consecutive reads, and the standby current the mean over the last 100 ns of the idle, once VSSA has settled.
 
 | Corner                   | Code | Split (mV) | Data-line split (mV) | Lowest bitline (mV) | Access (ns) | Read energy (pJ) | Standby (uA) |
 |--------------------------|------|------------|----------------------|---------------------|-------------|------------------|--------------|
-| tt (1.2 V, 27 C)         | 1    | 656.2      | 468.5                | 486                 | 1.790       | 1.602            | 0.047        |
-| ss_cold (1.08 V, -40 C)  | 1    | 693.8      | 395.7                | 353                 | 2.860       | 1.297            | 0.021        |
-| ff_hot (1.32 V, 105 C)   | 1    | 579.6      | 476.6                | 652                 | 1.297       | 1.996            | 1.142        |
-| sf_cold (1.08 V, -40 C)  | 1    | 577.5      | 404.6                | 442                 | 2.244       | 1.285            | 0.030        |
-| fs_hot (1.08 V, 105 C)   | 1    | 617.7      | 442.9                | 412                 | 2.327       | 1.311            | 0.351        |
-| ss, 1.08 V, 105 C        | 1    | 599.2      | 409.0                | 435                 | 2.917       | 1.298            | 0.065        |
+| tt (1.2 V, 27 C)         | 1    | 636.5      | 424.0                | 478                 | 1.793       | 1.614            | 0.011        |
+| ss_cold (1.08 V, -40 C)  | 1    | 664.6      | 374.6                | 377                 | 2.855       | 1.306            | 0.002        |
+| ff_hot (1.32 V, 105 C)   | 1    | 565.5      | 419.9                | 608                 | 1.288       | 2.013            | 0.693        |
+| sf_cold (1.08 V, -40 C)  | 1    | 545.8      | 379.6                | 464                 | 2.244       | 1.294            | 0.003        |
+| fs_hot (1.08 V, 105 C)   | 1    | 621.2      | 372.5                | 375                 | 2.323       | 1.321            | 0.164        |
+| ss, 1.08 V, 105 C        | 2    | 601.4      | 383.5                | 419                 | 2.954       | 1.310            | 0.019        |
 
-At every corner there were 0 bit errors, CAL_FAIL stayed low and no cell was undecided in the standby window. The held code is 1 at every corner: the row closes from the replica's trip, but the close takes 281 ps at tt, so code 0 already leaves far more split than the canary needs and the canary passes at once (`doc/failures.rst`). The results against the specification and the project's own rows are listed below, as `signoff run` printed them in the CI run of commit 7b6def2 (the same circuit as 9d99caf, with the same figures).
+At every corner there were 0 bit errors, CAL_FAIL stayed low, no cell was undecided during the idle, and every one of the 272 array and canary cells held at the end of the run what the sequence had left in it. In idle the cells' source VSSA settled at 247 mV at ff_hot, where it moved 5.5 mV over the last 200 ns of the idle, and the standby current fell from 1.14 to 0.69 uA. The held code is 1 at every corner and 2 at ss, 1.08 V, 105 C: the row closes from the replica's trip, but the close takes 281 ps at tt, so code 0 already leaves far more split than the canary needs and the canary passes at once (`doc/failures.rst`). The results against the specification and the project's own rows are listed below, as `signoff run` printed them in the CI run of commit a6430b4.
 
 | Row | Result of the run (limit) | Status |
 |-----|---------------------------|--------|
@@ -137,6 +139,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Magic, N
 | `make test`                               | Runs the FSM testbench in Icarus, then the pytest suite     |
 | `make record-codes`                       | The calibrated code from the model at every process, supply and temperature (`doc/records/codes.txt`, about 2.3 CPU-hours) |
 | `make record-failures`                    | The read-failure estimate of the model over 1000 mismatch draws (`doc/records/failures.txt`) |
+| `make record-drift`                       | The split when the code found at one supply and temperature is held at the other points of its process, from the model (`doc/records/drift.txt`, about 3 CPU-hours) |
 | `make plots RUN_LABEL=...`                | Draws the datasheet's curves from `build/signoff/lucidread` and the code record (needs matplotlib) |
 | `make generated`                          | Rewrites every committed generated file from its generator  |
 | `make picture`                            | Copies the drawn core's picture to `doc/lr_timing_core.png` |
@@ -146,6 +149,6 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Magic, N
 
 The leaf cells are xschem schematics in `cells/`, and the levels above them (column, array, timing core, decoder, control, calibration domain, macro) are hand-written SPICE in `netlist/`. The column periphery schematics are typed out by `scripts/periphery_schematics.py`, the low-leakage control cells by `scripts/control_cells.py`, and `benches/macro.sp` is written by `scripts/make_macro_bench.py`. Each script is committed beside its output. The timing core is drawn by `layout/lr_timing_core.tcl`, which reads its device sizes and unit counts from the core's netlist, and is signed off on its own in `signoff/lr_timing_core.toml` (kind analog: DRC, LVS, extraction and the `timing_core` bench at three corners, with a layout fault and a circuit fault).
 
-The timed model is `model/lucidread_model.sv`, which runs the FSM's RTL inside it. Its parameters come from the `model` bench, `scripts/model_bench.py`, which fills in the block decks of `benches/model/` with the corner's models and netlists, runs the model in Icarus, and runs a short transistor read path at the code the model picked. The FSM's testbench around the model is `tb/lr_cal_fsm_model_tb.sv`, run by `tb/fsm_bench.sh` over the cases in `tests/cases/fsm_bench/`. The input timing comes from `benches/interface.sp`. Four planted faults stand in `signoff/faults/` (listed in `doc/design_review.rst`).
+The timed model is `model/lucidread_model.sv`, which runs the FSM's RTL inside it. Its parameters come from the `model` bench, `scripts/model_bench.py`, which fills in the block decks of `benches/model/` with the corner's models and netlists, runs the model in Icarus, and runs a short transistor read path at the code the model picked. The FSM's testbench around the model is `tb/lr_cal_fsm_model_tb.sv`, run by `tb/fsm_bench.sh` over the cases in `tests/cases/fsm_bench/`. The input timing comes from `benches/interface.sp`. The array's idle source is checked by `benches/array_footer.sp` (the footer and clamp with the real control, decoder and timing core and all 272 cells) and `benches/hold_snm.sp`, and the calibrated code over supply and temperature by the `drift` command bench, `scripts/drift_bench.py`, on the canary column, one array column and the timing core. Four planted faults stand in `signoff/faults/` (listed in `doc/design_review.rst`).
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
