@@ -72,42 +72,44 @@ The macro figures at each corner are listed below. The calibrated code is the he
 | fs_hot (1.08 V, 105 C)   | 1    | 621.2      | 372.5                | 375                 | 2.323       | 1.321            | 0.164        |
 | ss, 1.08 V, 105 C        | 2    | 601.4      | 383.5                | 419                 | 2.954       | 1.310            | 0.019        |
 
-At every corner there were 0 bit errors, CAL_FAIL stayed low, no cell was undecided during the idle, and every one of the 272 array and canary cells held at the end of the run what the sequence had left in it. In idle the cells' source VSSA settled at 247 mV at ff_hot, where it moved 5.5 mV over the last 200 ns of the idle, and the standby current fell from 1.14 to 0.69 uA. The held code is 1 at every corner and 2 at ss, 1.08 V, 105 C: the row closes from the replica's trip, but the close takes 281 ps at tt, so code 0 already leaves far more split than the canary needs and the canary passes at once (`doc/failures.rst`). The results against the specification and the project's own rows are listed below, as `signoff run` printed them in the CI run of commit a6430b4.
+At every corner there were 0 bit errors, CAL_FAIL stayed low, no cell was undecided during the idle, and every one of the 272 array and canary cells held at the end of the run what the sequence had left in it. In idle the cells' source VSSA settled at 247 mV at ff_hot, where it moved 5.5 mV over the last 200 ns of the idle, and the standby current fell from 1.14 to 0.69 uA. The held code is 1 at every corner and 2 at ss, 1.08 V, 105 C: the row closes from the replica's trip, but the close takes 281 ps at tt, so code 0 already leaves far more split than the canary needs and the canary passes at once (`doc/failures.rst`). The results against the specification and the project's own rows are listed below, as `signoff run` printed them in the CI run of commit a6430b4. The rows marked error gave no value in that run, for the reasons given after the table.
 
 | Row | Result of the run (limit) | Status |
 |-----|---------------------------|--------|
 | `function_tt` | 0 (at most 0) at tt | met |
 | `function` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
 | `calibration` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
-| `bitline_split` | 577.472 mV (at least 120) at sf_cold; 5 values from 577.47 to 693.77 | met |
-| `access_time` | 2.85979 ns (at most 4.5) at ss_cold; 5 values from 1.2968 to 2.8598 | met |
-| `standby_leakage` | 1.14233 uA (at most 1) at ff_hot | pending |
-| `read_energy` | 1.60156 pJ (at most 1.2) at tt | pending |
+| `bitline_split` | 545.75 mV (at least 120) at sf_cold; 5 values from 545.75 to 664.56 | met |
+| `access_time` | 2.85455 ns (at most 4.5) at ss_cold; 5 values from 1.2883 to 2.8546 | met |
+| `standby_leakage` | 0.692563 uA (at most 1) at ff_hot | met |
+| `read_energy` | 1.61412 pJ (at most 1.2) at tt | pending |
 | `read_snm_mean` | 146.3967 mV (at least 50) at tt temp=105 vdd=1.08, mean of 200 samples | met |
 | `write_margin_mean` | 400.4115 mV (at least 80) at tt temp=-40 vdd=1.08, mean of 200 samples | met |
-| `model_agreement` | 0.69463 % (at most 10) at tt | met |
+| `model_agreement` | 0.648877 % (at most 10) at tt | met |
 | `fsm_bench` | 0 (at most 0) at tt | met |
 | `fsm_reset` | 0 (at most 0) at tt | met |
 | `fsm_setup_slack` | 6.6859 ns (at least 0) at tt | met |
 | `fsm_hold_slack` | 0.1143 ns (at least 0) at tt | met |
 | `fsm_route` | 0 (at most 0) at tt | met |
 | `undecided_cells` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
-| `bitline_split_window` | 693.77 mV (at most 300) at ss_cold; 5 values from 577.47 to 693.77, 5 outside | pending |
+| `disturbed_cells` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `standby_settled` | 5.47315 mV (at most 10) at ff_hot | met |
+| `bitline_split_window` | 664.558 mV (at most 300) at ss_cold; 5 values from 545.75 to 664.56, 5 outside | pending |
 | `cal_code` | 1 (at least 3, at most 13) at tt; 5 values from 1 to 1, 5 outside | pending |
 | `function_slow_hot` | 0 (at most 0) at ss_cold temp=105 | met |
-| `access_time_slow_hot` | 2.91707 ns (at most 4.5) at ss_cold temp=105 | met |
-| `bitline_split_slow_hot` | 599.189 mV (at least 120) at ss_cold temp=105 | met |
+| `access_time_slow_hot` | 2.95418 ns (at most 4.5) at ss_cold temp=105 | met |
+| `bitline_split_slow_hot` | 601.405 mV (at least 120) at ss_cold temp=105 | met |
 | `canary_write` | 319.61 mV (at least 80) at sf_cold | met |
 | `sense_offset` | -35.22407 mV (at least -40, at most 40) at tt, 3sigma of 30 samples; 2 values from -35.224 to 29.195 | met |
 | `canary_offset` | 5.506996 mV (at most 6.7) at tt, sigma of 30 samples | met |
-| `canary_skew` | 105.9046 mV (at least 84) at tt, mean of 30 samples | met |
+| `canary_skew` | 105.9046 mV (at least 97) at tt, mean of 30 samples | met |
 | `timing_core_range` | 4.814425 (at least 3) at ff_hot; 5 values from 4.8144 to 5.7934 | met |
 | `timing_core_step` | 2.189163 % (at least 2) at tt; 5 values from 2.1892 to 2.4752 | met |
 | `timing_core_rbl_share` | 48.26357 % (at least 66.7) at ff_hot; 5 values from 48.264 to 50.75, 5 outside | pending |
 | `timing_core_trip_to_sae` | 287.51 ps (at most 80) at tt | pending |
 | `timing_core_trip_to_wl` | 280.96 ps (at most 60) at tt | pending |
-| `timing_core_reopen` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
-| `precharge_overlap` | 0 ps (at most 0) at tt; 5 values from 0 to 0 | met |
+| `timing_core_reopen` | 2 of 5 runs gave no value: at ss_cold, ngspice had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/lucidread/spec/access_end/ss_cold/run.log | error |
+| `precharge_overlap` | 2 of 5 runs gave no value: at ss_cold, ngspice had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/lucidread/spec/access_end/ss_cold/run.log | error |
 | `canary_ratio` | 0.7359551 (at least 0.5, at most 0.65) at ss_cold; 5 values from 0.61092 to 0.73596, 3 outside | pending |
 | `canary_latch_hold` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
 | `cal_chain_split` | 662.018 mV (at least 120) at tt sample 28; 30 values from 662.02 to 779.36 | met |
@@ -117,15 +119,25 @@ At every corner there were 0 bit errors, CAL_FAIL stayed low, no cell was undeci
 | `fsm_outputs_levels` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
 | `fsm_outputs_ff_low_hot` | 0 (at most 0) at ff_hot vdd=1.08 | met |
 | `interface_checks` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
-| `input_hold_fast` | 0.052782 ns (at most 0.1) at ff_hot | met |
+| `input_hold_fast` | 0.079313 ns (at most 0.1) at ff_hot | met |
 | `lub_violations` | 0 (at most 0) at tt | met |
 | `wide_space_violations` | 0 (at most 0) at tt | met |
+| `vssa_clamp` | 5 of 5 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "lr_control" (instance: xxctl), Simulation interrupted due to error! and 1 more; see build/signoff/lucidread/spec/array_footer/tt/run.log | error |
+| `vssa_at_wordline` | 5 of 5 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "lr_control" (instance: xxctl), Simulation interrupted due to error! and 1 more; see build/signoff/lucidread/spec/array_footer/tt/run.log | error |
+| `vssa_read_rise` | 5 of 5 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "lr_control" (instance: xxctl), Simulation interrupted due to error! and 1 more; see build/signoff/lucidread/spec/array_footer/tt/run.log | error |
+| `hold_snm_mean_sf_cold` | 343.7656 mV (at least 100) at sf_cold, mean of 200 samples | met |
+| `hold_snm_mean_fs_hot` | 313.9463 mV (at least 100) at fs_hot, mean of 200 samples | met |
+| `drift_split` | 564.139 mV (at least 120) at sf_cold; 5 values from 564.14 to 661.09 | met |
+| `read_snm_m4s_mv` | 101.79 (at least 50) | met |
+| `write_margin_m4s_mv` | 306.12 (at least 80) | met |
+| `hold_snm_m4s_sf_cold_mv` | 312.71 (at least 100) | met |
+| `hold_snm_m4s_fs_hot_mv` | 280.99 (at least 100) | met |
 
 The model's records, too long for CI, are in `doc/records/`. They were made on commit 87543a1, before the trip latch, and have not been rerun for this circuit: the calibrated code over the five process corners, three supplies and three temperatures (`make record-codes`) lay between 4 and 9 at all 45 points, and over 1000 fixed-seed mismatch draws at tt (`make record-failures`) no read of 128000 failed. The interface bench gives setup times of at most 0.65 ns, hold times of at most 0.14 ns and a shortest RST_N low time of 1.18 ns in that run; this run gave 0 interface errors and a largest hold time at ff_hot within its 0.1 ns row.
 
 The timing core now closes the row from a trip latch, and its idle leakage at ff_hot fell from 0.221 to 0.058 uA (`make power` on commit ebd827b). The close is four stages (trip gate, read close, row select and wordline driver) into fan-outs of five and four. It takes 281 ps at tt on the extracted core, against the 60 ps of its row, and a fan-out-of-four inverter takes 85 ps in this process at tt, so the row stands open after three recorded attempts. Because the bitlines fall at about 1.45 mV/ps, the chain alone leaves 580 to 690 mV of split, calibration holds code 1 at every corner, and `cal_code`, `bitline_split_window`, `read_energy` and the RBL share follow it into `signoff/pending`. Read energy and standby current are broken down by block in `doc/power.rst`, and every design failure met, with its cause and fix or its recorded attempts, is in `doc/failures.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-That whole CI run of commit 7b6def2 (8 cores, empty HOME, beside the shared documents, with no other simulation on the machine) took 45.8 minutes of wall time, of which `signoff run` took 2732 s and 19054 CPU-seconds (318 CPU-minutes): 612 on the drawn core's configuration and 18442 on the macro's. It ended `SIGNOFF PASS` for `lr_timing_core` (both planted faults caught) and `SIGNOFF OPEN` for `lucidread` (both planted faults caught), with the lock compared and passed and every failing item in `signoff/pending`; the FSM testbench passed 57 checks and pytest 146 cases. CI misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`.
+The whole CI run of commit a6430b4 (8 cores, empty HOME, beside the shared documents, on a fresh clone) took 86 minutes of wall time, of which `signoff run` took 5161 s and 24035 CPU-seconds (401 CPU-minutes). Other simulations shared the machine during that run, so its times are not comparable with earlier runs. It ended `SIGNOFF PASS` for `lr_timing_core` (both planted faults caught) and `SIGNOFF FAIL` for `lucidread`, whose planted faults were both caught and whose goals passed. Three benches gave no value. The `array_footer` bench stopped at every corner because it still used the control's port list from before READY became an input. The `access_end` bench found no operating point at sf_cold once the interlocked select drivers came in, and did not finish at ss_cold within its 60 minutes on the loaded machine. Commit c57a94b mends both benches. Hand runs of `array_footer` at all five corners met its three rows (0.181 to 0.253 V, at most 3.6 mV and at most 15.5 mV), and a hand run of `access_end` at sf_cold gave no reopen and no precharge overlap (precharge margin 352 ps). `access_end` was not rerun at ss_cold. No whole CI has run on the mended commit yet. The FSM testbench passed 57 checks and pytest 186 cases. CI misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`.
 
 ## 4. Building and testing
 
