@@ -137,7 +137,7 @@ The model's records, too long for CI, are in `doc/records/`. They were made on c
 
 The timing core now closes the row from a trip latch, and its idle leakage at ff_hot fell from 0.221 to 0.058 uA (`make power` on commit ebd827b). The close is four stages (trip gate, read close, row select and wordline driver) into fan-outs of five and four. It takes 281 ps at tt on the extracted core, against the 60 ps of its row, and a fan-out-of-four inverter takes 85 ps in this process at tt, so the row stands open after three recorded attempts. Because the bitlines fall at about 1.45 mV/ps, the chain alone leaves 580 to 690 mV of split, calibration holds code 1 at every corner, and `cal_code`, `bitline_split_window`, `read_energy` and the RBL share follow it into `signoff/pending`. Read energy and standby current are broken down by block in `doc/power.rst`, and every design failure met, with its cause and fix or its recorded attempts, is in `doc/failures.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-The whole CI run of commit a6430b4 (8 cores, empty HOME, beside the shared documents, on a fresh clone) took 86 minutes of wall time, of which `signoff run` took 5161 s and 24035 CPU-seconds (401 CPU-minutes). Other simulations shared the machine during that run, so its times are not comparable with earlier runs. It ended `SIGNOFF PASS` for `lr_timing_core` (both planted faults caught) and `SIGNOFF FAIL` for `lucidread`, whose planted faults were both caught and whose goals passed. Three benches gave no value. The `array_footer` bench stopped at every corner because it still used the control's port list from before READY became an input. The `access_end` bench found no operating point at sf_cold once the interlocked select drivers came in, and did not finish at ss_cold within its 60 minutes on the loaded machine. Commit c57a94b mends both benches. Hand runs of `array_footer` at all five corners met its three rows (0.181 to 0.253 V, at most 3.6 mV and at most 15.5 mV), and a hand run of `access_end` at sf_cold gave no reopen and no precharge overlap (precharge margin 352 ps). `access_end` was not rerun at ss_cold. No whole CI has run on the mended commit yet. The FSM testbench passed 57 checks and pytest 186 cases. CI misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`.
+The whole CI run of commit a6430b4 (8 cores, empty HOME, beside the shared documents, on a fresh clone) took 86 minutes of wall time, of which `signoff run` took 5161 s and 24035 CPU-seconds (401 CPU-minutes). Other simulations shared the machine during that run, so its times are not comparable with earlier runs. It ended `SIGNOFF PASS` for `lr_timing_core` (both planted faults caught) and `SIGNOFF FAIL` for `lucidread`, whose planted faults were both caught and whose goals passed. Three benches gave no value. The `array_footer` bench stopped at every corner because it still used the control's port list from before READY became an input. The `access_end` bench found no operating point at sf_cold once the interlocked select drivers came in, and did not finish at ss_cold within its 60 minutes on the loaded machine. Commit c57a94b mends both benches. Hand runs of `array_footer` at all five corners met its three rows (0.181 to 0.253 V, at most 3.6 mV and at most 15.5 mV), and hand runs of `access_end` at sf_cold, tt and ff_hot gave no reopen and no precharge overlap. `access_end` was not rerun at ss_cold or fs_hot. No whole CI has run on the mended commit yet. The FSM testbench passed 57 checks and pytest 186 cases. CI misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`.
 
 ## 4. Building and testing
 
