@@ -645,8 +645,8 @@ standby.
 The idle source is characterised by the ``array_footer`` bench: the footer,
 its clamp and driver, the real control, decoder and timing core, and all
 272 cells with checkerboard data, reading row 0 after an idle. Its figures,
-from hand runs of that bench at commit c57a94b (schematic, extracted
-core), are listed below. The idle level is the operating point with the
+from the whole CI run of commit 3d24deb (schematic, extracted core), are
+listed below. The idle level is the operating point with the
 footer off, and VSSA at the wordline is its level when the first wordline
 after the idle reaches half of VDD.
 

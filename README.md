@@ -53,7 +53,7 @@ The macro's pins are listed below. Every input is sampled on the rising edge of 
 
 ## 3. Results
 
-Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow, and the figures marked as the model's come from the timed real-number model (`model/lucidread_model.sv`) on parameters from block runs. The figures are those of the whole CI run of 2026-12-26 on commit a6430b4 (`bash .ci/run` on a fresh clone, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`). The commits after it change only the documents and one comment in `netlist/lr_control.sp`. The records come from the make targets named below, and `doc/datasheet.rst` names the run of every figure it gives. A run's figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
+Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow, and the figures marked as the model's come from the timed real-number model (`model/lucidread_model.sv`) on parameters from block runs. The figures are those of the whole CI run of 2026-12-26 on commit 3d24deb (`bash .ci/run` on a fresh clone, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`). The commits after it change only the documents. The records come from the make targets named below, and `doc/datasheet.rst` names the run of every figure it gives. A run's figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
 
 The datasheet, `doc/datasheet.rst`, describes the macro for its users: operation, timing parameters, electrical characteristics over the corners, the calibration and its code over supply and temperature, the margins, the model and what is not characterised.
 
@@ -72,7 +72,7 @@ The macro figures at each corner are listed below. The calibrated code is the he
 | fs_hot (1.08 V, 105 C)   | 1    | 621.2      | 372.5                | 375                 | 2.323       | 1.321            | 0.164        |
 | ss, 1.08 V, 105 C        | 2    | 601.4      | 383.5                | 419                 | 2.954       | 1.310            | 0.019        |
 
-At every corner there were 0 bit errors, CAL_FAIL stayed low, no cell was undecided during the idle, and every one of the 272 array and canary cells held at the end of the run what the sequence had left in it. In idle the cells' source VSSA settled at 247 mV at ff_hot, where it moved 5.5 mV over the last 200 ns of the idle, and the standby current fell from 1.14 to 0.69 uA. The held code is 1 at every corner and 2 at ss, 1.08 V, 105 C: the row closes from the replica's trip, but the close takes 281 ps at tt, so code 0 already leaves far more split than the canary needs and the canary passes at once (`doc/failures.rst`). The results against the specification and the project's own rows are listed below, as `signoff run` printed them in the CI run of commit a6430b4. The rows marked error gave no value in that run, for the reasons given after the table.
+At every corner there were 0 bit errors, CAL_FAIL stayed low, no cell was undecided during the idle, and every one of the 272 array and canary cells held at the end of the run what the sequence had left in it. In idle the cells' source VSSA settled at 247 mV at ff_hot, where it moved 5.5 mV over the last 200 ns of the idle, and the standby current fell from 1.14 to 0.69 uA. The held code is 1 at every corner and 2 at ss, 1.08 V, 105 C: the row closes from the replica's trip, but the close takes 281 ps at tt, so code 0 already leaves far more split than the canary needs and the canary passes at once (`doc/failures.rst`). The results against the specification and the project's own rows are listed below, as `signoff run` printed them in the CI run of commit 3d24deb.
 
 | Row | Result of the run (limit) | Status |
 |-----|---------------------------|--------|
@@ -108,8 +108,8 @@ At every corner there were 0 bit errors, CAL_FAIL stayed low, no cell was undeci
 | `timing_core_rbl_share` | 48.26357 % (at least 66.7) at ff_hot; 5 values from 48.264 to 50.75, 5 outside | pending |
 | `timing_core_trip_to_sae` | 287.51 ps (at most 80) at tt | pending |
 | `timing_core_trip_to_wl` | 280.96 ps (at most 60) at tt | pending |
-| `timing_core_reopen` | 2 of 5 runs gave no value: at ss_cold, ngspice had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/lucidread/spec/access_end/ss_cold/run.log | error |
-| `precharge_overlap` | 2 of 5 runs gave no value: at ss_cold, ngspice had not finished after 60 minutes (patience = 3 triples every time-out); see build/signoff/lucidread/spec/access_end/ss_cold/run.log | error |
+| `timing_core_reopen` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `precharge_overlap` | 0 ps (at most 0) at tt; 5 values from 0 to 0 | met |
 | `canary_ratio` | 0.7359551 (at least 0.5, at most 0.65) at ss_cold; 5 values from 0.61092 to 0.73596, 3 outside | pending |
 | `canary_latch_hold` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
 | `cal_chain_split` | 662.018 mV (at least 120) at tt sample 28; 30 values from 662.02 to 779.36 | met |
@@ -122,9 +122,9 @@ At every corner there were 0 bit errors, CAL_FAIL stayed low, no cell was undeci
 | `input_hold_fast` | 0.079313 ns (at most 0.1) at ff_hot | met |
 | `lub_violations` | 0 (at most 0) at tt | met |
 | `wide_space_violations` | 0 (at most 0) at tt | met |
-| `vssa_clamp` | 5 of 5 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "lr_control" (instance: xxctl), Simulation interrupted due to error! and 1 more; see build/signoff/lucidread/spec/array_footer/tt/run.log | error |
-| `vssa_at_wordline` | 5 of 5 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "lr_control" (instance: xxctl), Simulation interrupted due to error! and 1 more; see build/signoff/lucidread/spec/array_footer/tt/run.log | error |
-| `vssa_read_rise` | 5 of 5 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "lr_control" (instance: xxctl), Simulation interrupted due to error! and 1 more; see build/signoff/lucidread/spec/array_footer/tt/run.log | error |
+| `vssa_clamp` | 0.1811388 V (at least 0.15, at most 0.3) at tt; 5 values from 0.18114 to 0.25322 | met |
+| `vssa_at_wordline` | 3.618361 mV (at most 50) at ff_hot; 5 values from 0.24654 to 3.6184 | met |
+| `vssa_read_rise` | 15.53584 mV (at most 25) at ff_hot; 5 values from 7.5992 to 15.536 | met |
 | `hold_snm_mean_sf_cold` | 343.7656 mV (at least 100) at sf_cold, mean of 200 samples | met |
 | `hold_snm_mean_fs_hot` | 313.9463 mV (at least 100) at fs_hot, mean of 200 samples | met |
 | `drift_split` | 564.139 mV (at least 120) at sf_cold; 5 values from 564.14 to 661.09 | met |
@@ -137,7 +137,7 @@ The model's records, too long for CI, are in `doc/records/`. They were made on c
 
 The timing core now closes the row from a trip latch, and its idle leakage at ff_hot fell from 0.221 to 0.058 uA (`make power` on commit ebd827b). The close is four stages (trip gate, read close, row select and wordline driver) into fan-outs of five and four. It takes 281 ps at tt on the extracted core, against the 60 ps of its row, and a fan-out-of-four inverter takes 85 ps in this process at tt, so the row stands open after three recorded attempts. Because the bitlines fall at about 1.45 mV/ps, the chain alone leaves 580 to 690 mV of split, calibration holds code 1 at every corner, and `cal_code`, `bitline_split_window`, `read_energy` and the RBL share follow it into `signoff/pending`. Read energy and standby current are broken down by block in `doc/power.rst`, and every design failure met, with its cause and fix or its recorded attempts, is in `doc/failures.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-The whole CI run of commit a6430b4 (8 cores, empty HOME, beside the shared documents, on a fresh clone) took 86 minutes of wall time, of which `signoff run` took 5161 s and 24035 CPU-seconds (401 CPU-minutes). Other simulations shared the machine during that run, so its times are not comparable with earlier runs. It ended `SIGNOFF PASS` for `lr_timing_core` (both planted faults caught) and `SIGNOFF FAIL` for `lucidread`, whose planted faults were both caught and whose goals passed. Three benches gave no value. The `array_footer` bench stopped at every corner because it still used the control's port list from before READY became an input. The `access_end` bench found no operating point at sf_cold once the interlocked select drivers came in, and did not finish at ss_cold within its 60 minutes on the loaded machine. Commit c57a94b mends both benches. Hand runs of `array_footer` at all five corners met its three rows (0.181 to 0.253 V, at most 3.6 mV and at most 15.5 mV), and hand runs of `access_end` at sf_cold, tt and ff_hot gave no reopen and no precharge overlap. `access_end` was not rerun at ss_cold or fs_hot. No whole CI has run on the mended commit yet. The FSM testbench passed 57 checks and pytest 186 cases. CI misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`.
+The whole CI run of commit 3d24deb (8 cores, empty HOME, beside the shared documents, on a fresh clone) took 69 minutes of wall time, of which `signoff run` took 3983 s and 23888 CPU-seconds (398 CPU-minutes). Other simulations shared the machine during that run, most of them at the lowest scheduling priority, so its times are not comparable with a run on an idle machine. It ended `SIGNOFF PASS` for `lr_timing_core` (both planted faults caught) and `SIGNOFF OPEN` for `lucidread`: 45 of its 52 rows passed and the seven that did not are those that `signoff/pending` lists, both planted faults were caught and the four goals passed. The FSM testbench passed 57 checks and pytest 186 cases. CI misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`.
 
 ## 4. Building and testing
 
