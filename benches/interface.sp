@@ -384,7 +384,11 @@ xcsae    sae   0  cparasitic c=10f
 * -----------------------------------------------------------------------------
 *  Analysis
 * -----------------------------------------------------------------------------
-.option klu
+* rshunt ties every node to ground through 1 TOhm (1 pA at 1 V, nothing
+* against the timing measured here), so the FSM's nodes do not float while
+* its rail is off. Without it, or with a time step cap of 1 ns in the reset
+* searches, the solver stalled in the clock gate (xb_gate_cal) at ss_cold.
+.option klu rshunt=1e12
 
 .control
 option numdgt=7
@@ -583,10 +587,10 @@ repeat $reset_steps
   repeat 2
     if $case = 0
       alterparam reset_at_start = 1
-      alterparam pulse_end = 57
-      let t_release = 57e-9
-      let t_ready = 54e-9
-      let t_stop = 75e-9
+      alterparam pulse_end = 67
+      let t_release = 67e-9
+      let t_ready = 64e-9
+      let t_stop = 85e-9
     else
       alterparam reset_at_start = 0
       alterparam pulse_end = 17
@@ -597,7 +601,7 @@ repeat $reset_steps
     let width = width_trial[$case]
     alterparam pulse_width = $&width
     reset
-    tran 10p $&t_stop 0 1n
+    tran 10p $&t_stop 0 0.2n
 
     let vmax = vecmax(v(vddd))
     let high = 0.8 * vmax

@@ -208,8 +208,9 @@ figure stands in ``signoff/pending``.
      - high
      - Six macro runs would take 210 to 330 CPU-minutes.
      - The FSM reads once per code and repeats only after a good read, and RM
-       moves on the sampling edge. READY comes at most 22 edges after reset.
-     - ``tb/lr_cal_fsm_tb.sv`` (57 checks, including "ready within 23
+       moves on the sampling edge. READY comes at most 23 edges after reset
+       when no good read goes unconfirmed.
+     - ``tb/lr_cal_fsm_tb.sv`` (64 checks, including "ready within 23
        edges"), and the CPU time printed by ``.ci/run``.
    * - R23
      - medium
@@ -360,6 +361,13 @@ figure stands in ``signoff/pending``.
      - Rows ``standby_leakage`` and ``standby_settled`` at ff_hot; the
        function rows, which count the reads after the idle; the hold SNM
        goals.
+   * - R40
+     - medium
+     - At the slow corners the canary write at RM 15 outlasted the next
+       edge, whose search read never started.
+     - The FSM asks for no access on that edge.
+     - Rows ``calibration_accesses`` and ``calibration_accesses_slow_hot``;
+       the FSM testbench.
 
 2. Planted faults
 =================

@@ -468,3 +468,21 @@ figures come from its synthesis and stock-flow runs.
        bench).
      - Two more stages in front of the capture clock gate.
      - READY acts on the mux's select, which is static during accesses.
+   * - Calibration judged a read that was never made: at ss, 1.08 V, -40 C
+       and at 105 C the first read of the search started no access, so the
+       FSM took the canary latch's old value as a result at code 0. At -40 C
+       the latch held 0 and code 0 passed after one real read; at 105 C it
+       held 1, code 0 failed unread and code 2 was held. (Calibration
+       measures of the ``macro`` deck, run to 270 ns at both points.)
+     - The FSM asked for the first read on the edge after the canary write.
+       A write holds its wordline four delay cells after SAE, and at RM = 15
+       the write's DONE was still high at that edge at both points. The
+       control cannot start an access while DONE is high.
+     - The FSM asks for no access on the edge after the canary write, so the
+       first read comes two cycles after it. The macro bench counts every
+       access that the FSM asks for and the control does not start (rows
+       ``calibration_accesses`` and ``calibration_accesses_slow_hot``). With
+       the new FSM netlist the solver stalled in the benches' clock gates
+       at ss_cold and sf_cold, so ``fsm_power`` caps its time step at 0.2 ns
+       instead of 1 ns, and ``interface`` caps its reset searches at 0.2 ns
+       and ties every node to ground through 1 TOhm.

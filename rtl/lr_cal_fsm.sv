@@ -18,10 +18,11 @@ module lr_cal_fsm (
     IDLE   = 3'd0,
     SETTLE = 3'd1,
     WRITE  = 3'd2,
-    START  = 3'd3,
-    SEARCH = 3'd4,
-    FINISH = 3'd5,
-    DONE   = 3'd6
+    GAP    = 3'd3,
+    START  = 3'd4,
+    SEARCH = 3'd5,
+    FINISH = 3'd6,
+    DONE   = 3'd7
   } phase_t;
 
   phase_t phase;
@@ -36,7 +37,9 @@ module lr_cal_fsm (
   // Every output is a flop, so nothing downstream sees a decode glitch.
   // RM moves on the edge that captures the next read. The bank's enables
   // settle long before the replica wordline rises, so that read already
-  // runs at the new code. RM stays at 15 through the canary write.
+  // runs at the new code. RM stays at 15 through the canary write, and the
+  // edge after the write asks for no access: at the slow corners a write at
+  // RM 15 ends after that edge, and the control starts no access on it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase    <= IDLE;
@@ -60,8 +63,14 @@ module lr_cal_fsm (
         end
 
         WRITE: begin
-          phase  <= START;
+          phase  <= GAP;
+          cal_ce <= 1'b0;
           cal_we <= 1'b0;
+        end
+
+        GAP: begin
+          phase  <= START;
+          cal_ce <= 1'b1;
         end
 
         START: begin

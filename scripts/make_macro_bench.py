@@ -10,7 +10,7 @@ from pathlib import Path
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 RESET_RELEASE_NS = 12.0
-LAST_CAL_EDGE = 22          # READY after a pass first found at code 15
+LAST_CAL_EDGE = 23          # READY after a pass first found at code 15
 IDLE_CYCLES = 150           # VSSA settles at the clamp in about 1 us at ff_hot
 STANDBY_SETTLE_NS = 20.0
 STANDBY_WINDOW_NS = 100.0
@@ -61,6 +61,30 @@ def expected_cells(accesses):
             for bit in range(BITS):
                 stored[(bit, column, row)] = (data >> bit) & 1
     return stored
+
+
+def calibration_accesses(lines, last_edge):
+    """Measures that count the accesses the FSM asks for on which WLEN does not rise.
+
+    An edge asks for an access when, 1 ns before it, CAL and CAL_CE are high
+    and READY is low: the canary write and every read of the search. The
+    access starts when WLEN is low at the edge and rises in the cycle.
+    Returns the 0/1 measure names.
+    """
+    lost = []
+    for k in range(1, last_edge + 1):
+        edge = edge_ns(k)
+        before = f"at={edge - 1:.3f}n"
+        lines.append(f".meas tran kc{k} find v(xm.cal) {before}")
+        lines.append(f".meas tran kce{k} find v(xm.cal_ce) {before}")
+        lines.append(f".meas tran krd{k} find v(ready) {before}")
+        lines.append(f".meas tran kwl{k} find v(xm.wlen) at={edge:.3f}n")
+        lines.append(f".meas tran kwh{k} max v(xm.wlen) from={edge:.3f}n to={edge + PERIOD_NS - 0.5:.3f}n")
+        lines.append(f".meas tran kask{k} param='kc{k} > vdd/2 && kce{k} > vdd/2 && krd{k} < vdd/2 ? 1 : 0'")
+        lines.append(f".meas tran kgo{k} param='kwl{k} < vdd/2 && kwh{k} > vdd/2 ? 1 : 0'")
+        lines.append(f".meas tran kl{k} param='kask{k} * (1 - kgo{k})'")
+        lost.append(f"kl{k}")
+    return lost
 
 
 def pwl(name, points):
@@ -232,6 +256,7 @@ def main():
         f".tran 0.5n {stop_ns:.1f}n",
         ".save v(clk) v(q0) v(q1) v(q2) v(q3) v(ready) v(cal_fail) v(rm0) v(rm1) v(rm2) v(rm3)",
         ".save i(vdd) v(xm.sae) v(xm.xarray.vssa) v(xm.wl15)",
+        ".save v(xm.cal) v(xm.cal_ce) v(xm.cal_we) v(xm.wlen) v(xm.xcontrol.done)",
     ]
     saved = set()
     for _, (kind, row, column, data) in schedule:
@@ -286,6 +311,22 @@ def main():
     for bit in range(4):
         lines.append(f".meas tran rmv{bit} find v(rm{bit}) at={end:.2f}n")
     lines.append(".meas tran cal_code param='" + " + ".join(f"(rmv{b} > vdd/2 ? {1 << b} : 0)" for b in range(4)) + "'")
+    lines += ["", "* accesses of the calibration that the control did not start"]
+    summed(lines, "cal_lost_accesses", calibration_accesses(lines, LAST_CAL_EDGE))
+    lines += [
+        "",
+        "* end of the canary write at RM 15: DONE falls, and the control can",
+        "* start an access again; its edge is the last before WLEN's first rise",
+        ".meas tran cw_wlen when v(xm.wlen)='vdd/2' rise=1",
+        f".meas tran cw_done when v(xm.xcontrol.done)='vdd/2' fall=1 td={edge_ns(1):.3f}n",
+        f".meas tran cw_edge param='{edge_ns(0):.3f}e-9 + {PERIOD_NS:.3f}e-9 * "
+        f"floor((cw_wlen - {edge_ns(0):.3f}e-9) / {PERIOD_NS:.3f}e-9)'",
+        ".meas tran canary_write_ns param='1e9 * (cw_done - cw_edge)'",
+        "",
+        "* the clock edge, counted from the first after RST_N rises, that raised READY",
+        ".meas tran t_ready when v(ready)='vdd/2' rise=1",
+        f".meas tran ready_edge param='floor((t_ready - {edge_ns(0):.3f}e-9) / {PERIOD_NS:.3f}e-9)'",
+    ]
     lines += [
         "",
         "* read figures",

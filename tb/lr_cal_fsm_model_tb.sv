@@ -7,7 +7,8 @@
 module lr_cal_fsm_model_tb;
 
   localparam real PERIOD          = 10.0;
-  localparam int  LAST_READY_EDGE = 23;
+  localparam int  LAST_READY_EDGE = 24;
+  localparam int  FIRST_READ_EDGE = 5;
   localparam int  EDGE_LIMIT      = 40;
   localparam int  MAX_READS       = 40;
   localparam int  RESET_CYCLES    = 3;
@@ -240,8 +241,8 @@ module lr_cal_fsm_model_tb;
   //  Calibration
   // ---------------------------------------------------------------------------
   // Edge 1 after RST_N rises leaves reset, edge 2 requests the canary write,
-  // edge 3 writes it at RM 15, and from edge 4 each edge captures one read of
-  // the search. The edge after the last read decides, and READY rises on the
+  // edge 3 writes it at RM 15, edge 4 starts no access, and from edge 5
+  // (FIRST_READ_EDGE) each edge captures one read of the search. The edge after the last read decides, and READY rises on the
   // edge after that. Inputs change at falling edges, and the pins are
   // sampled there.
   logic [3:0] last_held_code;
@@ -256,7 +257,7 @@ module lr_cal_fsm_model_tb;
 
     // Expected sequence
     build_reference();
-    decide_edge      = 4 + search_reads;
+    decide_edge      = FIRST_READ_EDGE + search_reads;
     ready_edge       = 0;
     code_errors      = 0;
     early_fail       = 0;
@@ -268,8 +269,8 @@ module lr_cal_fsm_model_tb;
     RST_N = 1'b1;
     for (int edge_number = 1; edge_number <= EDGE_LIMIT; edge_number++) begin
       // Offset of this edge's read
-      if (edge_number >= 4 && edge_number - 4 < MAX_READS)
-        dut.canary_offset_mv = plan[edge_number - 4];
+      if (edge_number >= FIRST_READ_EDGE && edge_number - FIRST_READ_EDGE < MAX_READS)
+        dut.canary_offset_mv = plan[edge_number - FIRST_READ_EDGE];
       else
         dut.canary_offset_mv = 0.0;
 
@@ -292,13 +293,13 @@ module lr_cal_fsm_model_tb;
         canary_after = dut.canary_stored;
 
       // Pins against the reference
-      if (edge_number < 4) begin
+      if (edge_number < FIRST_READ_EDGE) begin
         if (RM !== 4'd15) begin
           code_errors++;
           if (first_code_error < 0) begin first_code_error = edge_number; first_code_seen = RM; end
         end
       end else if (edge_number < decide_edge) begin
-        if (RM !== expected_code[edge_number - 4][3:0]) begin
+        if (RM !== expected_code[edge_number - FIRST_READ_EDGE][3:0]) begin
           code_errors++;
           if (first_code_error < 0) begin first_code_error = edge_number; first_code_seen = RM; end
         end
@@ -327,7 +328,8 @@ module lr_cal_fsm_model_tb;
           code_errors == 0,
           $sformatf("%0d edges wrong, first at edge %0d with RM %0d, expected %0d", code_errors,
                     first_code_error, first_code_seen,
-                    (first_code_error < 4) ? 15 : expected_code[(first_code_error < 4) ? 0 : first_code_error - 4]));
+                    (first_code_error < FIRST_READ_EDGE) ? 15 :
+                    expected_code[(first_code_error < FIRST_READ_EDGE) ? 0 : first_code_error - FIRST_READ_EDGE]));
     check("CAL_FAIL low through the search", early_fail == 0, $sformatf("high at %0d edges", early_fail));
     if (stop_edge > 0) begin
       check("READY low through the search", ready_edge == 0,
@@ -337,7 +339,7 @@ module lr_cal_fsm_model_tb;
 
     check("READY edge from the codes tried", ready_edge == decide_edge + 1,
           $sformatf("READY at edge %0d, expected %0d", ready_edge, decide_edge + 1));
-    check("READY within 23 edges", ready_edge > 0 && ready_edge <= LAST_READY_EDGE,
+    check($sformatf("READY within %0d edges", LAST_READY_EDGE), ready_edge > 0 && ready_edge <= LAST_READY_EDGE,
           $sformatf("READY at edge %0d", ready_edge));
     check("held code", RM === held_code[3:0] && held_errors == 0,
           $sformatf("RM %0d, expected %0d, %0d wrong samples", RM, held_code, held_errors));
@@ -467,7 +469,7 @@ module lr_cal_fsm_model_tb;
     // Reset during the search
     phase = "reset_in_search";
     apply_reset();
-    calibrate(4 + clean_reads / 2, 1'b1, pattern_word, pattern_data);
+    calibrate(FIRST_READ_EDGE + clean_reads / 2, 1'b1, pattern_word, pattern_data);
     apply_reset();
     calibrate(0, 1'b0, pattern_word, pattern_data);
     check("same code as at power-up", RM === power_up_code && CAL_FAIL === power_up_fail,

@@ -61,9 +61,16 @@ module lr_cal_fsm_tb;
 
   // Control captures CE and WE at the edge. RM feeds the bank directly, so
   // an access runs at the code that has settled shortly after its edge.
+  // As at the slow corners, a write at RM 15 still runs at the next edge,
+  // so an access asked for on that edge is not started and is counted lost.
+  int   lost = 0;
+  logic busy;
+
   always @(posedge clk) begin
-    access_ce <= rst_n & cal_ce;
-    access_we <= rst_n & cal_we;
+    busy = access_ce && access_we && access_rm == 4'd15;
+    if (rst_n && cal_ce && busy) lost++;
+    access_ce <= rst_n & cal_ce & ~busy;
+    access_we <= rst_n & cal_we & ~busy;
     #0.5;
     access_rm = rm;
   end
@@ -117,9 +124,10 @@ module lr_cal_fsm_tb;
     exp_fail[cycle]  = fail;
   endtask
 
-  // Edge 1 settles, edge 2 requests the canary write at RM 15, edge 3 keeps
-  // CE for the first read, edge 4 sets RM 0 as that read is captured, and
-  // from edge 5 on each edge judges the read captured at the edge before.
+  // Edge 1 settles, edge 2 requests the canary write at RM 15, edge 3 drops
+  // CE, so edge 4 starts no access while the write ends, edge 4 requests
+  // the first read, edge 5 sets RM 0 as that read is captured, and from
+  // edge 6 on each edge judges the read captured at the edge before.
   task automatic build_reference();
     int  cycle;
     int  code;
@@ -128,9 +136,10 @@ module lr_cal_fsm_tb;
     expect_at(0, 1, 0, 0, 15, 0, 0);
     expect_at(1, 1, 0, 0, 15, 0, 0);
     expect_at(2, 1, 1, 1, 15, 0, 0);
-    expect_at(3, 1, 1, 0, 15, 0, 0);
-    expect_at(4, 1, 1, 0, 0, 0, 0);
-    cycle = 5;
+    expect_at(3, 1, 0, 0, 15, 0, 0);
+    expect_at(4, 1, 1, 0, 15, 0, 0);
+    expect_at(5, 1, 1, 0, 0, 0, 0);
+    cycle = 6;
     code = 0;
     index = 1;
     done = 0;
@@ -199,6 +208,7 @@ module lr_cal_fsm_tb;
     writes     = 0;
     write_code = -1;
     rm_late    = 0;
+    lost       = 0;
     #1;
     check({name, ": outputs at reset"}, outputs_reset());
     repeat (2) @(negedge clk);
@@ -223,6 +233,7 @@ module lr_cal_fsm_tb;
     check({name, ": canary written at RM 15"}, write_code == 15);
     check({name, ": canary holds 0"}, stored == 1'b0);
     check({name, ": RM moves only at edges"}, rm_late == 0);
+    check({name, ": no access lost after the canary write"}, lost == 0);
     check({name, ": ready within 23 edges"}, done_edge <= 23);
     $display("  %s: ready at cycle %0d, RM=%0d, cal_fail=%b", name, done_edge, rm, cal_fail);
   endtask

@@ -68,3 +68,27 @@ def test_idle_window_before_the_reads_after_it(tmp_path):
     assert resume - last_edge > 1000.0
     reads_after = re.findall(r"^\* read (\d+): row (\d+), column (\d+)", text, re.M)[-4:]
     assert [(int(row), int(column)) for _, row, column in reads_after] == bench.AFTER_IDLE
+
+
+def test_every_calibration_edge_counted(tmp_path):
+    text = deck(tmp_path)
+    for k in range(1, bench.LAST_CAL_EDGE + 1):
+        before = bench.edge_ns(k) - 1
+        for probe in ("cal", "cal_ce"):
+            assert re.search(rf"^\.meas tran k\w+{k} find v\(xm\.{probe}\) at={before:.3f}n$", text, re.M), (k, probe)
+        assert f".meas tran kl{k} param='kask{k} * (1 - kgo{k})'" in text
+    total = re.search(r"^\.meas tran cal_lost_accesses_0 param='(.*)'$", text, re.M)
+    assert total and total.group(1).split(" + ") == [f"kl{k}" for k in range(1, bench.LAST_CAL_EDGE + 1)]
+
+
+def test_first_access_after_the_longest_calibration(tmp_path, tmp_path_factory):
+    # READY's edge for a first pass at code 15, from the FSM's own testbench
+    work = tmp_path_factory.mktemp("fsm_tb")
+    subprocess.run(["iverilog", "-g2012", "-o", str(work / "tb.vvp"), str(ROOT / "tb" / "lr_cal_fsm_tb.sv"),
+                    str(ROOT / "rtl" / "lr_cal_fsm.sv")], check=True)
+    log = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True, check=True).stdout
+    ready = re.search(r"pass from 15: ready at cycle (\d+)", log)
+    assert ready and int(ready.group(1)) == bench.LAST_CAL_EDGE
+    text = deck(tmp_path)
+    first_ce = re.search(r"^vs_ce s_ce 0 pwl\(0 0\n\+ ([\d.]+)n ", text, re.M)
+    assert first_ce and float(first_ce.group(1)) == bench.edge_ns(bench.LAST_CAL_EDGE + 1) - bench.PERIOD_NS / 2
