@@ -162,7 +162,8 @@ After power-up or a reset, the calibration runs by itself:
 
 1. RST_N low clears RM, READY and CAL_FAIL and switches the FSM's rail on.
 2. After RST_N rises, the FSM sets RM to 15 and writes 0 into the canary
-   cell of row 0.
+   cell of row 0. It asks for no access on the next edge, because at the
+   slow corners the write at RM = 15 is still running there.
 3. It sets RM to 0 and reads row 0 once per cycle. A failed read moves RM up
    by one. A good read is repeated once at the same code.
 4. At the first code that reads the canary correctly twice, it holds that
@@ -173,6 +174,16 @@ After power-up or a reset, the calibration runs by itself:
 A pass found first at code 15 holds 15 with no guard code, and CAL_FAIL
 stays low. The macro then reads with the longest timer it has, and nothing
 signals that the guard is missing.
+
+With code 15 held, after a first pass at 15 or with CAL_FAIL high, a write
+can outlast its clock cycle. A write holds its wordline four delay cells
+after SAE, and the control starts no access while the write's DONE is high.
+The canary write at RM = 15 ends (DONE low) 12.2 ns after its edge at ss,
+1.08 V, -40 C and 12.3 ns after it at 105 C, and 9.4 and 9.7 ns after it
+at sf, 1.08 V, -40 C and fs, 1.08 V, 105 C (section 6). At ss, 1.08 V, an
+access on the edge after a write at code 15 is therefore not started, and
+nothing flags it; a system that may hold code 15 must leave CE low on the
+edge after each write.
 
 4. Timing
 =========
@@ -267,9 +278,10 @@ after (setup) or before (hold) the CLK edge.
      - ss, 1.08 V, -40 C, reset during calibration
    * - Calibration, RST_N rising to READY
      -
-     - 22 CLK edges
-     - READY rises on edge f + 7 for a first pass at code f, on edge 21
-       when no code passes
+     - 23 CLK edges
+     - READY rises on edge f + 8 for a first pass at code f, on edge 22
+       when no code passes; each good read that its repeat does not
+       confirm adds one edge
 
 The figures at each corner are listed below (interface bench, schematic,
 whole CI run of commit 87543a1, before the trip latch). The setup, hold and
@@ -346,9 +358,11 @@ favour. A design whose clock reaches the macro later than that must add
 hold delay in front of D. The row ``input_hold_fast`` holds the largest
 hold time at ff, 1.32 V, 105 C to 0.1 ns.
 
-The calibration time follows from the FSM: RM = 15 and the canary write
-take four edges, each code up to the first pass takes one read, the
-passing code a second, and READY follows two edges later. A reset that
+The calibration time follows from the FSM: RM = 15, the canary write and
+the edge with no access after it take four edges, each code up to the first
+pass takes one read, the passing code two, and READY follows two edges
+after the last read. In the macro bench READY rose on edge 8 at every
+corner, for a first pass at code 0 (section 6). A reset that
 lasts one clock cycle restarts calibration with margin at every corner.
 
 5. Electrical characteristics
@@ -356,7 +370,7 @@ lasts one clock cycle restarts calibration with margin at every corner.
 
 The characteristics at the five sign-off corners and at the slowest point
 (ss, 1.08 V, 105 C) are listed below. They come from the macro testbench
-(``benches/macro.sp``) of the whole CI run of commit a6430b4 (schematic,
+(``benches/macro.sp``) of the whole CI run of commit acc7ad0 (schematic,
 extracted core). The bench calibrates, writes checkerboard and its inverse
 to eight words covering every row group and column select, and reads each
 back. It then stops the clock for 1.5 us and reads one word of each row
@@ -383,12 +397,12 @@ low, averaged over the last 100 ns of the idle.
      - 636.5
      - 424.0
      - 1.793
-     - 1.614
+     - 1.615
      - 0.011
    * - ss, 1.08 V, -40 C
      - 1
-     - 664.6
-     - 374.6
+     - 664.5
+     - 374.7
      - 2.855
      - 1.306
      - 0.002
@@ -401,24 +415,24 @@ low, averaged over the last 100 ns of the idle.
      - 0.693
    * - sf, 1.08 V, -40 C
      - 1
-     - 545.8
+     - 545.7
      - 379.6
      - 2.244
-     - 1.294
+     - 1.295
      - 0.003
    * - fs, 1.08 V, 105 C
      - 1
      - 621.2
-     - 372.5
+     - 372.7
      - 2.323
-     - 1.321
+     - 1.322
      - 0.164
    * - ss, 1.08 V, 105 C
-     - 2
-     - 601.4
-     - 383.5
-     - 2.954
-     - 1.310
+     - 1
+     - 579.1
+     - 375.2
+     - 2.931
+     - 1.307
      - 0.019
 
 Every corner read back with 0 bit errors, including the four reads after
@@ -499,12 +513,45 @@ accesses.
 ==============
 
 The macro testbench holds code 1 at every sign-off corner and at ss,
-1.08 V, 105 C (whole CI run of commit 9d99caf, schematic, extracted core):
-the canary reads correctly at code 0, so the search passes through no
-failing code. The row closes from the replica's trip, but the close takes
-281 ps at tt, and with the bitlines falling at about 1.45 mV/ps that alone
-leaves more split than the canary needs. The held code therefore lies
-under the 3 to 13 of its row, and the split at 578 to 694 mV over the
+1.08 V, 105 C (whole CI run of commit acc7ad0, schematic, extracted core):
+the canary reads correctly twice at code 0, so the search passes through
+no failing code, and READY rises on edge 8. Every access that the FSM asks
+for, the canary write and each read of the search, starts in its own cycle
+at every corner (rows ``calibration_accesses`` and
+``calibration_accesses_slow_hot``). The canary write at RM = 15 ends, with
+DONE low, after the times below, and the FSM's edge with no access leaves
+it two cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Canary write ends (ns)
+     - Lost accesses
+   * - tt, 1.2 V, 27 C
+     - 7.33
+     - 0
+   * - ss, 1.08 V, -40 C
+     - 12.17
+     - 0
+   * - ff, 1.32 V, 105 C
+     - 5.37
+     - 0
+   * - sf, 1.08 V, -40 C
+     - 9.37
+     - 0
+   * - fs, 1.08 V, 105 C
+     - 9.72
+     - 0
+   * - ss, 1.08 V, 105 C
+     - 12.31
+     - 0
+
+The row closes from the replica's trip, but the close takes 281 ps at tt,
+and with the bitlines falling at about 1.45 mV/ps that alone leaves more
+split than the canary needs. The held code therefore lies
+under the 3 to 13 of its row, and the split at 546 to 664 mV over the
 corners lies above the 300 mV of its window row. Both rows stand open in
 ``signoff/pending``.
 

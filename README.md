@@ -53,7 +53,7 @@ The macro's pins are listed below. Every input is sampled on the rising edge of 
 
 ## 3. Results
 
-Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow, and the figures marked as the model's come from the timed real-number model (`model/lucidread_model.sv`) on parameters from block runs. The figures are those of the whole CI run of 2026-12-26 on commit 3d24deb (`bash .ci/run` on a fresh clone, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`). The commits after it change only the documents. The records come from the make targets named below, and `doc/datasheet.rst` names the run of every figure it gives. A run's figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
+Every transistor figure below comes from the schematic with the drawn timing core: the leaf cells are simulated from their xschem netlists and the levels above from the hand-written SPICE with estimated wire loads, while the timing core is simulated from its extracted layout (capacitance only) in every bench that holds it. The FSM timing figures come from its routed layout in the stock flow, and the figures marked as the model's come from the timed real-number model (`model/lucidread_model.sv`) on parameters from block runs. The figures are those of the whole CI run of 2026-12-26 on commit acc7ad0 (`bash .ci/run` on a fresh clone, which calls `signoff run` on `signoff/lr_timing_core.toml` and `signoff/lucidread.toml`). The commits after it change only the documents. The records come from the make targets named below, and `doc/datasheet.rst` names the run of every figure it gives. A run's figures are in `build/signoff/lucidread/report.json` and `build/signoff/lucidread/spec/table.md`.
 
 The datasheet, `doc/datasheet.rst`, describes the macro for its users: operation, timing parameters, electrical characteristics over the corners, the calibration and its code over supply and temperature, the margins, the model and what is not characterised.
 
@@ -65,40 +65,42 @@ The macro figures at each corner are listed below. The calibrated code is the he
 
 | Corner                   | Code | Split (mV) | Data-line split (mV) | Lowest bitline (mV) | Access (ns) | Read energy (pJ) | Standby (uA) |
 |--------------------------|------|------------|----------------------|---------------------|-------------|------------------|--------------|
-| tt (1.2 V, 27 C)         | 1    | 636.5      | 424.0                | 478                 | 1.793       | 1.614            | 0.011        |
-| ss_cold (1.08 V, -40 C)  | 1    | 664.6      | 374.6                | 377                 | 2.855       | 1.306            | 0.002        |
+| tt (1.2 V, 27 C)         | 1    | 636.5      | 424.0                | 478                 | 1.793       | 1.615            | 0.011        |
+| ss_cold (1.08 V, -40 C)  | 1    | 664.5      | 374.7                | 377                 | 2.855       | 1.306            | 0.002        |
 | ff_hot (1.32 V, 105 C)   | 1    | 565.5      | 419.9                | 608                 | 1.288       | 2.013            | 0.693        |
-| sf_cold (1.08 V, -40 C)  | 1    | 545.8      | 379.6                | 464                 | 2.244       | 1.294            | 0.003        |
-| fs_hot (1.08 V, 105 C)   | 1    | 621.2      | 372.5                | 375                 | 2.323       | 1.321            | 0.164        |
-| ss, 1.08 V, 105 C        | 2    | 601.4      | 383.5                | 419                 | 2.954       | 1.310            | 0.019        |
+| sf_cold (1.08 V, -40 C)  | 1    | 545.7      | 379.6                | 464                 | 2.244       | 1.295            | 0.003        |
+| fs_hot (1.08 V, 105 C)   | 1    | 621.2      | 372.7                | 375                 | 2.323       | 1.322            | 0.164        |
+| ss, 1.08 V, 105 C        | 1    | 579.1      | 375.2                | 440                 | 2.931       | 1.307            | 0.019        |
 
-At every corner there were 0 bit errors, CAL_FAIL stayed low, no cell was undecided during the idle, and every one of the 272 array and canary cells held at the end of the run what the sequence had left in it. In idle the cells' source VSSA settled at 247 mV at ff_hot, where it moved 5.5 mV over the last 200 ns of the idle, and the standby current fell from 1.14 to 0.69 uA. The held code is 1 at every corner and 2 at ss, 1.08 V, 105 C: the row closes from the replica's trip, but the close takes 281 ps at tt, so code 0 already leaves far more split than the canary needs and the canary passes at once (`doc/failures.rst`). The results against the specification and the project's own rows are listed below, as `signoff run` printed them in the CI run of commit 3d24deb.
+At every corner there were 0 bit errors, CAL_FAIL stayed low, no cell was undecided during the idle, and every one of the 272 array and canary cells held at the end of the run what the sequence had left in it. In idle the cells' source VSSA settled at 247 mV at ff_hot, where it moved 5.5 mV over the last 200 ns of the idle, and the standby current fell from 1.14 to 0.69 uA. The held code is 1 at every corner and at ss, 1.08 V, 105 C, and every access that the calibration asked for started in its own cycle: the row closes from the replica's trip, but the close takes 281 ps at tt, so code 0 already leaves far more split than the canary needs and the canary passes at once (`doc/failures.rst`). The results against the specification and the project's own rows are listed below, as `signoff run` printed them in the CI run of commit acc7ad0.
 
 | Row | Result of the run (limit) | Status |
 |-----|---------------------------|--------|
 | `function_tt` | 0 (at most 0) at tt | met |
 | `function` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
 | `calibration` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
-| `bitline_split` | 545.75 mV (at least 120) at sf_cold; 5 values from 545.75 to 664.56 | met |
+| `bitline_split` | 545.746 mV (at least 120) at sf_cold; 5 values from 545.75 to 664.48 | met |
 | `access_time` | 2.85455 ns (at most 4.5) at ss_cold; 5 values from 1.2883 to 2.8546 | met |
-| `standby_leakage` | 0.692563 uA (at most 1) at ff_hot | met |
-| `read_energy` | 1.61412 pJ (at most 1.2) at tt | pending |
+| `standby_leakage` | 0.692911 uA (at most 1) at ff_hot | met |
+| `read_energy` | 1.61458 pJ (at most 1.2) at tt | pending |
 | `read_snm_mean` | 146.3967 mV (at least 50) at tt temp=105 vdd=1.08, mean of 200 samples | met |
 | `write_margin_mean` | 400.4115 mV (at least 80) at tt temp=-40 vdd=1.08, mean of 200 samples | met |
 | `model_agreement` | 0.648877 % (at most 10) at tt | met |
 | `fsm_bench` | 0 (at most 0) at tt | met |
 | `fsm_reset` | 0 (at most 0) at tt | met |
-| `fsm_setup_slack` | 6.6859 ns (at least 0) at tt | met |
-| `fsm_hold_slack` | 0.1143 ns (at least 0) at tt | met |
+| `fsm_setup_slack` | 6.5557 ns (at least 0) at tt | met |
+| `fsm_hold_slack` | 0.11 ns (at least 0) at tt | met |
 | `fsm_route` | 0 (at most 0) at tt | met |
 | `undecided_cells` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
 | `disturbed_cells` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
-| `standby_settled` | 5.47315 mV (at most 10) at ff_hot | met |
-| `bitline_split_window` | 664.558 mV (at most 300) at ss_cold; 5 values from 545.75 to 664.56, 5 outside | pending |
+| `standby_settled` | 5.47316 mV (at most 10) at ff_hot | met |
+| `bitline_split_window` | 664.478 mV (at most 300) at ss_cold; 5 values from 545.75 to 664.48, 5 outside | pending |
+| `calibration_accesses` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
+| `calibration_accesses_slow_hot` | 0 (at most 0) at ss_cold temp=105 | met |
 | `cal_code` | 1 (at least 3, at most 13) at tt; 5 values from 1 to 1, 5 outside | pending |
 | `function_slow_hot` | 0 (at most 0) at ss_cold temp=105 | met |
-| `access_time_slow_hot` | 2.95418 ns (at most 4.5) at ss_cold temp=105 | met |
-| `bitline_split_slow_hot` | 601.405 mV (at least 120) at ss_cold temp=105 | met |
+| `access_time_slow_hot` | 2.93059 ns (at most 4.5) at ss_cold temp=105 | met |
+| `bitline_split_slow_hot` | 579.081 mV (at least 120) at ss_cold temp=105 | met |
 | `canary_write` | 319.61 mV (at least 80) at sf_cold | met |
 | `sense_offset` | -35.22407 mV (at least -40, at most 40) at tt, 3sigma of 30 samples; 2 values from -35.224 to 29.195 | met |
 | `canary_offset` | 5.506996 mV (at most 6.7) at tt, sigma of 30 samples | met |
@@ -114,7 +116,7 @@ At every corner there were 0 bit errors, CAL_FAIL stayed low, no cell was undeci
 | `canary_latch_hold` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
 | `cal_chain_split` | 662.018 mV (at least 120) at tt sample 28; 30 values from 662.02 to 779.36 | met |
 | `fsm_code_held` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
-| `fsm_rail_off` | 0.00158332 V (at most 0.1) at ff_hot; 5 values from 0.0008365 to 0.0015833 | met |
+| `fsm_rail_off` | 0.00147931 V (at most 0.1) at ff_hot; 5 values from 0.00091189 to 0.0014793 | met |
 | `fsm_outputs_defined` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
 | `fsm_outputs_levels` | 0 (at most 0) at tt; 5 values from 0 to 0 | met |
 | `fsm_outputs_ff_low_hot` | 0 (at most 0) at ff_hot vdd=1.08 | met |
@@ -137,7 +139,7 @@ The model's records, too long for CI, are in `doc/records/`. They were made on c
 
 The timing core now closes the row from a trip latch, and its idle leakage at ff_hot fell from 0.221 to 0.058 uA (`make power` on commit ebd827b). The close is four stages (trip gate, read close, row select and wordline driver) into fan-outs of five and four. It takes 281 ps at tt on the extracted core, against the 60 ps of its row, and a fan-out-of-four inverter takes 85 ps in this process at tt, so the row stands open after three recorded attempts. Because the bitlines fall at about 1.45 mV/ps, the chain alone leaves 580 to 690 mV of split, calibration holds code 1 at every corner, and `cal_code`, `bitline_split_window`, `read_energy` and the RBL share follow it into `signoff/pending`. Read energy and standby current are broken down by block in `doc/power.rst`, and every design failure met, with its cause and fix or its recorded attempts, is in `doc/failures.rst`. The rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-The whole CI run of commit 3d24deb (8 cores, empty HOME, beside the shared documents, on a fresh clone) took 69 minutes of wall time, of which `signoff run` took 3983 s and 23888 CPU-seconds (398 CPU-minutes). Other simulations shared the machine during that run, most of them at the lowest scheduling priority, so its times are not comparable with a run on an idle machine. It ended `SIGNOFF PASS` for `lr_timing_core` (both planted faults caught) and `SIGNOFF OPEN` for `lucidread`: 45 of its 52 rows passed and the seven that did not are those that `signoff/pending` lists, both planted faults were caught and the four goals passed. The FSM testbench passed 57 checks and pytest 186 cases. CI misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`.
+The whole CI run of commit acc7ad0 (8 cores, empty HOME, beside the shared documents, on a fresh clone, with no other simulation on the machine) took 57 minutes of wall time, of which `signoff run` took 3408 s and 22519 CPU-seconds (375 CPU-minutes). It ended `SIGNOFF PASS` for `lr_timing_core` (both planted faults caught) and `SIGNOFF OPEN` for `lucidread`: 47 of its 54 rows passed and the seven that did not are those that `signoff/pending` lists, both planted faults were caught and the four goals passed. The FSM testbench passed 64 checks and pytest 188 cases. CI misses its 200 CPU-minute budget, and this stands in `signoff/pending` as `ci_cpu_time`.
 
 ## 4. Building and testing
 
