@@ -169,7 +169,7 @@ After power-up or a reset, the calibration runs by itself:
 4. At the first code that reads the canary correctly twice, it holds that
    code plus one (the guard code) and raises READY. The trim register keeps
    RM, READY and CAL_FAIL, and the FSM's rail is switched off.
-5. If code 15 fails, RM holds 15 and CAL_FAIL and READY rise together.
+5. If code 15 fails, RM holds 15 and CAL_FAIL rises, one edge before READY.
 
 A pass found first at code 15 holds 15 with no guard code, and CAL_FAIL
 stays low. The macro then reads with the longest timer it has, and nothing
@@ -278,10 +278,12 @@ after (setup) or before (hold) the CLK edge.
      - ss, 1.08 V, -40 C, reset during calibration
    * - Calibration, RST_N rising to READY
      -
-     - 23 CLK edges
+     - 24 CLK edges
      - READY rises on edge f + 8 for a first pass at code f, on edge 22
-       when no code passes; each good read that its repeat does not
-       confirm adds one edge
+       when no code passes, counted from the first edge that the FSM
+       takes; each good read that its repeat does not confirm adds one
+       edge. At the slow corners an edge that follows RST_N's rise
+       closely may not be taken, and READY then comes one edge later
 
 The figures at each corner are listed below (interface bench, schematic,
 whole CI run of commit 87543a1, before the trip latch). The setup, hold and
@@ -358,12 +360,16 @@ favour. A design whose clock reaches the macro later than that must add
 hold delay in front of D. The row ``input_hold_fast`` holds the largest
 hold time at ff, 1.32 V, 105 C to 0.1 ns.
 
-The calibration time follows from the FSM: RM = 15, the canary write and
+The calibration time follows from the FSM, with the edges counted from the
+first edge that it takes after RST_N rises: RM = 15, the canary write and
 the edge with no access after it take four edges, each code up to the first
 pass takes one read, the passing code two, and READY follows two edges
-after the last read. In the macro bench READY rose on edge 8 at every
-corner, for a first pass at code 0 (section 6). A reset that
-lasts one clock cycle restarts calibration with margin at every corner.
+after the last read. The FSM's reset is released through the gate that
+waits for its rail, later than RST_N, which is why the first edge after
+RST_N may be missed (the note in the table above). In the macro bench,
+where RST_N rises about 3 ns before the first edge, every corner took that
+edge and READY rose on edge 8, for a first pass at code 0 (section 6). A reset that lasts one clock cycle restarts calibration with
+margin at every corner.
 
 5. Electrical characteristics
 =============================

@@ -208,8 +208,8 @@ figure stands in ``signoff/pending``.
      - high
      - Six macro runs would take 210 to 330 CPU-minutes.
      - The FSM reads once per code and repeats only after a good read, and RM
-       moves on the sampling edge. READY comes at most 23 edges after reset
-       when no good read goes unconfirmed.
+       moves on the sampling edge. READY comes at most 23 edges after the
+       first edge that the FSM takes, when no good read goes unconfirmed.
      - ``tb/lr_cal_fsm_tb.sv`` (64 checks, including "ready within 23
        edges"), and the CPU time printed by ``.ci/run``.
    * - R23
