@@ -70,7 +70,7 @@ xc_rm3      rm3      0 cparasitic c=5f
 * KLU is used because Sparse 1.3 spends over half of a cold run factoring
 * the matrix, while KLU takes the same steps to the same figures. The time
 * step is capped at 0.2 ns: with a cap of 1 ns or 0.5 ns it collapsed in the
-* bench's clock gate (xb_gate) at ss_cold or sf_cold before the first edge.
+* bench's clock gate (xb_gate) within the first 15 ns at ss_cold or sf_cold.
 .option klu
 .tran 20p 370n 0 0.2n
 .save v(clk) v(rst_n) v(cal) v(cal_ce) v(cal_we) v(ready) v(cal_fail)

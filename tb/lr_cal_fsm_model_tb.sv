@@ -242,9 +242,9 @@ module lr_cal_fsm_model_tb;
   // ---------------------------------------------------------------------------
   // Edge 1 after RST_N rises leaves reset, edge 2 requests the canary write,
   // edge 3 writes it at RM 15, edge 4 starts no access, and from edge 5
-  // (FIRST_READ_EDGE) each edge captures one read of the search. The edge after the last read decides, and READY rises on the
-  // edge after that. Inputs change at falling edges, and the pins are
-  // sampled there.
+  // (FIRST_READ_EDGE) each edge captures one read of the search. The edge
+  // after the last read decides, and READY rises on the edge after that.
+  // Inputs change at falling edges, and the pins are sampled there.
   logic [3:0] last_held_code;
   logic       last_fail;
 
